@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* clover_core.spice    transconductor, switching quad and injection pair
+* ----------------------------------------------------------------------------
+* Junctions: ad = as = 0.29 um x W, pd = ps = 2 W + 0.58 nf (um).
+
+.subckt clover_core GP GN LP LN OP ON P Q TA TB VDD VSS
+
+* transconductor
+XM1  P  GP VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 1.2 mA, gm/ID 8.5: 10 mS at min L
+XM2  Q  GN VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ as M1
+
+* switching quad
+XM3  OP LP P VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 0.24 mA at balance, 7.5 uA/um, small C on P
+XM4  ON LN P VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ as M3
+XM5  ON LP Q VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ as M3
+XM6  OP LN Q VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ as M3
+
+* injection pair, each on its own source so that it cannot latch at DC
+XMP1 P  Q  TA TA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 0.72 mA, gm_p/g_sw 0.42, T 1.30 V at ss -40 C
+XMP2 Q  P  TB TB sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as MP1
+
+* ----------------------------------------------------------------------------
+* Estimated wire load, removed when the block is drawn
+* ----------------------------------------------------------------------------
+CWGP GP VSS 10f
+CWGN GN VSS 10f
+CWLP LP VSS 15f
+CWLN LN VSS 15f
+CWOP OP VSS 15f
+CWON ON VSS 15f
+CWP  P  VSS 10f
+CWQ  Q  VSS 10f
+CWTA TA VSS 10f
+CWTB TB VSS 10f
+
+.ends clover_core

@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* clover_load.spice    PMOS load, RL and common-mode feedback
+* ----------------------------------------------------------------------------
+* Junctions: ad = as = 0.29 um x W, pd = ps = 2 W + 0.58 nf (um).
+
+.subckt clover_load OP ON CMO CMG VCMREF IBCM EN VDD VSS
+
+* load
+XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ 0.48 mA; L=2 for ro above 20 kOhm, WL 240 um2 for offset
+XML2 ON CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ as ML1
+
+* RL halves, centre tap is the common-mode sense
+XRL1 OP CM VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kOhm per side, same type as the reference resistor
+XRL2 CM ON VSS sky130_fd_pr__res_high_po w=1 l=5 $ as RL1
+
+* CMFB amplifier
+XMC1 CMD CM   CMS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 10 uA, weak inversion for gm and low Vdsat
+XMC2 CMO VCMREF CMS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as MC1
+XMC3 CMD CMD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, lvt keeps MC1/MC2 saturated at 1.62 V
+XMC4 CMO CMD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as MC3
+XMC5 CMS IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, 1:1 with MC6
+XMC6 IBCM IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes IBCM from the bias
+
+* Miller compensation onto the load gates, equal on both sides so that
+* the differential IF does not reach CMG
+XCC1 CMG OP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+XCC2 CMG ON sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as CC1
+
+* power-down
+XMEN CMG EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the load gates up with EN low
+
+* ----------------------------------------------------------------------------
+* Estimated wire load, removed when the block is drawn
+* ----------------------------------------------------------------------------
+CWOP  OP     VSS 20f
+CWON  ON     VSS 20f
+CWCMG CMG    VSS 15f
+CWREF VCMREF VSS 10f
+CWIB  IBCM   VSS 10f
+
+.ends clover_load
