@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# Makefile    clover-mix runs and checks
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/clover_mix.toml
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: typical test gmid startup-check
+
+# whole mixer at typical
+typical:
+	@for bench in gain active wake; do \
+	  signoff sim $(CONFIG) $$bench --corner tt | grep -E "^$$bench tt" || exit 1; \
+	done
+
+# CI: unit tests, then the sign-off, whole
+test:
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+# sizing tables
+gmid:
+	python3 tools/gmid.py build --out build/gmid
+
+# start-up and wake without the start-up device, all corners
+startup-check:
+	sh tools/startup_check.sh $(CONFIG) "$(CORNERS)" doc/notes/startup-check.md

@@ -1,0 +1,89 @@
+clover-mix injection pair latch margin
+* ----------------------------------------------------------------------------
+* latch.sp    core with the quad gates held through 50 Ohm
+* ----------------------------------------------------------------------------
+* The macro's blocks are placed one by one so that the quad gates can be
+* driven directly, at balance and at full deflection, instead of through
+* the LO coupling capacitors.
+
+* supply and enable
+VDD vdd 0 {vdd}
+VEN en  0 {vdd}
+
+* RF kicks, 100 mV differential for 1 ns, positive at 10 ns, negative at 410 ns
+VRFP rfsp 0 pwl(0 0 10n 0 10.1n  50m 11n  50m 11.1n 0 410n 0 410.1n -50m 411n -50m 411.1n 0)
+VRFN rfsn 0 pwl(0 0 10n 0 10.1n -50m 11n -50m 11.1n 0 410n 0 410.1n  50m 411n  50m 411.1n 0)
+RRFP rfsp rfp 50
+RRFN rfsn rfn 50
+
+* quad gates from VBLO through 50 Ohm, deflection in VDEFL
+RLOP lop 0 50
+RLON lon 0 50
+ELO   lob  0 vblo 0 1
+VDEFL lob  lobp dc 0
+ELON  lobn 0 lob lobp 1
+RLP   lobp lp 50
+RLN   lobn ln 50
+
+* IF load
+CIF ifp ifn 1p
+RIF ifp ifn 10k
+
+xinputs rfp rfn lop lon gp gn lpc lnc vbg vblo 0 clover_inputs
+xcore   gp gn lp ln op on p q ta tb vdd 0 clover_core
+xtank   ta tb 0 clover_tank
+xload   op on cmg cmg vcmref ibcm en vdd 0 clover_load
+xbuffer op on ifp ifn vbb vdd 0 clover_buffer
+xbias   en ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
+
+.save v(p) v(q) v(lp) v(ln) v(xbias.ref_res)
+
+.control
+set num_threads=1
+let rref = 3.625k
+let iref_design = 20u
+let gm_ratio = 0
+let dpq_worst = 0
+
+foreach k 0 1
+  if $k eq 0
+    set tag = bal
+  else
+    set tag = defl
+  end
+  let dv = 0.3 * $k
+  alter vdefl dc = $&dv
+  op
+
+  * bias check, no figure from a dead reference
+  let iref = v(xbias.ref_res) / rref
+  if iref < 0.5 * iref_design
+    echo "latch: reference current below half its design value, no figure"
+    quit 1
+  end
+
+  * injection gm against the switch conductance at P
+  let gp = @m.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let g3 = @m.xcore.xm3.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xm3.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcore.xm3.msky130_fd_pr__nfet_01v8[gds]
+  let g4 = @m.xcore.xm4.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xm4.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcore.xm4.msky130_fd_pr__nfet_01v8[gds]
+  let ratio = gp / (g3 + g4)
+  echo "gm_ratio_{$tag} = $&ratio"
+  if $k eq 0
+    let gm_ratio = ratio
+  end
+
+  tran 20p 810n 0 20p
+  let dpq = v(p) - v(q)
+  meas tran dpq1 avg dpq from=390n to=410n
+  meas tran dpq2 avg dpq from=790n to=810n
+  let step = abs(dpq1 - dpq2) * 1e3
+  echo "dpq_{$tag}_mv = $&step"
+  let dpq_worst = max(dpq_worst, step)
+end
+
+let dpq_mv = dpq_worst
+echo "gm_ratio = $&gm_ratio"
+echo "dpq_mv = $&dpq_mv"
+echo "sim_time_ns = 1620"
+.endc
+.end
