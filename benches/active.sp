@@ -25,7 +25,8 @@ RIF ifp ifn 10k
 
 xdut en rfp rfn lop lon ifp ifn vdd 0 clover_mix
 
-.save i(vdd) v(vdd) v(ifp) v(ifn) v(xdut.xbias.ref_res) v(xdut.ta) v(xdut.tb) v(xdut.p) v(xdut.q) v(xdut.op) v(xdut.on)
+.save @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
+.save i(vdd) v(vdd) v(ifp) v(ifn) v(xdut.xbias.ref_res) v(xdut.xbias.rep_d) v(xdut.ta) v(xdut.tb) v(xdut.p) v(xdut.q) v(xdut.op) v(xdut.on)
 
 .control
 set num_threads=1
@@ -51,12 +52,17 @@ meas tran on_avg avg v(xdut.on) from=150n to=170n
 meas tran ifp_avg avg v(ifp) from=150n to=170n
 meas tran ifn_avg avg v(ifn) from=150n to=170n
 meas tran vdd_avg avg v(vdd) from=150n to=170n
+let quad_p = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
+meas tran iqp avg quad_p from=150n to=170n
+meas tran rep_avg avg v(xdut.xbias.rep_d) from=150n to=170n
 
 let idd_ma = -idd * 1e3
 let iref_ua = iref * 1e6
 let t_v = t_avg
 let m13_vsd_mv = (vdd_avg - t_peak) * 1e3
 let p_v = p_avg
+let iquad_p_ma = iqp * 1e3
+let p_rep_mv = (p_avg - rep_avg) * 1e3
 let out_cm_v = (op_avg + on_avg) / 2
 let if_cm_v = (ifp_avg + ifn_avg) / 2
 echo "idd_ma = $&idd_ma"
@@ -64,6 +70,8 @@ echo "iref_ua = $&iref_ua"
 echo "t_v = $&t_v"
 echo "m13_vsd_mv = $&m13_vsd_mv"
 echo "p_v = $&p_v"
+echo "iquad_p_ma = $&iquad_p_ma"
+echo "p_rep_mv = $&p_rep_mv"
 echo "out_cm_v = $&out_cm_v"
 echo "if_cm_v = $&if_cm_v"
 echo "sim_time_ns = 170"

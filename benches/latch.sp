@@ -79,6 +79,13 @@ foreach k 0 1
   let step = abs(dpq1 - dpq2) * 1e3
   echo "dpq_{$tag}_mv = $&step"
   let dpq_worst = max(dpq_worst, step)
+
+  * ripple from 200 ns after each kick
+  meas tran pp1 pp dpq from=210n to=410n
+  meas tran pp2 pp dpq from=610n to=810n
+  let ripple = max(pp1, pp2) * 1e3
+  echo "ripple_{$tag}_mv = $&ripple"
+  let dpq_worst = max(dpq_worst, ripple)
 end
 
 let dpq_mv = dpq_worst

@@ -6,17 +6,17 @@
 .subckt clover_core GP GN LP LN OP ON P Q TA TB VDD VSS
 
 * transconductor
-XM1  P  GP VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 1.2 mA, gm/ID 8.5: 10 mS at min L
+XM1  P  GP VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 1.2 mA, 18.75 uA/um: gm/ID 10.7, VGS 0.82 V (nfet_01v8 L 0.15 table)
 XM2  Q  GN VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ as M1
 
 * switching quad
-XM3  OP LP P VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 0.24 mA at balance, 7.5 uA/um, small C on P
+XM3  OP LP P VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 0.24 mA at balance, 7.5 uA/um: gm/ID 14.1, small C on P
 XM4  ON LN P VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ as M3
 XM5  ON LP Q VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ as M3
 XM6  OP LN Q VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ as M3
 
 * injection pair, each on its own source so that it cannot latch at DC
-XMP1 P  Q  TA TA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 0.72 mA, gm_p/g_sw 0.42, T 1.30 V at ss -40 C
+XMP1 P  Q  TA TA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 0.72 mA, 15 uA/um: gm/ID 4 (lvt L 0.35 table), gm_p/g_sw 0.44, T 1.30 V at ss -40 C
 XMP2 Q  P  TB TB sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as MP1
 
 * ----------------------------------------------------------------------------
