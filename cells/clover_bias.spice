@@ -40,9 +40,9 @@ XMSTART5 sense   en_b  VSS     VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad
 * rises. XMND sets that slew rate.
 XMND  pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=40  L=1 nf=5  ad=11.6   as=11.6   pd=82.9    ps=82.9    $ 5 x XMN1, 100 uA slews the pbias gates
 XMPD  pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=1 nf=10 ad=34.8   as=34.8   pd=245.8   ps=245.8   $ 10 uA per 12 um finger, gm/ID 11
-XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=900 L=1 nf=75 ad=261   as=261   pd=1843.5  ps=1843.5  $ 0.75 mA, 4% over 0.72 mA for M1's drain offset against the replica; 0.83 uA/um
-XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=900 L=1 nf=75 ad=261   as=261   pd=1843.5  ps=1843.5  $ as XM13A
-XMFG  VBG   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=720 L=1 nf=60 ad=208.8  as=208.8  pd=1474.8  ps=1474.8  $ 0.6 mA into the replica
+XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=864 L=1 nf=72 ad=250.56 as=250.56 pd=1769.76 ps=1769.76 $ 0.72 mA, 0.83 uA/um keeps Vsd 0.25 V in saturation
+XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=864 L=1 nf=72 ad=250.56 as=250.56 pd=1769.76 ps=1769.76 $ as XM13A
+XMFG  VBG   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=360 L=1 nf=30 ad=104.4  as=104.4  pd=737.4   ps=737.4   $ 0.3 mA into the replica
 XMFL  VBLO  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=72  L=1 nf=6  ad=20.88  as=20.88  pd=147.48  ps=147.48  $ 60 uA into XMLO
 XMFCA cm_a  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=12  L=1 nf=1  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ 10 uA into XMCMA
 XMFCB cm_b  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=12  L=1 nf=1  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ 10 uA into XMCMB
@@ -52,8 +52,8 @@ XMFB  VBB   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=36  L=1 nf=3  ad=10.44  as=1
 * ----------------------------------------------------------------------------
 * VBG replica
 * ----------------------------------------------------------------------------
-XMREP rep_d VBG  VSS   VSS sky130_fd_pr__nfet_01v8 W=32  L=0.15 nf=8   ad=9.28 as=9.28 pd=68.64 ps=68.64 $ M1 / 2 with the same 4 um fingers; 1:2 for quad current matching
-XMCAS VBG   VBLO rep_d VSS sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=200 ad=232 as=232 pd=1716 ps=1716 $ 0.75 uA/um, VGS 0.16 V under a switch's so rep_d sits at P's mean with the LO running
+XMREP rep_d VBG  VSS   VSS sky130_fd_pr__nfet_01v8 W=24  L=0.25 nf=6   ad=6.96 as=6.96 pd=51.48 ps=51.48 $ M1 / 4 with the same 4 um fingers, 6 um2 for quad current matching
+XMCAS VBG   VBLO rep_d VSS sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=100 ad=116 as=116 pd=858 ps=858 $ 0.75 uA/um, VGS 0.16 V under a switch's so rep_d sits near P's mean with the LO running
 
 * ----------------------------------------------------------------------------
 * VBLO

@@ -6,8 +6,8 @@
 .subckt clover_core GP GN LP LN OP ON P Q TA TB VDD VSS
 
 * transconductor
-XM1  P  GP VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 1.2 mA, 18.75 uA/um: gm/ID 10.7, VGS 0.82 V (nfet_01v8 L 0.15 table)
-XM2  Q  GN VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ as M1
+XM1  P  GP VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92 $ 1.2 mA, 12.5 uA/um, VGS 0.82 V; L 0.25 for 2.4x the ro of L 0.15
+XM2  Q  GN VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92 $ as M1
 
 * switching quad
 XM3  OP LP P VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 0.24 mA at balance, 7.5 uA/um: gm/ID 14.1, small C on P
