@@ -75,5 +75,6 @@ echo "p_rep_mv = $&p_rep_mv"
 echo "out_cm_v = $&out_cm_v"
 echo "if_cm_v = $&if_cm_v"
 echo "sim_time_ns = 170"
+rusage time
 .endc
 .end

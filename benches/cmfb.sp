@@ -76,5 +76,6 @@ echo "fu_mhz = $&fu_mhz"
 echo "dc_gain_db = $&dc_gain_db"
 echo "dc_phase_deg = $&dc_ph"
 echo "sim_time_ns = 0"
+rusage time
 .endc
 .end

@@ -55,5 +55,6 @@ meas tran dpq_avg avg dpq from=580n to=600n
 let dpq_mv = abs(dpq_avg) * 1e3
 echo "dpq_mv = $&dpq_mv"
 echo "sim_time_ns = 600"
+rusage time
 .endc
 .end

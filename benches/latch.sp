@@ -92,5 +92,6 @@ let dpq_mv = dpq_worst
 echo "gm_ratio = $&gm_ratio"
 echo "dpq_mv = $&dpq_mv"
 echo "sim_time_ns = 1620"
+rusage time
 .endc
 .end

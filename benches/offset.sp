@@ -63,5 +63,6 @@ echo "iquad_q_ma = $&iquad_q_ma"
 echo "iquad_p_pct = $&iquad_p_pct"
 echo "iquad_q_pct = $&iquad_q_pct"
 echo "sim_time_ns = 170"
+rusage time
 .endc
 .end

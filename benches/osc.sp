@@ -67,5 +67,6 @@ echo "ripple_mv = $&ripple_mv"
 echo "pq_step_mv = $&pq_step_mv"
 echo "if_step_mv = $&if_step_mv"
 echo "sim_time_ns = 810"
+rusage time
 .endc
 .end

@@ -36,5 +36,6 @@ meas tran idd avg i(vdd) from=20n to=40n
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 echo "sim_time_ns = 40"
+rusage time
 .endc
 .end

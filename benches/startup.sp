@@ -64,5 +64,6 @@ echo "iref_ua = $&iref_ua"
 echo "iref_ramp_ua = $&iref_ramp_ua"
 echo "settle_ns = $&settle_ns"
 echo "sim_time_ns = 2100"
+rusage time
 .endc
 .end

@@ -97,5 +97,6 @@ let idd_final_ma = final_supply * 1e3
 echo "idd_final_ma = $&idd_final_ma"
 echo "t_wake_ns = $&t_wake_ns"
 echo "sim_time_ns = 1020"
+rusage time
 .endc
 .end
