@@ -9,9 +9,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 # whole mixer at typical
 typical:
-	@for bench in gain active wake; do \
-	  signoff sim $(CONFIG) $$bench --corner tt | grep -E "^$$bench tt" || exit 1; \
-	done
+	signoff sim $(CONFIG) gain active wake --corner tt -j 3 --out build/typical
 
 # CI: unit tests, then the sign-off, whole
 test:

@@ -98,5 +98,6 @@ CWLO  VBLO   VSS 10f
 CWREF VCMREF VSS 5f
 CWIB  IBCM   VSS 5f
 CWVBB VBB    VSS 10f
+CWEN  EN     VSS 5f
 
 .ends clover_bias

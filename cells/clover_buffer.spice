@@ -6,7 +6,7 @@
 .subckt clover_buffer OP ON IFP IFN VBB VDD VSS
 
 * followers, body on source in deep n-well
-XMF1 VDD OP IFP IFP sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 0.24 mA, gm near 4 mS against 5 kOhm per side
+XMF1 VDD OP IFP IFP sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 0.24 mA, 12 uA/um: gm/ID 15.3 (nfet_01v8_lvt L 0.15 table), 3.7 mS against 5 kOhm per side
 XMF2 VDD ON IFN IFN sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ as MF1
 
 * sinks, eight fingers of the bias diode

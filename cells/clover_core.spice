@@ -6,7 +6,7 @@
 .subckt clover_core GP GN LP LN OP ON P Q TA TB VDD VSS
 
 * transconductor
-XM1  P  GP VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92 $ 1.2 mA, 12.5 uA/um, VGS 0.82 V; L 0.25 for 2.4x the ro of L 0.15
+XM1  P  GP VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92 $ 1.2 mA, 12.5 uA/um: gm/ID 11.4, VGS 0.82 V (nfet_01v8 L 0.25 table); L 0.25 for 2.4x the ro of L 0.15
 XM2  Q  GN VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92 $ as M1
 
 * switching quad

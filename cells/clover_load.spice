@@ -6,7 +6,7 @@
 .subckt clover_load OP ON CMO CMG VCMREF IBCM EN VDD VSS
 
 * load
-XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ 0.48 mA; L=2 for ro above 20 kOhm, WL 240 um2 for offset
+XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ 0.48 mA, 4 uA/um: gm/ID 3.5 (pfet_01v8_lvt L 2 table), low gm for noise and offset; WL 240 um2
 XML2 ON CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ as ML1
 
 * RL halves, centre tap is the common-mode sense

@@ -14,10 +14,10 @@ from pathlib import Path
 import numpy as np
 
 DEVICES = {
-    "nfet_01v8":     ("n", (0.15, 0.5, 1.0)),
+    "nfet_01v8":     ("n", (0.15, 0.25, 0.5, 1.0)),
     "pfet_01v8":     ("p", (0.15, 0.5, 1.0)),
     "nfet_01v8_lvt": ("n", (0.15, 0.5)),
-    "pfet_01v8_lvt": ("p", (0.35, 1.0)),
+    "pfet_01v8_lvt": ("p", (0.35, 1.0, 2.0)),
 }
 
 WIDTH       = 10.0
