@@ -26,6 +26,7 @@ RIF ifp ifn 10k
 xdut en rfp rfn lop lon ifp ifn vdd 0 clover_mix
 
 .save @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
 .save i(vdd) v(vdd) v(ifp) v(ifn) v(xdut.xbias.ref_res) v(xdut.xbias.rep_d) v(xdut.ta) v(xdut.tb) v(xdut.p) v(xdut.q) v(xdut.op) v(xdut.on)
 
 .control
@@ -54,6 +55,7 @@ meas tran ifn_avg avg v(ifn) from=150n to=170n
 meas tran vdd_avg avg v(vdd) from=150n to=170n
 let quad_p = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
 meas tran iqp avg quad_p from=150n to=170n
+meas tran im1 avg @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] from=150n to=170n
 meas tran rep_avg avg v(xdut.xbias.rep_d) from=150n to=170n
 
 let idd_ma = -idd * 1e3
@@ -62,6 +64,7 @@ let t_v = t_avg
 let m13_vsd_mv = (vdd_avg - t_peak) * 1e3
 let p_v = p_avg
 let iquad_p_ma = iqp * 1e3
+let quad_share_err_pct = (iqp / (0.4 * im1) - 1) * 100
 let p_rep_mv = (p_avg - rep_avg) * 1e3
 let out_cm_v = (op_avg + on_avg) / 2
 let if_cm_v = (ifp_avg + ifn_avg) / 2
@@ -71,6 +74,7 @@ echo "t_v = $&t_v"
 echo "m13_vsd_mv = $&m13_vsd_mv"
 echo "p_v = $&p_v"
 echo "iquad_p_ma = $&iquad_p_ma"
+echo "quad_share_err_pct = $&quad_share_err_pct"
 echo "p_rep_mv = $&p_rep_mv"
 echo "out_cm_v = $&out_cm_v"
 echo "if_cm_v = $&if_cm_v"

@@ -134,16 +134,17 @@ The cases of the second review are listed in the following table.
 3. Notes on the runs
 ====================
 
-The shared-source copy of case 9 was run once outside CI: TA and TB joined
-with a single tank capacitor, ``enable`` at tt, ss_cold and ff_cold with
-5 mismatch samples each. Gain stayed between 19.7 and 21.6 dB and P - Q below
+The shared-source copy of case 9 was run once outside CI, on commit e0e0cf9,
+with TA and TB joined and a single tank capacitor: ``enable`` at tt, ss_cold
+and ff_cold with 5 mismatch samples each. Gain stayed between 19.7 and 21.6 dB and P - Q below
 6 mV, so the latch did not appear with this sizing (gm_p / g_sw at most 0.52
 at balance). The split sources were kept because they remove the DC loop for
 every sizing.
 
 Case 10 was seen in the wake testbench: at tt the supply current settles
-about 30 ns before the quad current per side (run of the first whole-mixer
-sign-off).
+35 ns before the quad current per side (212 ns against 247 ns), and at
+ss_hot the quad current is the last of all tracked quantities to settle
+(sign-off run at commit a93374f, schematic).
 
 The planted fault that draws MP1 and MP2 twice as wide is not caught by
 no_oscillation. With each injection device on its own current source the

@@ -31,4 +31,5 @@ active current to 3.92 mA against the 4 mA limit, so it was dropped. The
 buffer sinks were also cut from 0.3 to 0.24 mA per side.
 
 After the fix the 30-sample run at tt gives a 3-sigma quad current error of
-about 24% per side and an active current of 3.48 mA (signoff sim, schematic).
+23.6% and 23.0% (P and Q sides) and an active current of 3.48 mA (sign-off
+run at commit a93374f, schematic).
