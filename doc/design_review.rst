@@ -30,8 +30,8 @@ The findings of the plan review are listed in the following table.
      - serious
      - MP1, MP2 pfet_01v8_lvt at L 0.35 um, 60% injected share, gm_p / g_sw
        below 0.6 at balance, T at most 1.35 V.
-     - ``latch`` (latch_margin), ``active`` prints T and the M13 Vsd, gain
-       and osc at every corner
+     - latch_margin and m13_headroom (M13 Vsd at the ripple peak on TA),
+       gain and osc at every corner
      - met
    * - 2
      - With AC-coupled quad gates a static deflection decays, and a
@@ -72,7 +72,8 @@ The findings of the plan review are listed in the following table.
      - serious
      - VBG replica with M1's L and drain voltage, 60% share, quad current
        within 30% at 3 sigma.
-     - quad_current_p, quad_current_q over the 30 offset samples
+     - quad_current_p, quad_current_q over the 30 offset samples, and
+       quad_share (quad current against 40% of M1) at every corner
      - met
    * - 7
      - The IIP3 model left out the quad, which starves before the

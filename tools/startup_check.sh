@@ -38,7 +38,7 @@ fi
   echo
   echo "This note is written by \`make startup-check\` (tools/startup_check.sh)."
   echo "It ran \`startup\` and \`wake\` at $corners on a copy of the tracked tree"
-  echo "with the $removed start-up device lines deleted from clover_bias, on $(date -u +%Y-%m-%d)."
+  echo "with the $removed start-up device lines deleted from clover_bias, at commit $(git rev-parse --short HEAD), on $(date -u +%Y-%m-%d)."
   echo "Each bench must print 1e6 (settle_ns, t_wake_ns) when the reference stays dead."
   echo "The lines below are the figures that \`signoff sim\` printed."
   echo
