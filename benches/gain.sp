@@ -49,6 +49,7 @@ end
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata gain.txt vif vrf
+
 * P - Q after the EN rise, 49 LO periods
 let dpq = v(xdut.p) - v(xdut.q)
 meas tran dpq_avg avg dpq from=580n to=600n

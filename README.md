@@ -34,7 +34,7 @@ logic. The IF is 10 MHz, with RF at 2.46 GHz and LO at 2.45 GHz.
                   VCMREF, IBCM to the load, VBB to the buffer
 ```
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file:
+The blocks are SPICE subcircuits in `cells/`, one a file:
 `clover_core`, `clover_inputs`, `clover_tank`, `clover_load`,
 `clover_buffer` and `clover_bias`, with `clover_mix` (the macro) and
 `clover_mix_open` (the CMFB loop brought out as CMO and CMG) above them.

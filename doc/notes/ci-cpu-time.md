@@ -2,9 +2,9 @@ CPU time of the CI runs
 =======================
 
 The first CI run from a clean clone (commit adfd774, 2026-12-23, 8 cores)
-ended SIGNOFF OPEN and took 3 min 18 s of wall time and 20 min of user CPU time. Its log gives the
-ngspice analysis time of every run, which CI prints after the sign-off. Model
-loading is not included in that figure.
+ended SIGNOFF OPEN and took 3 min 18 s of wall time and 20 min of user CPU
+time. Its log gives the ngspice analysis time of every run, which CI prints
+after the sign-off. Model loading is not included in that figure.
 
 The analysis time per testbench is listed in the following table.
 
