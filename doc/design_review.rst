@@ -5,11 +5,11 @@ clover-mix design review findings
 1. Plan review
 ==============
 
-The plan was reviewed before design work began. Each finding below was worked
-as a concrete case, the plan was changed, and the finding is held by a
-testbench or a recorded run of this project. Status gives the state of the
-schematic after the first whole-mixer runs (signoff run, schematic, all five
-corners).
+The findings below come from the design review of the plan, held before
+design work began. Each was worked as a concrete case and the plan was
+changed. In this project each finding is held by a testbench or a recorded
+run. Status gives the state of the schematic in the sign-off run at commit
+37258d0 (schematic, all five corners).
 
 The findings of the plan review are listed in the following table.
 

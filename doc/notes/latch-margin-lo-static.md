@@ -2,8 +2,8 @@ Latch margin with the LO static
 ===============================
 
 After the VBG replica was matched to P with the LO running, latch_margin
-read 0.609 at ss_cold, against the 0.6 limit (first full sign-off run,
-schematic).
+read 0.609 at ss_cold, against the 0.6 limit (sign-off run at commit
+411d503, schematic).
 
 Cause
 -----
@@ -19,5 +19,5 @@ Fix
 
 M1 and M2 moved to L = 0.25 um, whose output resistance is 2.4 times higher,
 so the quad current moves far less between the LO-static and LO-running
-states. latch_margin is now at most 0.52, at ss_cold (signoff sim, schematic,
-all five corners).
+states. latch_margin is now at most 0.52, at ss_cold (sign-off run at commit
+37258d0, schematic, all five corners).

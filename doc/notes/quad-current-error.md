@@ -1,7 +1,7 @@
 Quad current error at typical
 =============================
 
-The first whole-mixer runs at tt gave a quad current of 0.57 mA per side
+The first whole-mixer runs at tt (signoff sim at commit 778a4a0, schematic) gave a quad current of 0.57 mA per side
 against the 0.48 mA design value (+19%), and over the 30 offset samples a
 3-sigma error of 63%, against the 30% of the project row.
 
