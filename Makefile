@@ -5,7 +5,7 @@
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical test gmid startup-check
+.PHONY: typical test gmid startup-check layout
 
 # whole mixer at typical
 typical:
@@ -23,3 +23,8 @@ gmid:
 # start-up and wake without the start-up device, all corners
 startup-check:
 	sh tools/startup_check.sh $(CONFIG) "$(CORNERS)" doc/notes/startup-check.md
+
+# drawn core: kit units from Magic, placed and wired by gdstk
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
+	python3 layout/clover_core.py

@@ -3,6 +3,12 @@ clover-mix conversion gain
 * gain.sp    conversion gain after an EN rise, LO running
 * ----------------------------------------------------------------------------
 
+.include ../cells/clover_core.spice
+.include ../cells/clover_inputs.spice
+.include ../cells/clover_tank.spice
+.include ../cells/clover_load.spice
+.include ../cells/clover_buffer.spice
+.include ../cells/clover_bias.spice
 .include ../cells/clover_mix.spice
 
 * supply and enable

@@ -59,7 +59,7 @@ XMCAS VBG   VBLO rep_d VSS sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=100 ad=116 as
 * VBLO
 * ----------------------------------------------------------------------------
 XMLO VBLO VBLO lo_s VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 7.5 uA/um, the density of a quad switch
-XRLO lo_s VSS VSS sky130_fd_pr__res_high_po w=1 l=19.5
+XRLO lo_s VSS VSS sky130_fd_pr__res_high_po w=1 l=16 $ 5.8 kOhm puts P near 0.34 V at tt, so the quad drains have room below OP
 
 * ----------------------------------------------------------------------------
 * VCMREF
@@ -75,7 +75,7 @@ XRAVB cm_b VCMREF VSS sky130_fd_pr__res_high_po w=0.5 l=75
 * ----------------------------------------------------------------------------
 * VBB
 * ----------------------------------------------------------------------------
-XMBB VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one buffer sink finger, 1:8
+XMBB VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ two buffer sink fingers, 1:8
 
 * ----------------------------------------------------------------------------
 * Power-down clamps

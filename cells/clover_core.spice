@@ -19,18 +19,4 @@ XM6  OP LN Q VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.
 XMP1 P  Q  TA TA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 0.72 mA, 15 uA/um: gm/ID 4 (lvt L 0.35 table), gm_p/g_sw 0.46 at tt and 0.52 at ss -40 C
 XMP2 Q  P  TB TB sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as MP1
 
-* ----------------------------------------------------------------------------
-* Estimated wire load, removed when the block is drawn
-* ----------------------------------------------------------------------------
-CWGP GP VSS 10f
-CWGN GN VSS 10f
-CWLP LP VSS 15f
-CWLN LN VSS 15f
-CWOP OP VSS 15f
-CWON ON VSS 15f
-CWP  P  VSS 10f
-CWQ  Q  VSS 10f
-CWTA TA VSS 10f
-CWTB TB VSS 10f
-
 .ends clover_core

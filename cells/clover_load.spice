@@ -6,8 +6,8 @@
 .subckt clover_load OP ON CMO CMG VCMREF IBCM EN VDD VSS
 
 * load
-XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ 0.48 mA, 4 uA/um: gm/ID 3.5 (pfet_01v8_lvt L 2 table), low gm for noise and offset; WL 240 um2
-XML2 ON CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6 $ as ML1
+XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=69.6  as=69.6  pd=503.2 ps=503.2 $ 0.45 mA, gm/ID 7.4, Vdsat 0.27 V at ss 105 C: 0.28 V from the triode edge for IIP3; WL 240 um2
+XML2 ON CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=69.6  as=69.6  pd=503.2 ps=503.2 $ as ML1
 
 * RL halves, centre tap is the common-mode sense
 XRL1 OP CM VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kOhm per side, same type as the reference resistor

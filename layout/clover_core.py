@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# clover_core.py    core layout placed and wired from kit units
+# ----------------------------------------------------------------------------
+
+import math
+
+import gdstk
+
+UNIT_DIR = "build/gds/units"
+OUTPUT   = "build/gds/clover_core.gds"
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+TEXT  = 5         # label datatype on every metal
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+
+DIFF_GAP      = 0.35    # between unit diffusions
+ROW_PITCH     = 5.60    # rows of one block
+BLOCK_PITCH   = 7.10    # transconductor to quad, four gate tracks between
+GATE_START    = 2.55    # first gate track from a row centre
+GATE_PITCH    = 0.60
+GATE_TRACK    = 0.32
+SD_TRACK      = 0.40
+STRAP         = 0.40
+LANE_START    = 0.80    # transconductor row edge to the inner lane
+LANE_PITCH    = 1.00
+TAP_WIDTH     = 0.50
+RING_GAP      = 0.70    # outer lane or gate track to the tap ring
+TAP_WELL      = 0.60    # p-tap to n-well
+WELL_MARGIN   = 0.25    # n-well beyond an n-tap
+WELL_GAP      = 1.35    # n-wells on different nets
+PQ_OFFSET     = 0.60    # P and Q straps from the axis
+PAIR_OFFSET   = 6.04    # injection devices from the axis
+PAIR_RING     = 0.60    # injection diffusion to its own tap ring
+PAIR_TOP      = 2.70    # its ring above the unit origin, clear of the gate bar
+GATE_BAR      = 0.38
+
+# ----------------------------------------------------------------------------
+# Unit arrangement
+# ----------------------------------------------------------------------------
+
+# A is M1, B is M2, D a dummy on VSS; ABBA in both rows, B and A swapped between rows
+TRANSCONDUCTOR_ROWS = ["DABBAABBAABBAD", "DBAABBAABBAABD"]
+
+# digit n is Mn; every device and so both LO phases centre on the axis
+QUAD_ROWS = ["D34566543D", "D65433456D"]
+
+# unit: gate, middle strip, outer strips
+TRANSCONDUCTOR_NETS = {"A": ("GP", "P", "VSS"), "B": ("GN", "Q", "VSS")}
+QUAD_NETS           = {"3": ("LP", "P", "OP"), "4": ("LN", "P", "ON"),
+                       "5": ("LP", "Q", "ON"), "6": ("LN", "Q", "OP")}
+
+# source and drain tracks, offset from the row centre
+TRANSCONDUCTOR_TRACKS = {"Q": -1.2, "VSS": 0.0, "P": 1.2}
+QUAD_TRACKS           = {"OP": -1.5, "P": -0.5, "Q": 0.5, "ON": 1.5}
+
+library = gdstk.Library("clover_core")
+top = library.new_cell("clover_core")
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, half):
+    x, y = snap(x), snap(y)
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def label(text, layer, x, y):
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
+
+
+def via1(x, y):
+    square(VIA1, x, y, 0.075)
+    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(x, y):
+    square(VIA2, x, y, 0.10)
+    square(MET3, x, y, 0.165)
+
+
+def cuts(layer, x0, y0, x1, y1):
+    along_x = x1 - x0 >= y1 - y0
+    length = x1 - x0 if along_x else y1 - y0
+    count = int((length - 0.50) / 0.50) + 1
+    for index in range(count):
+        offset = (index - (count - 1) / 2) * 0.50
+        x = (x0 + x1) / 2 + (offset if along_x else 0)
+        y = (y0 + y1) / 2 + (0 if along_x else offset)
+        square(layer, x, y, 0.085)
+
+
+def tap_bar(x0, y0, x1, y1, implant):
+    box(TAP, x0, y0, x1, y1)
+    box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    box(LI, x0, y0, x1, y1)
+    box(MET1, x0, y0, x1, y1)
+    cuts(LICON, x0, y0, x1, y1)
+    cuts(MCON, x0, y0, x1, y1)
+
+
+def ring(x0, y0, x1, y1, implant):
+    width = TAP_WIDTH
+    tap_bar(x0 - width, y0 - width, x0, y1 + width, implant)
+    tap_bar(x1, y0 - width, x1 + width, y1 + width, implant)
+    tap_bar(x0, y0 - width, x1, y0, implant)
+    tap_bar(x0, y1, x1, y1 + width, implant)
+
+
+# ----------------------------------------------------------------------------
+# Units and tracks
+# ----------------------------------------------------------------------------
+
+def extent(device, layer):
+    boxes = [shape.bounding_box() for shape in device.polygons
+             if (shape.layer, shape.datatype) == layer]
+    return ((min(low[0] for low, _ in boxes), min(low[1] for low, _ in boxes)),
+            (max(high[0] for _, high in boxes), max(high[1] for _, high in boxes)))
+
+
+def pitch(device):
+    (left, _), (right, _) = extent(device, DIFF)
+    return snap(right - left + DIFF_GAP)
+
+
+def load_unit(name):
+    units = gdstk.read_gds(f"{UNIT_DIR}/{name}.gds")
+    device = next(cell for cell in units.cells if cell.name == name).references[0].cell
+    library.add(device)
+    return device
+
+
+def place(device, x, y, mirror=False):
+    """Place a unit; return its metal-1 strips and gate pads as boxes."""
+    top.add(gdstk.Reference(device, (x, y), rotation=math.pi if mirror else 0,
+                            x_reflection=mirror))
+    sign = -1 if mirror else 1
+    strips, pads = [], []
+    for polygon in device.polygons:
+        if (polygon.layer, polygon.datatype) != MET1:
+            continue
+        (left, bottom), (right, upper) = polygon.bounding_box()
+        left, right = sorted((x + sign * left, x + sign * right))
+        shape = (left, y + bottom, right, y + upper)
+        (strips if upper - bottom > 1 else pads).append(shape)
+    return sorted(strips), sorted(pads)
+
+
+def centre(shape):
+    return snap((shape[0] + shape[2]) / 2)
+
+
+class Track:
+    def __init__(self, net, y, width):
+        self.net, self.y, self.width, self.xs = net, snap(y), width, []
+
+    def draw(self):
+        if self.xs:
+            half = self.width / 2
+            box(MET2, min(self.xs) - 0.25, self.y - half, max(self.xs) + 0.25, self.y + half)
+
+
+tracks = []
+
+
+def track(net, y, width):
+    tracks.append(Track(net, y, width))
+    return tracks[-1]
+
+
+def to_strip(strip, line):
+    x = centre(strip)
+    via1(x, line.y)
+    line.xs.append(x)
+
+
+def to_ring(x, line):
+    via1(x, line.y)
+    line.xs.append(x)
+
+
+def to_pad(pad, line):
+    x = centre(pad)
+    box(MET1, pad[0], min(pad[1], line.y - 0.16), pad[2], max(pad[3], line.y + 0.16))
+    via1(x, line.y)
+    line.xs.append(x)
+
+
+def strap(net, x, span=None):
+    ys = [line.y for line in tracks if line.net == net]
+    for line in tracks:
+        if line.net == net:
+            via2(x, line.y)
+            line.xs.append(x)
+    low, high = span or (min(ys), max(ys))
+    box(MET3, x - STRAP / 2, low - 0.2, x + STRAP / 2, high + 0.2)
+    label(net, MET3, x, (low + high) / 2)
+    return low, high
+
+
+def dummy(strips, pads, ring_side, y):
+    edges = strips + pads
+    left = min(shape[0] for shape in edges)
+    right = max(shape[2] for shape in edges)
+    box(MET1, left, min(shape[1] for shape in edges), right, max(shape[3] for shape in edges))
+    # A bridge as tall as the dummy makes wide metal with the ring (met1.3a in Magic).
+    box(MET1, min(left, ring_side), y - 0.25, max(right, ring_side), y + 0.25)
+
+
+def channel(gates, y, step):
+    return {net: track(net, y + step * (GATE_START + k * GATE_PITCH), GATE_TRACK)
+            for k, net in enumerate(gates)}
+
+
+# ----------------------------------------------------------------------------
+# NMOS rows
+# ----------------------------------------------------------------------------
+
+transconductor = load_unit("unit_gm")
+quad           = load_unit("unit_quad")
+pair           = load_unit("unit_pair")
+
+lane_inner = snap(len(TRANSCONDUCTOR_ROWS[0]) * pitch(transconductor) / 2 + LANE_START)
+lane_outer = lane_inner + LANE_PITCH
+ring_x = lane_outer + STRAP / 2 + RING_GAP
+
+row_ys = [0.0, ROW_PITCH, ROW_PITCH + BLOCK_PITCH, 2 * ROW_PITCH + BLOCK_PITCH]
+blocks = [(transconductor, TRANSCONDUCTOR_ROWS, TRANSCONDUCTOR_NETS, TRANSCONDUCTOR_TRACKS, ("GP", "GN")),
+          (quad, QUAD_ROWS, QUAD_NETS, QUAD_TRACKS, ("LP", "LN"))]
+
+# gate channels below, between and above the two rows of each block
+below, above = {}, {}
+for first in (0, 2):
+    gates = blocks[first // 2][4]
+    below[first] = channel(gates, row_ys[first], -1)
+    above[first] = below[first + 1] = channel(gates, row_ys[first], 1)
+    above[first + 1] = channel(gates, row_ys[first + 1], 1)
+
+for index, y in enumerate(row_ys):
+    device, rows, nets, offsets, _ = blocks[index // 2]
+    pattern = rows[index % 2]
+    spacing = pitch(device)
+    lines = {net: track(net, y + offset, SD_TRACK) for net, offset in offsets.items()}
+    for column, unit in enumerate(pattern):
+        x = (column - (len(pattern) - 1) / 2) * spacing
+        strips, pads = place(device, x, y)
+        if unit == "D":
+            dummy(strips, pads, math.copysign(ring_x, x), y)
+            continue
+        gate, middle, outer = nets[unit]
+        for number, strip in enumerate(strips):
+            to_strip(strip, lines[middle if number % 2 else outer])
+        for pad in pads:
+            to_pad(pad, above[index][gate] if pad[1] > y else below[index][gate])
+    # one implant over the row, else the units' implants are too close (nsdm.1)
+    (left, low), (right, high) = extent(device, NSDM)
+    half = (len(pattern) - 1) / 2 * spacing
+    box(NSDM, left - half, y + low, right + half, y + high)
+    if "VSS" in lines:
+        for side in (-1, 1):
+            to_ring(side * (ring_x + TAP_WIDTH / 2), lines["VSS"])
+
+# ----------------------------------------------------------------------------
+# Injection pair
+# ----------------------------------------------------------------------------
+
+# MP2 is MP1 mirrored about the axis, each in its own n-well with its source tap ring
+bar_y = row_ys[-1] + GATE_START + GATE_PITCH + RING_GAP + TAP_WIDTH / 2
+vdd_low = bar_y + TAP_WIDTH / 2 + TAP_WELL
+vdd_high = vdd_low + TAP_WIDTH + 2 * WELL_MARGIN
+diff_box = extent(pair, DIFF)
+ring_low = diff_box[0][1] - PAIR_RING
+ring_high = PAIR_TOP
+well_low = vdd_high + WELL_GAP
+pair_y = snap(well_low + WELL_MARGIN + TAP_WIDTH - ring_low)
+ring_half = diff_box[1][0] + PAIR_RING
+
+# MP2's gate line runs a pitch higher, so that the two crossing lines can pass
+for sign, source, drain, gate, step in ((-1, "TA", "P", "Q", 0.0), (1, "TB", "Q", "P", GATE_PITCH)):
+    x = sign * PAIR_OFFSET
+    strips, pads = place(pair, x, pair_y, mirror=sign > 0)
+    ring(x - ring_half, pair_y + ring_low, x + ring_half, pair_y + ring_high, NSDM)
+    outer = ring_half + TAP_WIDTH + WELL_MARGIN
+    box(NWELL, x - outer, pair_y + ring_low - TAP_WIDTH - WELL_MARGIN,
+        x + outer, pair_y + ring_high + TAP_WIDTH + WELL_MARGIN)
+    side = x + sign * (ring_half + TAP_WIDTH / 2)
+    label(source, MET1, side, pair_y)
+
+    lines = {source: track(source, pair_y + diff_box[0][1] + 1.0, SD_TRACK),
+             drain: track(drain, pair_y + diff_box[1][1] - 1.0, SD_TRACK)}
+    for number, strip in enumerate(strips):
+        to_strip(strip, lines[drain if number % 2 else source])
+    for side in (-1, 1):
+        to_ring(x + side * (ring_half + TAP_WIDTH / 2), lines[source])
+
+    pad_low = min(pad[1] for pad in pads)
+    box(MET1, pads[0][0], pad_low, pads[-1][2], pad_low + GATE_BAR)
+    gate_x = centre(pads[-1] if sign < 0 else pads[0])
+    gate_y = snap(pad_low + GATE_BAR / 2)
+    via1(gate_x, gate_y)
+    line = track(gate, gate_y + step, GATE_TRACK)
+    line.xs.append(gate_x)
+    box(MET2, gate_x - 0.16, gate_y - 0.16, gate_x + 0.16, line.y + 0.16)
+
+# ----------------------------------------------------------------------------
+# Straps, guard rings and supplies
+# ----------------------------------------------------------------------------
+
+pq_span = (min(line.y for line in tracks if line.net in ("P", "Q")),
+           max(line.y for line in tracks if line.net in ("P", "Q")))
+strap("P", -PQ_OFFSET, pq_span)
+strap("Q", PQ_OFFSET, pq_span)
+for sign, nets in ((-1, ("GP", "LP")), (1, ("GN", "LN"))):
+    for net in nets:
+        strap(net, sign * lane_inner)
+strap("OP", -lane_outer)
+strap("ON", lane_outer)
+
+for line in tracks:
+    line.draw()
+
+# VSS ring round both groups, with a bar between them
+ring_low_y = row_ys[0] - GATE_START - GATE_PITCH - RING_GAP
+ring_high_y = pair_y + ring_high + TAP_WIDTH + WELL_MARGIN + TAP_WELL
+ring(-ring_x, ring_low_y, ring_x, ring_high_y, PSDM)
+tap_bar(-ring_x, bar_y - TAP_WIDTH / 2, ring_x, bar_y + TAP_WIDTH / 2, PSDM)
+label("VSS", MET1, 0, ring_low_y - TAP_WIDTH / 2)
+
+# VDD n-well collector between the groups
+inset = TAP_WELL + WELL_MARGIN
+box(NWELL, -ring_x + TAP_WELL, vdd_low, ring_x - TAP_WELL, vdd_high)
+tap_bar(-ring_x + inset, vdd_low + WELL_MARGIN, ring_x - inset, vdd_high - WELL_MARGIN, NSDM)
+label("VDD", MET1, 0, (vdd_low + vdd_high) / 2)
+
+library.write_gds(OUTPUT)
