@@ -5,16 +5,19 @@
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical test gmid startup-check layout
+.PHONY: typical test gmid startup-check layout two-tone crossings
 
 # whole mixer at typical
-typical:
+typical: layout
 	signoff sim $(CONFIG) gain active wake --corner tt -j 3 --out build/typical
 
-# CI: unit tests, then the sign-off, whole
+# CI: unit tests, the drawn core, then each configuration signed off whole
 test:
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	$(MAKE) layout
+	signoff run signoff/clover_core.toml
+	signoff run signoff/clover_mix.toml
+	signoff run signoff/crossings.toml
 
 # sizing tables
 gmid:
@@ -28,3 +31,13 @@ startup-check:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
 	python3 layout/clover_core.py
+
+# transistor two-tone IIP3 at two levels 6 dB apart, recorded
+two-tone: layout
+	sh tools/record_runs.sh doc/notes/two-tone-runs.md "Two-tone runs" \
+	  signoff/clover_mix.toml two_tone --corner tt,ss_hot --at tone_mv=10,20 -j 4 --out build/two-tone
+
+# each block's shortest testbench at the crossing corners, recorded
+crossings: layout
+	sh tools/record_runs.sh doc/notes/crossings-runs.md "Crossing runs" \
+	  signoff/crossings.toml gain active latch cmfb tank startup wake -j 8 --out build/crossings

@@ -16,14 +16,21 @@ VRFN rfsn 0 pwl(0 0 10n 0 10.1n -50m 11n -50m 11.1n 0 410n 0 410.1n  50m 411n  5
 RRFP rfsp rfp 50
 RRFN rfsn rfn 50
 
-* quad gates from VBLO through 50 Ohm, deflection in VDEFL
+* quad gates from VBLO through 50 Ohm, LP up and LN down by VDEFL
 RLOP lop 0 50
 RLON lon 0 50
-ELO   lob  0 vblo 0 1
-VDEFL lob  lobp dc 0
-ELON  lobn 0 lob lobp 1
-RLP   lobp lp 50
-RLN   lobn ln 50
+ELO   lob  0   vblo 0    1
+VDEFL lobp lob dc   0
+ELON  lobn lob lob  lobp 1
+RLP   lobp lp  50
+RLN   lobn ln  50
+
+* TA and TB joined for the small-signal run only
+RJOIN ta tb 1T
+
+* test currents into P and Q
+ITP 0 p dc 0 ac 1
+ITQ 0 q dc 0 ac 1
 
 * IF load
 CIF ifp ifn 1p
@@ -36,7 +43,7 @@ xload   op on cmg cmg vcmref ibcm en vdd 0 clover_load
 xbuffer op on ifp ifn vbb vdd 0 clover_buffer
 xbias   en ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
 
-.save v(p) v(q) v(lp) v(ln) v(xbias.ref_res)
+.save v(p) v(q) v(xbias.ref_res)
 
 .control
 set num_threads=1
@@ -44,6 +51,8 @@ let rref = 3.625k
 let iref_design = 20u
 let gm_ratio = 0
 let dpq_worst = 0
+let g_diff = 0
+let g_common = 0
 
 foreach k 0 1
   if $k eq 0
@@ -53,6 +62,9 @@ foreach k 0 1
   end
   let dv = 0.3 * $k
   alter vdefl dc = $&dv
+
+  * TA and TB joined, as CTA and CTB join them at RF
+  alter rjoin = 5m
   op
 
   * bias check, no figure from a dead reference
@@ -62,16 +74,22 @@ foreach k 0 1
     quit 1
   end
 
-  * injection gm against the switch conductance at P
-  let gp = @m.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let g3 = @m.xcore.xm3.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xm3.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcore.xm3.msky130_fd_pr__nfet_01v8[gds]
-  let g4 = @m.xcore.xm4.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xm4.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcore.xm4.msky130_fd_pr__nfet_01v8[gds]
-  let ratio = gp / (g3 + g4)
+  * conductance at P, differential and common mode
+  alter @itq[acphase] = 180
+  ac lin 1 1e6 1e6
+  let g_diff = real(1 / v(p))
+  alter @itq[acphase] = 0
+  ac lin 1 1e6 1e6
+  let g_common = real(1 / v(p))
+
+  * the pair cancels g_diff only, so the ratio is gm_p / (g_sw + g_out)
+  let ratio = 1 - g_diff / g_common
   echo "gm_ratio_{$tag} = $&ratio"
   if $k eq 0
     let gm_ratio = ratio
   end
 
+  alter rjoin = 1T
   tran 20p 810n 0 20p
   let dpq = v(p) - v(q)
   meas tran dpq1 avg dpq from=390n to=410n

@@ -2,8 +2,8 @@ clover-mix IF offset under mismatch
 * ----------------------------------------------------------------------------
 * offset.sp    IF differential offset and quad current per side
 * ----------------------------------------------------------------------------
-
-.include ../cells/clover_mix.spice
+* The blocks are placed one by one, with 0 V sources at the core's pins,
+* because the extracted core keeps its port names but not its device names.
 
 * supply and enable
 VDD vdd 0 {vdd}
@@ -23,21 +23,54 @@ RLON losn lon 50
 CIF ifp ifn 1p
 RIF ifp ifn 10k
 
-xdut en rfp rfn lop lon ifp ifn vdd 0 clover_mix
+* macro, as in clover_mix
+xinputs rfp rfn lop lon gp gn lp_bias ln_bias vbg vblo 0 clover_inputs
+xcore   gp gn lp ln op_core on_core p q ta tb vdd 0 clover_core
+xtank   ta tb t 0 clover_tank
+xload   op on cmg cmg vcmref ibcm en vdd 0 clover_load
+xbuffer op on ifp ifn vbb vdd 0 clover_buffer
+xbias   en ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
 
-.save v(ifp) v(ifn) v(xdut.xbias.ref_res)
-.save @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]
+* quad gate deflection, 0 V during the transient
+VDEFLP lp      lp_bias dc 0
+VDEFLN ln_bias ln      dc 0
+
+* core pin currents
+VIOP op op_core dc 0
+VION on on_core dc 0
+
+.save i(viop) i(vion) v(ifp) v(ifn) v(xbias.ref_res)
 
 .control
 set num_threads=1
 let rref = 3.625k
 let iref_design = 20u
 let iquad_design = 0.48m
+let iqp = 0
+let iqq = 0
+
+* LP 0.3 V above VBLO and LN 0.3 V below, so OP carries M3 alone and ON M5 alone
+alter vdeflp dc = 0.3
+alter vdefln dc = 0.3
+op
+
+* bias check, no figure from a dead reference
+let iref = v(xbias.ref_res) / rref
+if iref < 0.5 * iref_design
+  echo "offset: reference current below half its design value, no figure"
+  quit 1
+end
+
+* quad current per side, measured with the gates deflected
+let iqp = i(viop)
+let iqq = i(vion)
+
+alter vdeflp dc = 0
+alter vdefln dc = 0
 tran 10p 170n 0 10p
 
 * bias check, no figure from a dead reference
-meas tran vref avg v(xdut.xbias.ref_res) from=150n to=170n
+meas tran vref avg v(xbias.ref_res) from=150n to=170n
 let iref = vref / rref
 if iref < 0.5 * iref_design
   echo "offset: reference current below half its design value, no figure"
@@ -46,11 +79,7 @@ end
 
 * 49 LO periods from 150 ns
 let vif = v(ifp) - v(ifn)
-let quad_p = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
-let quad_q = @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]
 meas tran vos avg vif from=150n to=170n
-meas tran iqp avg quad_p from=150n to=170n
-meas tran iqq avg quad_q from=150n to=170n
 
 let vos_mv = vos * 1e3
 let iquad_p_ma = iqp * 1e3

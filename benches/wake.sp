@@ -23,14 +23,22 @@ RLON losn lon 50
 CIF ifp ifn 1p
 RIF ifp ifn 10k
 
-xdut en rfp rfn lop lon ifp ifn vdd 0 clover_mix
+* macro, as in clover_mix
+xinputs rfp rfn lop lon gp gn lp ln vbg vblo 0 clover_inputs
+xcore   gp gn lp ln op_core on_core p q ta tb vdd vss_core clover_core
+xtank   ta tb t 0 clover_tank
+xload   op on cmg cmg vcmref ibcm en vdd 0 clover_load
+xbuffer op on ifp ifn vbb vdd 0 clover_buffer
+xbias   en ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
 
-.save i(vdd) v(ifp) v(ifn) v(xdut.xbias.ref_res)
-.save @m.xdut.xbias.xm13a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm13b.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xbuffer.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbuffer.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
+* core pin currents
+VIVSS vss_core 0       dc 0
+VIOP  op       op_core dc 0
+VION  on       on_core dc 0
+
+.save i(vdd) i(vivss) i(viop) i(vion) v(ifp) v(ifn) v(xbias.ref_res)
+.save @m.xbias.xm13a.msky130_fd_pr__pfet_01v8[id] @m.xbias.xm13b.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbuffer.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbuffer.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -45,14 +53,14 @@ tran 10.204082p 1020n 0 10.204082p
 * tracked quantities
 let supply = -i(vdd)
 let if_cm = (v(ifp) + v(ifn)) / 2
-let iref = v(xdut.xbias.ref_res) / rref
-let m13a = abs(@m.xdut.xbias.xm13a.msky130_fd_pr__pfet_01v8[id])
-let m13b = abs(@m.xdut.xbias.xm13b.msky130_fd_pr__pfet_01v8[id])
-let gm_pair = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]
-let quad_p = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id]
-let quad_q = @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]
-let buffer = @m.xdut.xbuffer.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbuffer.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
-linearize supply if_cm iref m13a m13b gm_pair quad_p quad_q buffer
+let iref = v(xbias.ref_res) / rref
+let m13a = abs(@m.xbias.xm13a.msky130_fd_pr__pfet_01v8[id])
+let m13b = abs(@m.xbias.xm13b.msky130_fd_pr__pfet_01v8[id])
+let gm_pair = i(vivss)
+let quad_op = i(viop)
+let quad_on = i(vion)
+let buffer = @m.xbuffer.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xbuffer.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
+linearize supply if_cm iref m13a m13b gm_pair quad_op quad_on buffer
 
 * one-period moving average, window end times in tw
 let n = length(time)
@@ -64,7 +72,7 @@ let nw = length(tw)
 let t_latest = 0
 
 * each current within 2% of its own final value
-foreach sig supply iref m13a m13b gm_pair quad_p quad_q buffer
+foreach sig supply iref m13a m13b gm_pair quad_op quad_on buffer
   let run = integ($sig)
   let avg = (run[np, n - 1] - run[0, n - 1 - np]) / tlo
   let final_$sig = mean(avg[nw - nlast, nw - 1])

@@ -59,7 +59,7 @@ XMCAS VBG   VBLO rep_d VSS sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=100 ad=116 as
 * VBLO
 * ----------------------------------------------------------------------------
 XMLO VBLO VBLO lo_s VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 7.5 uA/um, the density of a quad switch
-XRLO lo_s VSS VSS sky130_fd_pr__res_high_po w=1 l=16 $ 5.8 kOhm puts P near 0.34 V at tt, so the quad drains have room below OP
+XRLO lo_s VSS VSS sky130_fd_pr__res_high_po w=1 l=13   $ 4.7 kOhm sets P 0.1 V below its first value, so the quad drains have room under OP and M13 over T
 
 * ----------------------------------------------------------------------------
 * VCMREF

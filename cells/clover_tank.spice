@@ -9,9 +9,9 @@ XCTA TA T sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, 22 Ohm at 2.45 GHz, keeps
 XCTB TB T sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ as CTA
 
 * LT, lumped with Q = 10 at 4.9 GHz
-* 1.3 nH puts the peak at T about 2% above 4.9 GHz at tt on the schematic,
-* so that the extracted core's 22 fF on each of TA and TB brings it near.
-LT  T  LTR 1.3n
-RLT LTR VSS 4.0
+* 1.33 nH centres the peak at T between the corners and crossings with the
+* core extracted (4.62 to 5.20 GHz), about 1.5% above 4.9 GHz at tt.
+LT  T  LTR 1.33n
+RLT LTR VSS 4.1
 
 .ends clover_tank

@@ -7,7 +7,7 @@ import argparse
 import math
 import sys
 
-from fft import ToneError, read_wrdata, tone
+from fft import ZERO_FLOOR, ToneError, read_wrdata, tone
 
 SOURCE_OHMS = 100.0
 
@@ -21,18 +21,26 @@ def products(low, high):
     return 2 * low - high, 2 * high - low
 
 
-def amplitudes(columns, vector, low, high, start, stop):
-    """Fundamental amplitudes and the larger third-order product of one column."""
+def fundamentals(columns, vector, low, high, start, stop):
+    """Mean amplitude of the two tones of one column."""
     if vector not in columns:
         raise ToneError(f"no column '{vector}' in header ({' '.join(columns)})")
     time, values = columns["time"], columns[vector]
-    fundamental = [abs(tone(time, values, freq, start, stop)) for freq in (low, high)]
+    found = [abs(tone(time, values, freq, start, stop)) for freq in (low, high)]
+    if min(found) <= ZERO_FLOOR * float(max(abs(values))):
+        raise ToneError(f"'{vector}' lacks one of its two tones")
+    return sum(found) / 2
+
+
+def amplitudes(columns, vector, low, high, start, stop):
+    """Mean tone amplitude and the larger third-order product of one column."""
+    fundamental = fundamentals(columns, vector, low, high, start, stop)
+    time, values = columns["time"], columns[vector]
     third = [abs(tone(time, values, freq, start, stop)) for freq in products(low, high)]
-    if min(fundamental) <= 0:
-        raise ToneError(f"'{vector}' has no fundamental tone")
-    if max(third) <= 0:
-        raise ToneError(f"'{vector}' has no third-order product to read")
-    return sum(fundamental) / 2, max(third)
+    # A product in rounding noise would give a huge but finite intercept.
+    if max(third) <= ZERO_FLOOR * float(max(abs(values))):
+        raise ToneError(f"'{vector}' has no third-order product above rounding noise")
+    return fundamental, max(third)
 
 
 def intercept_dbm(tone_volts, fundamental, third):
@@ -71,7 +79,7 @@ def main(argv=None):
 
     try:
         columns = read_wrdata(args.file)
-        tone_in, _ = amplitudes(columns, args.input, *args.rf, args.start, args.stop)
+        tone_in = fundamentals(columns, args.input, *args.rf, args.start, args.stop)
         fundamental, third = amplitudes(columns, args.out, *args.intermediate, args.start, args.stop)
         lines = [("tone_in_mv", tone_in * 1e3), ("tone_out_mv", fundamental * 1e3),
                  ("im3_out_mv", third * 1e3), ("im3_dbc", 20 * math.log10(fundamental / third)),
