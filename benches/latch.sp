@@ -53,6 +53,7 @@ let gm_ratio = 0
 let dpq_worst = 0
 let g_diff = 0
 let g_common = 0
+let split = 0
 
 foreach k 0 1
   if $k eq 0
@@ -73,6 +74,7 @@ foreach k 0 1
     echo "latch: reference current below half its design value, no figure"
     quit 1
   end
+  let split = abs(v(p) - v(q))
 
   * conductance at P, differential and common mode
   alter @itq[acphase] = 180
@@ -82,8 +84,15 @@ foreach k 0 1
   ac lin 1 1e6 1e6
   let g_common = real(1 / v(p))
 
-  * the pair cancels g_diff only, so the ratio is gm_p / (g_sw + g_out)
+  * the pair acts in differential mode only, so the ratio is (gm_p - gds_p) / (g_sw + g_out)
   let ratio = 1 - g_diff / g_common
+
+  * A pair that latches with its tails joined leaves P and Q apart, and the
+  * small-signal ratio there means nothing, so it is given as 1.
+  if split > 10m
+    echo "latch: P and Q apart with TA and TB joined, pair latched"
+    let ratio = 1
+  end
   echo "gm_ratio_{$tag} = $&ratio"
   if $k eq 0
     let gm_ratio = ratio

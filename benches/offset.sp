@@ -49,9 +49,11 @@ let iquad_design = 0.48m
 let iqp = 0
 let iqq = 0
 
-* LP 0.3 V above VBLO and LN 0.3 V below, so OP carries M3 alone and ON M5 alone
-alter vdeflp dc = 0.3
-alter vdefln dc = 0.3
+* LP 0.2 V above VBLO and LN 0.2 V below, so OP carries M3 alone and ON M5
+* alone. At 0.2 V the tails, and with them M1's drain current, sit within 2%
+* of their LO-running values; 0.3 V read 8% high and 0.15 V 3% low at tt.
+alter vdeflp dc = 0.2
+alter vdefln dc = 0.2
 op
 
 * bias check, no figure from a dead reference

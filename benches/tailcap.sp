@@ -33,7 +33,8 @@ ITQ 0 xdut.q dc 0 ac 0
 set num_threads=1
 let rref = 3.625k
 let iref_design = 20u
-let omega = 2 * pi * 100e6
+let f_test = 2.46e9
+let omega = 2 * pi * f_test
 let cp_ff = 0
 let cq_ff = 0
 op
@@ -45,17 +46,20 @@ if iref < 0.5 * iref_design
   quit 1
 end
 
-* Im(Y) / omega at each node
-ac lin 1 100e6 100e6
+* Im(Y) / omega at each node, read at the RF. Below about 1 GHz it also holds
+* the CMFB loop through the quad, M1's gate bias network and the pair's tail
+* pole, and it turns negative under 60 MHz.
+ac lin 1 $&f_test $&f_test
 let cp_ff = imag(1 / v(xdut.p)) / omega * 1e15
 
 alter @itp[acmag] = 0
 alter @itq[acmag] = 1
-ac lin 1 100e6 100e6
+ac lin 1 $&f_test $&f_test
 let cq_ff = imag(1 / v(xdut.q)) / omega * 1e15
 
 echo "cp_ff = $&cp_ff"
 echo "cq_ff = $&cq_ff"
+echo "sim_time_ns = 0"
 rusage time
 .endc
 .end

@@ -40,8 +40,8 @@ XMSTART5 sense   en_b  VSS     VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad
 * rises. XMND sets that slew rate.
 XMND  pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=40  L=1 nf=5  ad=11.6   as=11.6   pd=82.9    ps=82.9    $ 5 x XMN1, 100 uA slews the pbias gates
 XMPD  pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=1 nf=10 ad=34.8   as=34.8   pd=245.8   ps=245.8   $ 10 uA per 12 um finger, gm/ID 11
-XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=864 L=1 nf=72 ad=250.56 as=250.56 pd=1769.76 ps=1769.76 $ 0.72 mA, 0.83 uA/um keeps Vsd 0.25 V in saturation
-XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=864 L=1 nf=72 ad=250.56 as=250.56 pd=1769.76 ps=1769.76 $ as XM13A
+XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=257.52 as=257.52 pd=1818.92 ps=1818.92 $ 0.74 mA, 0.83 uA/um keeps Vsd 0.25 V in saturation; 74 fingers centre the quad current on 0.48 mA with the core extracted
+XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=257.52 as=257.52 pd=1818.92 ps=1818.92 $ as XM13A
 XMFG  VBG   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=360 L=1 nf=30 ad=104.4  as=104.4  pd=737.4   ps=737.4   $ 0.3 mA into the replica
 XMFL  VBLO  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=72  L=1 nf=6  ad=20.88  as=20.88  pd=147.48  ps=147.48  $ 60 uA into XMLO
 XMFCA cm_a  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=12  L=1 nf=1  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ 10 uA into XMCMA

@@ -16,7 +16,7 @@ XM5  ON LP Q VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.
 XM6  OP LN Q VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ as M3
 
 * injection pair, each on its own source so that it cannot latch at DC
-XMP1 P  Q  TA TA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 0.72 mA, 15 uA/um: gm/ID 4 (lvt L 0.35 table), gm_p/g_sw 0.46 at tt and 0.52 at ss -40 C
+XMP1 P  Q  TA TA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 0.72 mA, 15 uA/um: gm/ID 4 (lvt L 0.35 table), 0.33 of the conductance at P at tt, 0.42 at ss -40 C
 XMP2 Q  P  TB TB sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ as MP1
 
 .ends clover_core

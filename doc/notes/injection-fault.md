@@ -19,6 +19,15 @@ could regenerate at RF. The design is not weakened to make the fault visible.
 Handling
 --------
 
-The same patch is entered a second time against latch_margin, which it fails
-at three corners, worst at ss_cold (0.71 against 0.6). The entry against no_oscillation stays in the configuration and
-is listed in signoff/pending.
+The same patch was entered a second time against latch_margin, which it
+failed at ss_cold (0.71 against 0.6). That catch came from the latch
+testbench before its gate-drive fix (latch testbench note), which held LN at
+0 V at balance.
+
+With the core drawn the patch changes the layout script as well as the
+schematic (8 um fingers for MP1 and MP2, W 96 um), so that LVS still
+matches and the rows run on the extracted wide pair. With the fixed testbench
+the ratio with the fault is 0.57 at most, at ss_cold on the extracted core,
+under 0.6, so neither entry catches it. Both stay in the configuration and in
+signoff/pending as listed misses. The tank capacitor slip (tank_cap_short) is
+the circuit fault that is caught, by tank_peak at every corner.

@@ -21,3 +21,8 @@ M1 and M2 moved to L = 0.25 um, whose output resistance is 2.4 times higher,
 so the quad current moves far less between the LO-static and LO-running
 states. latch_margin is now at most 0.52, at ss_cold (sign-off run at commit
 37258d0, schematic, all five corners).
+
+The figures in this note came from the latch testbench before its gate-drive
+fix (latch testbench note). With LN held at 0 V at "balance", only one switch
+conducted on each side, so every ratio here reads high. The move of M1 and M2
+to L = 0.25 um stands on its own merit (quad current note).

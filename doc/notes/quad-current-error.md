@@ -33,3 +33,36 @@ buffer sinks were also cut from 0.3 to 0.24 mA per side.
 After the fix the 30-sample run at tt gives a 3-sigma quad current error of
 23.6% and 23.0% (P and Q sides) and an active current of 3.48 mA (sign-off
 run at commit a93374f, schematic).
+
+With the core extracted
+-----------------------
+
+The extracted core has no device names, so the quad current per side is now
+read at the core's OP and ON pins at a DC operating point with the quad
+gates deflected (LP above VBLO and LN below by the same step), where OP
+carries M3 alone and ON M5 alone. A 0.3 V step lifted the tails and read 8%
+above the LO-running current at tt, and 0.15 V read 3% below, so the step is
+0.2 V.
+
+The first sign-off run on the extracted core (make test at commit d8bc682
+with the port-level testbenches, 0.3 V step) gave 40.6% against the 30% limit:
+a mean 14% high and 3 sigma of 26.5%. signoff judges mean plus or minus
+3 sigma. Over 100 samples at tt (signoff sim, 0.15 V step) the sigma was
+7.5% extracted against 6.2% on the schematic. The kit's threshold mismatch
+scales with 1/sqrt(W L) times a width factor that is 6% larger for a 4 um
+finger than for the 96 um device, which explains part of the rise. The
+extracted mean was also 5% higher.
+
+Two changes were tried:
+
+- M13A and M13B went from 72 to 74 fingers (0.74 mA each), which takes
+  0.02 mA from each tail and centres the quad current on 0.48 mA (0.481 mA
+  at tt from the active testbench). With the 0.2 V step the row read 28.4%
+  and 28.4% (P and Q, signoff sim at tt, 30 samples, extracted). This was
+  kept.
+- A 1:2 replica (48 um, 0.6 mA, with XMCAS and XMFG doubled) gave 24.6%, but
+  raised the active current to 3.79 mA and the wake-up time at tt from 234 to
+  277 ns, because XMFG doubles its share of the pbias gate. It was dropped,
+  because it spends the margin of two specification rows on a project row.
+
+The row is met with 1.6 points to spare on the fixed 30-sample set.
