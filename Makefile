@@ -5,7 +5,7 @@
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical test gmid startup-check layout two-tone crossings
+.PHONY: typical test gmid startup-check layout layout-png two-tone crossings
 
 # whole mixer at typical
 typical: layout
@@ -31,6 +31,10 @@ startup-check:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
 	python3 layout/clover_core.py
+
+# picture of the drawn core for the docs
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/gds/clover_core.gds doc/img/clover_core_layout.png
 
 # transistor two-tone IIP3 at two levels 6 dB apart, recorded
 two-tone: layout

@@ -8,8 +8,9 @@ clover-mix design review findings
 The findings below come from the design review of the plan, held before
 design work began. Each was worked as a concrete case and the plan was
 changed. In this project each finding is held by a testbench or a recorded
-run. Status gives the state of the schematic in the sign-off run at commit
-37258d0 (schematic, all five corners).
+run. Status gives the state in the sign-off run of ``make test`` at commit
+5422231, with the core drawn and extracted and the other blocks schematic,
+at all five corners.
 
 The findings of the plan review are listed in the following table.
 
@@ -32,7 +33,7 @@ The findings of the plan review are listed in the following table.
        below 0.6 at balance, T at most 1.35 V.
      - latch_margin and m13_headroom (M13 Vsd at the ripple peak on TA),
        gain and osc at every corner
-     - met
+     - met: at most 0.42 and at least 413 mV
    * - 2
      - With AC-coupled quad gates a static deflection decays, and a
        latched pair settles to a static offset, so peak-to-peak ripple
@@ -41,7 +42,7 @@ The findings of the plan review are listed in the following table.
      - Two opposite RF kicks in ``osc``, with the settled P - Q and IF
        steps folded into ripple_mv; full deflection moved to ``latch``.
      - no_oscillation, latch_settle, the planted wide-pair fault
-     - met; fault not caught by no_oscillation (section 3)
+     - met; the wide-pair fault is caught by neither row (section 4)
    * - 3
      - A dead reference passes bias_startup, wake_up and active_current,
        because a circuit that draws nothing settles at once.
@@ -49,7 +50,8 @@ The findings of the plan review are listed in the following table.
      - Floors at half the design reference and supply current, else 1e6;
        every operating-point testbench checks the reference first.
      - ``make startup-check``, recorded in the start-up check note
-     - met, 1e6 at all five corners
+     - met, 1e6 at all five corners (make startup-check at commit 5422231,
+       core extracted)
    * - 4
      - With pfet_01v8 loads the CMFB input pair has 0.09 V down to
        -0.01 V of Vds at ss, -40 C.
@@ -64,8 +66,9 @@ The findings of the plan review are listed in the following table.
      - moderate
      - Follower nfet_01v8_lvt with body on source, 1 pF LO coupling,
        C_P at most 0.3 pF, gain budget 17.8 dB.
-     - conversion_gain at every corner
-     - met on the schematic; extraction not run
+     - conversion_gain at every corner, tail_capacitance_p and _q
+     - gain met, 18.6 dB at ss_hot extracted; C_P 357 fF, over the 0.3 pF
+       budget and pending (tail capacitance note)
    * - 6
      - A 1:20 VBG replica gives 20% quad current sigma, and at -2 sigma
        the pair latches.
@@ -73,8 +76,9 @@ The findings of the plan review are listed in the following table.
      - VBG replica with M1's L and drain voltage, 60% share, quad current
        within 30% at 3 sigma.
      - quad_current_p, quad_current_q over the 30 offset samples, and
-       quad_share (quad current against 40% of M1) at every corner
-     - met
+       quad_share (quad current against 40% of the transconductor) at every
+       corner
+     - met, 28.4% at 3 sigma about the mean with the core extracted
    * - 7
      - The IIP3 model left out the quad, which starves before the
        transconductor bends.
@@ -94,7 +98,8 @@ The findings of the plan review are listed in the following table.
 ============================
 
 Two further cases were found by reading the plan. Each was run on the
-shortest testbench that could show it.
+shortest testbench that could show it. They are numbered S1 and S2, apart
+from the numbers of the review of the first landing.
 
 The cases of the second review are listed in the following table.
 
@@ -108,7 +113,7 @@ The cases of the second review are listed in the following table.
      - Fix
      - Covered by
      - Status
-   * - 9
+   * - S1
      - With one M13 feeding a shared source T, EN turns M13 on while the
        gate networks still hold M1 and M2 low; P and Q rise, the quad cuts
        off and any mismatch latches the pair, losing 6 dB of gain while
@@ -121,7 +126,7 @@ The cases of the second review are listed in the following table.
        5 mismatch samples)
      - fixed; a copy with the sources shorted did not latch either
        (section 3)
-   * - 10
+   * - S2
      - The CMFB makes the loads supply whatever M13 does not, so supply
        current and IF common mode settle while M13 and the quad current
        are still off by 10% to 15%.
@@ -132,17 +137,80 @@ The cases of the second review are listed in the following table.
      - wake_up
      - fixed; the quad settles after the supply current
 
-3. Notes on the runs
+3. Review of the first landing
+==============================
+
+The landed schematic was read block by block and run on testbenches outside
+the project. The findings below are held by the rows and runs named in the
+table. Status is from the sign-off run of ``make test`` at commit 5422231
+(core extracted) unless a note is named.
+
+The findings of the review of the first landing are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 9
+     - IIP3 about -10.1 dBm at ss_hot and -7.5 dBm at tt, made at the load
+       node, where ML1 and ML2 (gm/ID 3.5, Vdsat 0.5 V) had 0.56 V at 1.62 V.
+     - serious
+     - ML1, ML2 at W 240, L 1; buffer sinks at W 32 and followers at W 40;
+       P lowered by a shorter XRLO, so that the quad has room under OP.
+     - ``make two-tone`` at tt and ss_hot, two levels 6 dB apart, recorded
+       in the two-tone notes
+     - met: -6.6 dBm at ss_hot, -5.7 dBm at tt (schematic); extracted in the
+       two-tone runs note
+   * - 10
+     - The tank peaked at 4.58 GHz at tt and 4.20 GHz at sf, 1.62 V, 105 C,
+       against 4.9 GHz.
+     - moderate
+     - LT retuned to 1.33 nH with Q 10 at 4.9 GHz (4.1 Ohm).
+     - ``tank`` testbench, tank_peak and crossing_tank_peak
+     - met: 4.635 to 5.15 GHz at the corners, 4.56 to 5.15 GHz at the
+       crossings, extracted
+   * - 11
+     - Gain of 15.5 dB at fs, 1.62 V, 105 C, and M13A headroom 249.8 mV at sf,
+       1.62 V, 105 C.
+     - moderate
+     - P lowered about 0.1 V (XRLO 13 um), which also mended a second case
+       found in the crossing run (ss with low resistors, 1.62 V, 105 C).
+     - ``signoff/crossings.toml``, seven crossing corners, run whole by CI
+     - met: gain at least 17.6 dB, headroom at least 301 mV
+   * - 12
+     - Wake-up 408 ns at ss_cold, with the IF common mode last to settle.
+     - moderate
+     - None required; the smaller load gate (W 240, L 1) settles faster.
+     - wake_up at every corner, crossing_wake_up
+     - met: 388 ns at ss_cold, 350 ns at the crossings, extracted
+   * - 13
+     - The wide-pair fault cannot fail no_oscillation.
+     - minor
+     - Kept as a listed miss. The catch by latch_margin was lost once the
+       latch testbench's gate drive was mended (latch testbench note), and a
+       tank capacitor slip was added as the caught circuit fault.
+     - the three circuit fault entries
+     - wide pair missed by both rows, pending; tank_cap_short caught by
+       tank_peak at every corner
+
+4. Notes on the runs
 ====================
 
-The shared-source copy of case 9 was run once outside CI, on commit e0e0cf9,
+The shared-source copy of case S1 was run once outside CI, on commit e0e0cf9,
 with TA and TB joined and a single tank capacitor: ``enable`` at tt, ss_cold
 and ff_cold with 5 mismatch samples each. Gain stayed between 19.7 and 21.6 dB and P - Q below
 6 mV, so the latch did not appear with this sizing (gm_p / g_sw at most 0.52
 at balance). The split sources were kept because they remove the DC loop for
 every sizing.
 
-Case 10 was seen in the wake testbench: at tt the supply current settles
+Case S2 was seen in the wake testbench: at tt the supply current settles
 35 ns before the quad current per side (212 ns against 247 ns), and at
 ss_hot the quad current is the last of all tracked quantities to settle
 (sign-off run at commit a93374f, schematic).
@@ -150,6 +218,7 @@ ss_hot the quad current is the last of all tracked quantities to settle
 The planted fault that draws MP1 and MP2 twice as wide is not caught by
 no_oscillation. With each injection device on its own current source the
 pair has no DC loop, and the doubled width raises gm_p by only about a third
-at the pair's overdrive, so the LO-static ripple stays in the microvolts. The
-fault is caught by latch_margin at ss_cold. Both entries are kept, and the
-first is listed as pending.
+at the pair's overdrive, so the LO-static ripple stays in the microvolts. It
+was caught by latch_margin at ss_cold only while the latch testbench held LN
+at 0 V at balance. With the gate drive mended the ratio with the fault is at
+most 0.57, so both entries are listed as pending misses.

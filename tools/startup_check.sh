@@ -23,11 +23,23 @@ if [ "$removed" -eq 0 ]; then
 fi
 mv "$bias.new" "$bias"
 
+# the drawn core, which the configuration simulates extracted
+( cd "$copy" && make layout ) > "$copy-layout.log" 2>&1 || {
+  echo "startup-check: the core layout did not build in the copy, see $copy-layout.log" >&2
+  exit 1
+}
+
 # both benches at every corner
 ( cd "$copy" && signoff sim "$config" startup wake --corner "$corners" -j 4 --out build/nostart ) > "$copy.log" 2>&1 || true
 lines=$(grep -E '^(startup|wake) [a-z_]+:' "$copy.log" || true)
 if [ -z "$lines" ]; then
   echo "startup-check: signoff sim printed no bench line, see $copy.log" >&2
+  exit 1
+fi
+
+# a run that gave no figure is a failed check, not a record
+if echo "$lines" | grep -v -E '(settle_ns|t_wake_ns)=' >/dev/null; then
+  echo "startup-check: a run gave no settle_ns or t_wake_ns, see $copy.log" >&2
   exit 1
 fi
 

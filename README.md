@@ -38,6 +38,12 @@ The blocks are SPICE subcircuits in `cells/`, one a file:
 `clover_core`, `clover_inputs`, `clover_tank`, `clover_load`,
 `clover_buffer` and `clover_bias`, with `clover_mix` (the macro) and
 `clover_mix_open` (the CMFB loop brought out as CMO and CMG) above them.
+The core is drawn by one gdstk script (`layout/clover_core.py`) from unit
+devices that the kit's generator writes in Magic: M1 and M2 interdigitated
+ABBA with dummies, the quad common-centroid, and MP1 and MP2 mirrored about
+the axis, each in its own n-well on its own source. Its extracted netlist
+replaces the schematic in every transistor row. The other blocks stay
+schematic.
 
 ## 2. Pins
 
@@ -54,53 +60,87 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-The figures below are from `signoff run signoff/clover_mix.toml` at commit 37258d0
-(build/signoff/clover_mix/spec/table.md of that run, which ended SIGNOFF OPEN). Every
-transistor figure comes from the schematic with junction areas and estimated wire loads,
-at the worst of the five corners unless the row names one corner. No layout has been
-extracted yet, and the model rows are not measured because the model is not built.
-Open items are listed in `signoff/pending`.
+The figures below are from the sign-off run of `make test` at commit 5422231
+(`build/signoff/*/spec/table.md` of that run), which ended SIGNOFF PASS for
+`clover_core.toml` and `crossings.toml` and SIGNOFF OPEN for
+`clover_mix.toml`. In every transistor row the core is the netlist that Magic
+extracted from the drawn layout, with capacitance, and the other blocks are
+schematics with junction areas and estimated wire loads. Each figure is the
+worst of the five corners unless the row names one corner. The model rows are
+not measured because the model is not built. Open items are listed in
+`signoff/pending`.
+
+The rows of `signoff/clover_mix.toml` are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where | Source and status |
 |-----|-------|-------|------|-------|-------------------|
-| conversion_gain_typical | at least 12 | 20.161 | dB | tt | schematic, met |
-| conversion_gain | at least 12 | 17.798 | dB | ss_hot | schematic, met |
-| wake_up | at most 500 | 408.07 | ns | ss_cold | schematic, met |
-| powerdown_current | at most 2 | 0.2156 | uA | ff_hot | schematic, met |
-| active_current | at most 4 | 3.4784 | mA | tt | schematic, met |
-| no_oscillation | at most 1 | 0.0025961 | mV | ss_hot | schematic, met |
-| cmfb_phase_margin | at least 55 | 64.236 | deg | ff_cold | schematic, met |
-| bias_startup | at most 500 | 47.593 | ns | ss_hot | schematic, met |
+| conversion_gain_typical | at least 12 | 19.695 | dB | tt | extracted core, met |
+| conversion_gain | at least 12 | 18.584 | dB | ss_hot | extracted core, met |
+| wake_up | at most 500 | 388.14 | ns | ss_cold | extracted core, met |
+| powerdown_current | at most 2 | 0.2166 | uA | ff_hot | extracted core, met |
+| active_current | at most 4 | 3.4901 | mA | tt | extracted core, met |
+| no_oscillation | at most 1 | 0.0026947 | mV | ss_hot | extracted core, met |
+| cmfb_phase_margin | at least 55 | 70.65 | deg | ff_hot | extracted core, met |
+| bias_startup | at most 500 | 47.385 | ns | ss_hot | extracted core, met |
 | iip3 | at least -10 | - | dBm | - | model not built yet, not measured |
 | noise_figure | at most 14 | - | dB | - | model not built yet, not measured |
 | model_agreement | at most 1 | - | dB | - | model not built yet, not measured |
-| offset_sigma (stretch) | at most 10 | 7.7579 | mV | tt, sigma of 30 samples | schematic, met (stretch) |
+| offset_sigma (stretch) | at most 10 | 10.9 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
 | noise_figure_typical (stretch) | at most 11 | - | dB | - | model not built yet, not measured |
-| latch_margin (project) | at most 0.6 | 0.52374 | - | ss_cold | schematic, met |
-| latch_settle (project) | at most 1 | 0.0082005 | mV | ss_hot | schematic, met |
-| m13_headroom (project) | at least 250 | 299.23 | mV | ss_hot | schematic, met |
-| quad_share (project) | at least -30, at most 30 | 6.2032 | % | ss_cold | schematic, met |
-| quad_current_p (project) | at most 30 | 23.617 | % | tt, 3sigma of 30 samples | schematic, met |
-| quad_current_q (project) | at most 30 | 23.01 | % | tt, 3sigma of 30 samples | schematic, met |
-| enable_gain (project) | at least 12 | 19.985 | dB | tt sample 2 | schematic, met |
-| enable_balance (project) | at most 50 | 2.7172 | mV | tt sample 2 | schematic, met |
+| latch_margin (project) | at most 0.6 | 0.4165 | - | ss_cold | extracted core, met |
+| latch_settle (project) | at most 1 | 0.0094359 | mV | ss_hot | extracted core, met |
+| m13_headroom (project) | at least 250 | 413.22 | mV | ss_hot | extracted core, met |
+| quad_share (project) | at least -30, at most 30 | -4.1112 | % | ss_hot | extracted core, met |
+| quad_current_p (project) | at most 30 | 28.379 | % | tt, mean plus 3 sigma of 30 samples | extracted core, met |
+| quad_current_q (project) | at most 30 | 28.429 | % | tt, mean plus 3 sigma of 30 samples | extracted core, met |
+| enable_gain (project) | at least 12 | 19.422 | dB | tt sample 4 | extracted core, met |
+| enable_balance (project) | at most 50 | 9.7117 | mV | tt sample 3 | extracted core, met |
+| tank_peak (project) | 4.41 to 5.39 | 4.635 to 5.15 | GHz | ss_hot, ff_cold | extracted core, met |
+| tail_capacitance_p (project) | at most 300 | 356.66 | fF | ss_cold | extracted core, unmet, pending |
+| tail_capacitance_q (project) | at most 300 | 356.27 | fF | ss_cold | extracted core, unmet, pending |
+
+The drawn core alone (`signoff/clover_core.toml`, kind analog) is DRC clean in
+KLayout and Magic, matches its schematic in netgen (8 devices, 12 ports),
+covers 30.7 um by 38.3 um (1176 um2) and adds 202 fF of wiring capacitance.
+Its one locked row, core_conversion_gain, is 18.584 dB at worst (ss_hot).
+The rows of `signoff/crossings.toml`, at seven crossing corners with the core
+extracted, are listed in the following table.
+
+| Row | Limit | Worst | Unit | Where |
+|-----|-------|-------|------|-------|
+| crossing_gain | at least 12 | 17.574 | dB | ff, 1.62 V, 105 C, low R and C |
+| crossing_wake_up | at most 500 | 350.31 | ns | sf, 1.62 V, -40 C |
+| crossing_m13_headroom | at least 250 | 301.46 | mV | ss, 1.62 V, 105 C, low R and C |
+| crossing_latch_margin | at most 0.6 | 0.3569 | - | fs, 1.62 V, -40 C |
+| crossing_cmfb_phase_margin | at least 55 | 72.459 | deg | ff, 1.62 V, 105 C, low R and C |
+| crossing_tank_peak | 4.41 to 5.39 | 4.56 to 5.15 | GHz | ss, 1.62 V, 105 C, low R and C; ff, 1.98 V, -40 C, high R and C |
+
+The transistor two-tone IIP3 from `make two-tone` (extracted core, commit
+5422231, recorded in `doc/notes/two-tone-runs.md`) is -4.9 dBm at tt and
+-5.9 dBm (10 mV per tone) and -6.2 dBm (20 mV per tone) at ss_hot, against
+the -8 dBm that the design carries for the model's -10 dBm row.
+
+![clover_core layout](doc/img/clover_core_layout.png)
 
 ## 4. Use
 
-Two commands are needed.
+The make targets are listed in the following table.
 
-| Command     | Action                                                                 |
-|-------------|------------------------------------------------------------------------|
-| `make`      | runs the whole mixer at typical (gain, active, wake) and prints the figures |
-| `make test` | the CI run: pytest, then `signoff run signoff/clover_mix.toml` whole    |
+| Command            | Action                                                                 |
+|--------------------|------------------------------------------------------------------------|
+| `make`             | draws the core, then runs the whole mixer at typical (gain, active, wake) |
+| `make test`        | the CI run: pytest, the drawn core, then `signoff run` on each configuration |
+| `make layout`      | writes `build/gds/clover_core.gds` from the kit's unit devices and `layout/clover_core.py` |
+| `make layout-png`  | redraws `doc/img/clover_core_layout.png` from the GDS                  |
+| `make two-tone`    | two-tone IIP3 at tt and ss_hot, recorded in `doc/notes/two-tone-runs.md` |
+| `make crossings`   | each block's shortest testbench at the crossings, recorded in `doc/notes/crossings-runs.md` |
+| `make startup-check` | start-up and wake without the start-up device, recorded in `doc/notes/startup-check.md` |
+| `make gmid`        | gm/ID tables in `build/gmid/`                                           |
 
-`make gmid` writes the gm/ID tables to `build/gmid/`, and
-`make startup-check` runs the start-up and wake testbenches at all five
-corners on a copy without the start-up device and records the result in
-`doc/notes/startup-check.md`.
-
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`
-(`sky130A`), Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the
+The project needs ngspice 45, Magic and netgen, the SKY130 kit under
+`$PDK_ROOT` (`sky130A`), Python 3 with NumPy, pytest, Matplotlib and gdstk,
+KLayout's Python module under `$PYTHON_EXE` for the layout picture, and
+`signoff`, the
 project's sign-off tool, which runs every testbench at the corners of the
 specification and holds each figure to its limit. Only its last line,
 SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed
@@ -113,8 +153,9 @@ The repository is organised as follows.
 | Path              | Contents                                                       |
 |-------------------|----------------------------------------------------------------|
 | `cells/`          | block subcircuits                                              |
+| `layout/`         | unit devices from the kit's generator in Magic, and the core's gdstk script |
 | `benches/`        | ngspice testbenches, one a row                                 |
-| `tools/`          | `fft.py` (coherent tone amplitude), `gmid.py` (gm/ID tables), start-up check |
+| `tools/`          | `fft.py` (coherent tone amplitude), `two_tone.py` (IIP3), `gmid.py` (gm/ID tables), run records, layout picture |
 | `tests/`          | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/`        | sign-off configuration, locked limits, pending list            |
+| `signoff/`        | sign-off configurations (`clover_mix`, `clover_core`, `crossings`), locked limits, pending list |
 | `doc/`            | design review table and design notes                           |

@@ -29,11 +29,14 @@ were:
 |--------|-------|---------|--------|---------|--------|------------|-------------|---------------|
 | gain (dB) | 12 min | 21.02 | 19.32 | 20.31 | 18.27 | 18.28 | 18.57 | 21.35 |
 | M13A Vsd at ripple peak (mV) | 250 min | 345.7 | 309.9 | 532.9 | 458.5 | 389.2 | 251.9 | 846.0 |
-| gm_p / g_sw at balance | 0.6 max | 0.542 | 0.471 | 0.452 | 0.400 | 0.416 | 0.443 | 0.449 |
+| gm_p / g_sw at balance (see below) | 0.6 max | 0.542 | 0.471 | 0.452 | 0.400 | 0.416 | 0.443 | 0.449 |
 | CMFB phase margin (deg) | 55 min | 77.1 | 75.4 | 74.4 | 74.3 | 72.5 | 73.7 | 76.4 |
 | tank peak (GHz, LT 1.3 nH) | 4.41 to 5.39 | 4.825 | 4.67 | 5.225 | 5.085 | 5.00 | 4.605 | 5.32 |
 | wake-up (ns) | 500 max | 317.2 | 181.6 | 277.8 | 170.9 | 149.4 | 165.3 | 302.6 |
 | bias start-up (ns) | 500 max | 41.1 | 43.5 | 21.2 | 47.2 | 42.5 | 52.8 | 29.6 |
+
+The gm_p / g_sw line came from the latch testbench before its gate-drive
+fix, which held LN at 0 V at balance and so read high (latch testbench note).
 
 The lowest gain, 18.27 dB at fs_hot, is now well above the 15.5 dB that the
 first review found there, because the loads no longer leave saturation at
@@ -63,3 +66,22 @@ with the rows crossing_gain, crossing_wake_up, crossing_m13_headroom,
 crossing_latch_margin, crossing_cmfb_phase_margin and crossing_tank_peak, all
 on the extracted core. CI runs it whole. The recorded run of `make crossings` on the final
 design is in `doc/notes/crossings-runs.md`.
+
+## Final run
+
+`make crossings` at commit 5422231, with the core extracted, the port-level
+testbenches and M13A and M13B at 74 fingers, gave these worst figures
+(recorded in `doc/notes/crossings-runs.md`):
+
+| Row | Limit | Worst | Where |
+|-----|-------|-------|-------|
+| crossing_gain | 12 dB min | 17.57 dB | ff_low_hot |
+| crossing_wake_up | 500 ns max | 350.3 ns | sf_cold |
+| crossing_m13_headroom | 250 mV min | 301.5 mV | ss_rlow_hot |
+| crossing_latch_margin | 0.6 max | 0.357 | fs_cold |
+| crossing_cmfb_phase_margin | 55 deg min | 72.5 deg | ff_low_hot |
+| crossing_tank_peak | 4.41 to 5.39 GHz | 4.56 and 5.15 GHz | ss_rlow_hot, ff_rhigh_cold |
+
+Bias start-up was 52.8 ns at most. signoff's row lines say "on the schematic"
+because the other blocks are schematics; the core in every run is the
+extracted netlist.
