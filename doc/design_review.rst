@@ -166,8 +166,8 @@ table.
        P lowered by a shorter XRLO, so that the quad has room under OP.
      - ``make two-tone`` at tt and ss_hot, two levels 6 dB apart, recorded
        in the two-tone notes
-     - met: -6.6 dBm at ss_hot, -5.7 dBm at tt (schematic); extracted in the
-       two-tone runs note
+     - met: -6.2 dBm at ss_hot and -4.9 dBm at tt, extracted (make two-tone
+       at commit 5422231)
    * - 10
      - The tank peaked at 4.58 GHz at tt and 4.20 GHz at sf, 1.62 V, 105 C,
        against 4.9 GHz.
@@ -187,7 +187,9 @@ table.
    * - 12
      - Wake-up 408 ns at ss_cold, with the IF common mode last to settle.
      - moderate
-     - None required; the smaller load gate (W 240, L 1) settles faster.
+     - None required. The loads at W 240, L 1 run with CMG at 1.08 V
+       instead of 0.80 V at tt, nearer VDD, where CMG starts, so the CMFB
+       amplifier slews less.
      - wake_up at every corner, crossing_wake_up
      - met: 388 ns at ss_cold, 350 ns at the crossings, extracted
    * - 13

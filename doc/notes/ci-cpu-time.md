@@ -26,3 +26,34 @@ The analysis time per testbench is listed in the following table.
 
 The whole run is well inside the 30 minutes on 8 cores. The extraction of
 the core, the model and the agree testbench are not in this run yet.
+
+## With the core drawn
+
+CI on a clean clone at commit 00536a3 (2026-12-24, 8 cores, empty HOME)
+ended SIGNOFF PASS for `clover_core.toml` and `crossings.toml` and SIGNOFF
+OPEN for `clover_mix.toml`, in 13 min 21 s of wall time and 80 min of user
+CPU time. It builds the core layout, runs DRC, LVS and extraction, and then
+simulates every transistor row with the extracted core. The ngspice analysis
+time per testbench is listed in the following table.
+
+| Configuration and testbench             | Runs | Total (s) |
+|-----------------------------------------|------|-----------|
+| clover_core gain                        | 5    | 292.5     |
+| clover_mix gain                         | 5    | 335.9     |
+| clover_mix enable                       | 5    | 276.8     |
+| clover_mix wake                         | 5    | 567.1     |
+| clover_mix offset (30 samples)          | 30   | 485.5     |
+| clover_mix latch                        | 5    | 261.7     |
+| clover_mix startup                      | 5    | 171.6     |
+| clover_mix osc                          | 5    | 157.9     |
+| clover_mix active                       | 5    | 87.1      |
+| clover_mix cmfb, tank, tailcap, pd      | 16   | 9.3       |
+| clover_mix faults (wide pair twice, tank capacitor) | 15 | 403.5 |
+| crossings wake                          | 7    | 696.8     |
+| crossings latch                         | 7    | 412.1     |
+| crossings gain                          | 7    | 387.2     |
+| crossings active, cmfb, tank            | 21   | 124.1     |
+| Total                                   | 143  | 4669.0    |
+
+The run is about 45% of the 30 minutes. The model and the agree testbench
+are not in it yet.

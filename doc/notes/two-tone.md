@@ -75,3 +75,11 @@ at the corners and 18.2 dB or more at the crossings. The -8 dBm target is
 met with about 1.4 dB to spare, and gain went up by 1.4 dB at ss_hot,
 because the loads' output resistance no longer falls there. Active current
 is unchanged, because the buffer kept its 1:8 mirror.
+
+## With the core extracted
+
+`make two-tone` at commit 5422231 (core extracted, M13A and M13B at 74
+fingers) gave -4.91 dBm at tt and -5.87 dBm at ss_hot at 10 mV per tone, and
+-4.94 dBm and -6.15 dBm at 20 mV per tone. The products grew 12.1 dB and
+12.6 dB for the 6 dB step, so the tones are in the 3:1 region. The worst,
+-6.15 dBm at ss_hot, is 1.85 dB above the -8 dBm target.
