@@ -23,7 +23,9 @@ names to probe: TA and TB are joined by a resistor altered to 5 mOhm for the
 small-signal run only, as CTA and CTB join them at RF, and a 1 MHz test
 current into P and Q gives the differential and common-mode conductances.
 The pair acts in differential mode only, so 1 - G_d / G_c is
-(gm_p - gds_p) / (g_sw + g_out). At tt on the schematic G_c read 8.80 mS
+(gm_p - gds_p) / (g_sw + g_out). At tt on the schematic (signoff sim of the
+new deck beside a diagnostic deck that printed the device parameters, on the
+tree of commit d8bc682) G_c read 8.80 mS
 against 8.86 mS predicted from the device parameters, and G_d 6.02 mS
 against 6.04 mS.
 

@@ -11,7 +11,8 @@ is flat within 3% from 1.1 to 2.5 GHz.
 ## Failure
 
 The drawn core gives 346 fF at tt and 357 fF at ss_cold on the extracted
-netlist, and 323 fF and 334 fF on the schematic, so the wiring adds about
+netlist (sign-off run of make test at commit 5422231), and 323 fF and 334 fF
+on the schematic (signoff sim at commit d8bc682), so the wiring adds about
 20 fF. An operating point at tt on the schematic gives MP2 (W 48, L 0.35)
 about 100 fF of gate capacitance, which hangs on P because the pair is
 cross-coupled. The two switch sources, M1's drain and MP1's drain share the
