@@ -21,7 +21,7 @@ fi
 
 # commit, and whether the tree differed from it
 commit=$(git rev-parse --short HEAD)
-if [ -n "$(git status --porcelain -- cells benches tools signoff layout)" ]; then
+if [ -n "$(git status --porcelain -- cells benches tools signoff layout model)" ]; then
   commit="$commit with uncommitted changes"
 fi
 
