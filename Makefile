@@ -5,7 +5,7 @@
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical test gmid startup-check layout layout-png two-tone crossings
+.PHONY: typical test gmid startup-check layout layout-png two-tone crossings curves model injection
 
 # whole mixer at typical
 typical: layout
@@ -45,3 +45,36 @@ two-tone: layout
 crossings: layout
 	sh tools/record_runs.sh doc/notes/crossings-runs.md "Crossing runs" \
 	  signoff/crossings.toml gain active latch cmfb tank startup wake -j 8 --out build/crossings
+
+# model and its agreement with the transistors at every corner, recorded
+model: layout
+	sh tools/record_runs.sh doc/notes/model-runs.md "Model runs" \
+	  $(CONFIG) model agree -j 5 --out build/model
+
+# gain and noise estimate with the injection on and off, recorded
+injection:
+	sh tools/injection_compare.sh $(CONFIG) doc/notes/injection-runs.md
+
+# datasheet curves from recorded runs, the noise plot from the model run in MODEL_JSON
+CURVES      := build/curves
+MODEL_JSON  ?= build/model/spec/model/tt/model.json
+MODEL_RUN   ?= make model, signoff sim $(CONFIG) model agree -j 5 --out build/model
+CURVES_RF   := $(CONFIG) gain_rf --corner tt --at rf_mhz=2400,2420,2440,2460,2480,2485 -j 3 --out $(CURVES)/gain_rf
+CURVES_LO   := $(CONFIG) gain_lo --corner tt --at lo_mv=200,300,400,600,800,1000 -j 3 --out $(CURVES)/gain_lo
+CURVES_WAKE := $(CONFIG) wake --corner tt,ss_cold -j 3 --out $(CURVES)/wake
+CURVES_TONE := $(CONFIG) two_tone --corner tt --at tone_mv=20 -j 3 --out $(CURVES)/two_tone
+
+curves: model
+	rm -rf $(CURVES)/notes
+	mkdir -p $(CURVES)/notes
+	sh tools/record_runs.sh $(CURVES)/notes/gain_rf.md "Conversion gain against RF frequency" $(CURVES_RF)
+	sh tools/record_runs.sh $(CURVES)/notes/gain_lo.md "Conversion gain against LO amplitude" $(CURVES_LO)
+	sh tools/record_runs.sh $(CURVES)/notes/wake.md "Wake-up transient" $(CURVES_WAKE)
+	sh tools/record_runs.sh $(CURVES)/notes/two_tone.md "Two-tone spectrum" $(CURVES_TONE)
+	for run in gain_rf gain_lo wake two_tone; do cat $(CURVES)/notes/$$run.md; echo; done > doc/notes/curves-runs.md
+	python3 tools/curves.py --img doc/img \
+	  --gain-rf $(CURVES)/gain_rf "signoff sim $(CURVES_RF)" \
+	  --gain-lo $(CURVES)/gain_lo "signoff sim $(CURVES_LO)" \
+	  --wake $(CURVES)/wake "signoff sim $(CURVES_WAKE)" \
+	  --two-tone $(CURVES)/two_tone "signoff sim $(CURVES_TONE)" \
+	  --noise $(MODEL_JSON) "$(MODEL_RUN)"

@@ -61,6 +61,7 @@ let quad_op = i(viop)
 let quad_on = i(vion)
 let buffer = @m.xbuffer.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xbuffer.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
 linearize supply if_cm iref m13a m13b gm_pair quad_op quad_on buffer
+wrdata wake.txt supply if_cm
 
 * one-period moving average, window end times in tw
 let n = length(time)

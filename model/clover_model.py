@@ -513,6 +513,7 @@ wrdata if.txt vif
 * static two-tone at RF, LO phases over a quarter period
 {tone_phases()}
 echo "mdl blocks_done = 1"
+rusage time
 .endc
 .end
 """
@@ -544,6 +545,7 @@ print all
 * switch noise at the IF, LO phases over a quarter period
 {"".join(phases)}
 echo "mdl noise_done = 1"
+rusage time
 .endc
 .end
 """
@@ -551,7 +553,7 @@ echo "mdl noise_done = 1"
     return deck_header("clover-mix model noise", header, netlist) + SOURCES + held + control
 
 
-def resistor_deck(header, line, temp):
+def resistor_deck(header, line):
     """RL alone: its resistance, and that its .noise is thermal."""
     fields = line.split()
     device = " ".join([fields[0], "ra", "0", "0"] + fields[4:])
@@ -684,7 +686,7 @@ def run_blocks(directory, header, netlist_path, temp):
     netlist = Path(netlist_path).read_text()
     roles = core_roles(netlist)
 
-    log = ngspice(directory, "rl", resistor_deck(header, load_resistor_line(netlist), temp))
+    log = ngspice(directory, "rl", resistor_deck(header, load_resistor_line(netlist)))
     rl = read_figures(log, ["rl"])["rl"]
     rl_noise = device_densities(read_noise(log).get("rl", {"spectrum": 0.0}))
     thermal = 4 * BOLTZMANN * (temp + 273.15) * rl
@@ -694,9 +696,9 @@ def run_blocks(directory, header, netlist_path, temp):
                          f"modelled as a thermal noise source")
 
     log = ngspice(directory, "blocks", blocks_deck(header, netlist_path))
-    figures = read_figures(log, ["iref", "v_p0", "v_lp0", "v_op0", "r_g", "r_lo", "vlo", "v_op", "v_on", "i_peak",
-                                 "k_in", "v_gate", "i_quad", "z_side", "k_buf", "z_if",
-                                 "blocks_done"])
+    figures = read_figures(log, ["iref", "v_p0", "v_lp0", "v_op0", "r_g", "r_lo", "vlo",
+                                 "v_op", "v_on", "i_peak", "k_in", "v_gate", "i_quad",
+                                 "z_side", "k_buf", "z_if", "blocks_done"])
     if_noise = read_noise(log)
     if "if" not in if_noise:
         raise ModelError("blocks run printed no IF noise")
@@ -717,7 +719,8 @@ def run_blocks(directory, header, netlist_path, temp):
     tone_peak, composite_ratio = static_two_tone(tone_runs)
     return {
         "roles": roles, "rl": rl, "rl_noise_ratio": rl_ratio, "figures": figures,
-        "if_noise": if_noise["if"], "gm": gm, "gm_ratio": gm_cubic / gm, "vov": 2 * switch["id"] / switch["gm"],
+        "if_noise": if_noise["if"], "gm": gm, "gm_ratio": gm_cubic / gm,
+        "vov": 2 * switch["id"] / switch["gm"],
         "if_gain": if_gain, "if_ratio": if_cubic / if_gain, "tone_peak": tone_peak,
         "composite_ratio": composite_ratio,
     }

@@ -6,8 +6,8 @@ set -eu
 note=$1
 title=$2
 shift 2
-log=build/record_runs.log
 mkdir -p build
+log=$(mktemp build/record_runs.XXXXXX)
 
 # misses and failed runs are recorded as printed
 status=0
@@ -38,4 +38,5 @@ fi
   [ -n "$rows" ] && echo "$rows"
   echo '```'
 } > "$note"
+rm -f "$log"
 echo "record_runs: recorded in $note"
