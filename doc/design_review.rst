@@ -9,7 +9,7 @@ The findings below come from the design review of the plan, held before
 design work began. Each was worked as a concrete case and the plan was
 changed. In this project each finding is held by a testbench or a recorded
 run. Status gives the state in the sign-off run of ``make test`` at commit
-5422231, with the core drawn and extracted and the other blocks schematic,
+da51544, with the core drawn and extracted and the other blocks schematic,
 at all five corners.
 
 The findings of the plan review are listed in the following table.
@@ -83,9 +83,11 @@ The findings of the plan review are listed in the following table.
      - The IIP3 model left out the quad, which starves before the
        transconductor bends.
      - moderate
-     - The model cascades the transconductor and quad polynomials.
-     - ``model`` testbench
-     - not built
+     - The model cascades the transconductor polynomial with the quad and
+       pair (static two-tone over four LO phases) and the load and buffer.
+     - ``model`` testbench at every corner, ``make two-tone`` beside it
+     - met: -6.6 dBm at ss_cold; the model is 1.0 dB above the transistor
+       two-tone at tt and within 0.5 dB at ss_hot (datasheet, section 6.2)
    * - 8
      - The CPU budget left out most of the LO-running transients.
      - moderate
@@ -142,7 +144,7 @@ The cases of the second review are listed in the following table.
 
 The landed schematic was read block by block and run on testbenches outside
 the project. The findings below are held by the rows and runs named in the
-table. Status is from the sign-off run of ``make test`` at commit 5422231
+table. Status is from the sign-off run of ``make test`` at commit da51544
 (core extracted) unless a note is named.
 
 The findings of the review of the first landing are listed in the following
@@ -198,9 +200,10 @@ table.
      - Kept as a listed miss. The catch by latch_margin was lost once the
        latch testbench's gate drive was mended (latch testbench note), and a
        tank capacitor slip was added as the caught circuit fault.
-     - the three circuit fault entries
+     - the four circuit fault entries
      - wide pair missed by both rows, pending; tank_cap_short caught by
-       tank_peak at every corner
+       tank_peak at every corner; load_resistor_high caught by the model's
+       iip3 row
 
 4. Notes on the runs
 ====================

@@ -60,15 +60,18 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-The figures below are from the sign-off run of `make test` at commit 5422231
+The figures below are from the sign-off run of `make test` at commit da51544
 (`build/signoff/*/spec/table.md` of that run), which ended SIGNOFF PASS for
 `clover_core.toml` and `crossings.toml` and SIGNOFF OPEN for
 `clover_mix.toml`. In every transistor row the core is the netlist that Magic
 extracted from the drawn layout, with capacitance, and the other blocks are
-schematics with junction areas and estimated wire loads. Each figure is the
-worst of the five corners unless the row names one corner. The model rows are
-not measured because the model is not built. Open items are listed in
-`signoff/pending`.
+schematics with junction areas and estimated wire loads. The model rows come
+from `model/clover_model.py`, whose block runs use the same netlists at the
+same corner, and the noise figure is an estimate from `.noise`, because
+ngspice has no periodic noise analysis. Each figure is the worst of the five
+corners unless the row names one corner. The datasheet (`doc/datasheet.rst`)
+gives the model's terms, the typical curves and the injection comparison.
+Open items are listed in `signoff/pending`.
 
 The rows of `signoff/clover_mix.toml` are listed in the following table.
 
@@ -82,11 +85,11 @@ The rows of `signoff/clover_mix.toml` are listed in the following table.
 | no_oscillation | at most 1 | 0.0026947 | mV | ss_hot | extracted core, met |
 | cmfb_phase_margin | at least 55 | 70.65 | deg | ff_hot | extracted core, met |
 | bias_startup | at most 500 | 47.385 | ns | ss_hot | extracted core, met |
-| iip3 | at least -10 | - | dBm | - | model not built yet, not measured |
-| noise_figure | at most 14 | - | dB | - | model not built yet, not measured |
-| model_agreement | at most 1 | - | dB | - | model not built yet, not measured |
+| iip3 | at least -10 | -6.64 | dBm | ss_cold | model, met |
+| noise_figure | at most 14 | 9.18 | dB | ss_hot | model, estimate from .noise, met |
+| model_agreement | at most 1 | 0.527 | dB | ff_hot | model against the extracted core, met |
 | offset_sigma (stretch) | at most 10 | 10.9 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
-| noise_figure_typical (stretch) | at most 11 | - | dB | - | model not built yet, not measured |
+| noise_figure_typical (stretch) | at most 11 | 8.45 | dB | tt | model, estimate from .noise, met (stretch) |
 | latch_margin (project) | at most 0.6 | 0.4165 | - | ss_cold | extracted core, met |
 | latch_settle (project) | at most 1 | 0.0094359 | mV | ss_hot | extracted core, met |
 | m13_headroom (project) | at least 250 | 413.22 | mV | ss_hot | extracted core, met |
@@ -117,8 +120,10 @@ extracted, are listed in the following table.
 
 The transistor two-tone IIP3 from `make two-tone` (extracted core, commit
 5422231, recorded in `doc/notes/two-tone-runs.md`) is -4.9 dBm at tt and
--5.9 dBm (10 mV per tone) and -6.2 dBm (20 mV per tone) at ss_hot, against
-the -8 dBm that the design carries for the model's -10 dBm row.
+-5.9 dBm (10 mV per tone) and -6.2 dBm (20 mV per tone) at ss_hot. The model
+gives -3.9 dBm at tt and -6.3 dBm at ss_hot (`make model` at commit 4886edb).
+At tt the model is 1.0 dB optimistic, because its static LO phases leave out
+part of the quad's products (datasheet, section 6.2).
 
 ![clover_core layout](doc/img/clover_core_layout.png)
 
@@ -136,6 +141,9 @@ The make targets are listed in the following table.
 | `make crossings`   | each block's shortest testbench at the crossings, recorded in `doc/notes/crossings-runs.md` |
 | `make startup-check` | start-up and wake without the start-up device, recorded in `doc/notes/startup-check.md` |
 | `make gmid`        | gm/ID tables in `build/gmid/`                                           |
+| `make model`       | the model and agree testbenches at every corner, recorded in `doc/notes/model-runs.md` |
+| `make injection`   | gain and noise estimate at tt with the injection on and off, recorded in `doc/notes/injection-runs.md` |
+| `make curves`      | the datasheet's curves in `doc/img/`, after `make model`, recorded in `doc/notes/curves-runs.md` |
 
 The project needs ngspice 45, Magic and netgen, the SKY130 kit under
 `$PDK_ROOT` (`sky130A`), Python 3 with NumPy, pytest, Matplotlib and gdstk,
@@ -154,8 +162,9 @@ The repository is organised as follows.
 |-------------------|----------------------------------------------------------------|
 | `cells/`          | block subcircuits                                              |
 | `layout/`         | unit devices from the kit's generator in Magic, and the core's gdstk script |
-| `benches/`        | ngspice testbenches, one a row                                 |
-| `tools/`          | `fft.py` (coherent tone amplitude), `two_tone.py` (IIP3), `gmid.py` (gm/ID tables), run records, layout picture |
+| `benches/`        | ngspice testbenches, one a row, and the injection-off variant in `benches/variants/` |
+| `model/`          | `clover_model.py`, the model of gain, IIP3 and DSB noise estimate, and the agree testbench |
+| `tools/`          | `fft.py` (coherent tone amplitude), `two_tone.py` (IIP3), `gmid.py` (gm/ID tables), `curves.py` (datasheet plots), run records, layout picture |
 | `tests/`          | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`        | sign-off configurations (`clover_mix`, `clover_core`, `crossings`), locked limits, pending list |
-| `doc/`            | design review table and design notes                           |
+| `doc/`            | datasheet, design review table, design notes and plots         |

@@ -57,3 +57,24 @@ time per testbench is listed in the following table.
 
 The run is about 45% of the 30 minutes. The model and the agree testbench
 are not in it yet.
+
+## With the model
+
+CI on a clean clone at commit da51544 (2026-12-24, 8 cores, empty HOME)
+ended SIGNOFF PASS for `clover_core.toml` and `crossings.toml` and SIGNOFF
+OPEN for `clover_mix.toml` in 22 min 53 s of wall time. `make curves` ran on
+three cores of the same machine during its first 4 minutes. The same decks
+took longer than at 00536a3 (clover_mix gain 422.6 s against 335.9 s), and
+the cause was not looked into. The log sums 7884.1 s of ngspice
+analysis time over 173 ngspice logs. The model's own logs (blocks and noise
+decks) and the agree testbench's (blocks and gain decks) are counted with
+them, and its small resistor and switch decks print no time. The new
+testbenches are listed in the following table.
+
+| Configuration and testbench                 | Runs | Logs | Total (s) |
+|---------------------------------------------|------|------|-----------|
+| clover_mix model                            | 5    | 10   | 496.9     |
+| clover_mix agree                            | 5    | 10   | 893.3     |
+| clover_mix fault load_resistor_high (model) | 5    | 10   | 545.7     |
+
+The run stays inside the 30 minutes while it shares the machine.

@@ -26,7 +26,9 @@ seventh powers of sub-milliampere currents fell under the least-squares
 solver's cut-off, so the higher terms were dropped without a word and the
 cubic term of the load and buffer depended on the fit span (1.10 to 1.30 mA
 intercept at ss_hot for spans of 0.1 to 0.4 mA). The fit is now made in
-x / span. The intercept is then steady within 0.1 dB between orders 5 and 7.
+x / span. The order-7 fit over 0.4 mA then reads 1.33 mA at ss_hot, within
+0.1 dB of the order-5 and order-7 fits over 0.1 and 0.2 mA. An order-5 fit
+over 0.4 mA reads 1.14 mA, so the model fits to order 7.
 
 The first two-tone reader divided each product by the magnitude of the sum of
 the two fundamental phasors, not by the mean of their magnitudes. A unit test
