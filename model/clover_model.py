@@ -251,21 +251,26 @@ def device_densities(generators):
 # Noise groups
 # ----------------------------------------------------------------------------
 
-def core_roles(netlist):
-    """Role of each device of the clover_core subcircuit, from its gate net and type."""
-    roles = {}
+def subcircuit_lines(netlist, name):
+    """Lines of one .subckt of a netlist, as (line, fields), without the card lines."""
     inside = False
     for line in netlist.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if fields[0].lower() == ".subckt" and len(fields) > 1:
-            inside = fields[1].lower() == "clover_core"
-            continue
-        if fields[0].lower() == ".ends":
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == name
+        elif fields[0].lower() == ".ends":
             inside = False
-            continue
-        if not inside or not fields[0].lower().startswith("x") or len(fields) < 6:
+        elif inside:
+            yield line.split("$")[0].strip(), fields
+
+
+def core_roles(netlist):
+    """Role of each device of the clover_core subcircuit, from its gate net and type."""
+    roles = {}
+    for _, fields in subcircuit_lines(netlist, "clover_core"):
+        if not fields[0].lower().startswith("x") or len(fields) < 6:
             continue
         gate, model = fields[2].upper(), fields[5].lower()
         if "pfet" in model:
@@ -599,32 +604,16 @@ echo "mdl gm = $&gm"
 
 
 def quad_finger_line(netlist):
-    inside = False
-    for line in netlist.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "clover_core"
-        elif fields[0].lower() == ".ends":
-            inside = False
-        elif inside and len(fields) > 5 and fields[2].upper() == "LP" and "nfet" in fields[5]:
-            return line.split("$")[0].strip()
+    for line, fields in subcircuit_lines(netlist, "clover_core"):
+        if len(fields) > 5 and fields[2].upper() == "LP" and "nfet" in fields[5]:
+            return line
     raise ModelError("clover_core in the netlist has no quad device on LP")
 
 
 def load_resistor_line(netlist):
-    inside = False
-    for line in netlist.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "clover_load"
-        elif fields[0].lower() == ".ends":
-            inside = False
-        elif inside and fields[0].upper() == "XRL1":
-            return line.split("$")[0].strip()
+    for line, fields in subcircuit_lines(netlist, "clover_load"):
+        if fields[0].upper() == "XRL1":
+            return line
     raise ModelError("clover_load in the netlist has no XRL1")
 
 
