@@ -770,10 +770,11 @@ def noise_terms(blocks, noise, terms):
     for group in SWITCH_GROUPS:
         added[group] = float(np.mean([phase.get(group, 0.0) for phase in phases]))
 
+    # z_if is the IF voltage over the quad's differential output current
     if_side = grouped(device_densities(blocks["if_noise"]), roles)
     z_if = blocks["figures"]["z_if"]
     for group in IF_GROUPS:
-        added[group] = if_side.get(group, 0.0) / (2 * z_if) ** 2
+        added[group] = if_side.get(group, 0.0) / z_if ** 2
     if not if_side.get("RL", 0.0) > 0:
         raise ModelError("RL makes no noise at the IF output")
 

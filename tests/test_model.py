@@ -244,3 +244,31 @@ def test_unknown_generator_fails():
 
 def test_tone_reader_is_shared():
     assert model.fft is fft
+
+
+def noise_case(z_if):
+    roles = model.core_roles(NETLIST)
+    quiet = {"spectrum": 0.0}
+    noise = {"rf": {"spectrum": 1.0, "rrfp": 3e-11, "m.xcore.x1.msky130_fd_pr__nfet_01v8": 4e-11},
+             "rf3": dict(quiet)}
+    for index in range(model.LO_PHASES):
+        noise[f"phase{index}"] = {"spectrum": 1.0, "m.xcore.x2.msky130_fd_pr__nfet_01v8": 2e-11}
+    blocks = {"roles": roles, "figures": {"z_if": z_if},
+              "if_noise": {"spectrum": 1.0, "r.xload.xrl1.rbody": 2e-11 * 1500.0}}
+    terms = {"two_over_pi": 2 / math.pi, "switching": 0.9}
+    return model.noise_terms(blocks, noise, terms)
+
+
+def test_noise_terms_refer_each_side_to_the_quad_current():
+    weight = (2 / math.pi * 0.9) ** 2
+    source = 2 * weight * 9e-22
+    added = 2 * weight * 16e-22 + 4e-22 + 4e-22
+    nf, shares = noise_case(1500.0)
+    assert nf == pytest.approx(10 * math.log10(1 + added / source), abs=1e-9)
+    assert dict(shares)["RL"] == pytest.approx(100 * 4e-22 / added, rel=1e-9)
+
+
+def test_noise_terms_catch_factor_of_two_in_if_referral():
+    _, right = noise_case(1500.0)
+    _, wrong = noise_case(3000.0)
+    assert dict(right)["RL"] > 3 * dict(wrong)["RL"]
