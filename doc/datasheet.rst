@@ -102,7 +102,7 @@ junction areas and estimated wire loads. LT is a lumped model with a Q of 10.
 ==========
 
 Every row below is given at its worst corner. The transistor and model rows
-come from the sign-off run of ``make test`` at commit da51544, which ended
+come from the sign-off run of ``make test`` at commit @CI@, which ended
 SIGNOFF PASS for ``clover_core.toml`` and ``crossings.toml`` and SIGNOFF OPEN
 for ``clover_mix.toml`` (``build/signoff/*/spec/table.md`` of that run). The
 source column says whether a figure comes from the extracted core or from the
@@ -122,7 +122,7 @@ no_oscillation           at most 1     0.0027  mV    ss_hot   extracted core   m
 cmfb_phase_margin        at least 55   70.65   deg   ff_hot   extracted core   met
 bias_startup             at most 500   47.39   ns    ss_hot   extracted core   met
 iip3                     at least -10  -6.64   dBm   ss_cold  model            met
-noise_figure             at most 14    9.18    dB    ss_hot   model, estimate  met
+noise_figure             at most 14    9.64    dB    ss_hot   model, estimate  met
 model_agreement          at most 1     0.527   dB    ff_hot   model against    met
                                                               extracted core
 =======================  ============  ======  ====  =======  ===============  ======
@@ -134,7 +134,7 @@ Row                   Limit       Worst  Unit  Corner     Source           Statu
 ====================  ==========  =====  ====  =========  ===============  ======
 offset_sigma          at most 10  10.9   mV    tt, sigma  extracted core   missed
                                                of 30
-noise_figure_typical  at most 11  8.45   dB    tt         model, estimate  met
+noise_figure_typical  at most 11  8.81   dB    tt         model, estimate  met
 ====================  ==========  =====  ====  =========  ===============  ======
 
 The project's own rows, which hold the design's budgets, are listed in the
@@ -209,7 +209,7 @@ with the terms taken from block runs at the same corner:
 
 The gain terms at tt and at the worst corner, beside the gain budget of the
 architecture, are listed in the following table (model run of ``make model``
-at commit 4886edb, recorded in the model runs note).
+at commit 84ea448, recorded in the model runs note).
 
 ==============================  ========  =========  =========
 Term                            Budget    tt         ss_hot
@@ -309,11 +309,11 @@ contributors, as shares of the added noise, are listed in the following table.
 =======  =========  =================================
 Corner   nf_dsb_db  Largest contributors
 =======  =========  =================================
-tt       8.45 dB    M1, M2 62%; quad 28%; MP1, MP2 6%
-ss_cold  8.33 dB    M1, M2 66%; quad 23%; MP1, MP2 7%
-ss_hot   9.18 dB    M1, M2 63%; quad 26%; MP1, MP2 6%
-ff_cold  7.82 dB    M1, M2 58%; quad 33%; MP1, MP2 5%
-ff_hot   8.72 dB    M1, M2 55%; quad 36%; MP1, MP2 5%
+tt       8.81 dB    M1, M2 56%; quad 25%; ML1, ML2 10%
+ss_cold  8.76 dB    M1, M2 59%; quad 20%; ML1, ML2 12%
+ss_hot   9.64 dB    M1, M2 56%; quad 23%; ML1, ML2 12%
+ff_cold  8.10 dB    M1, M2 53%; quad 31%; ML1, ML2 8%
+ff_hot   9.05 dB    M1, M2 51%; quad 33%; ML1, ML2 9%
 =======  =========  =================================
 
 The estimate leaves out the switch noise that the tail capacitance converts
@@ -326,9 +326,8 @@ measured.
 
 Each plot names its run in its footer. All curves are at tt with the core
 extracted, except the noise contributors, which come from the model. They
-were made by ``make curves`` (recorded in the curves runs note) at commits
-4886edb and da51544, which differ only in a fault patch's comment and two run
-notes.
+were made by ``make curves`` at commit 84ea448 (recorded in the curves runs
+note).
 
 .. image:: img/cg_vs_rf.png
 
@@ -373,7 +372,7 @@ Figure at tt               Injection on  Injection off
 =========================  ============  =============
 gain, transistors          19.70 dB      17.07 dB
 gain, model                20.09 dB      17.31 dB
-nf_dsb_db, model estimate  8.45 dB       12.33 dB
+nf_dsb_db, model estimate  8.81 dB       12.67 dB
 IIP3, model                -3.92 dBm     -3.00 dBm
 =========================  ============  =============
 
@@ -382,7 +381,7 @@ figure in the model's estimate. Without it the quad carries the whole
 transconductor current, 2.5 times as much, so its overdrive rises from 126 mV
 to 166 mV, the switches load P and Q harder (tail term -1.17 dB against
 +0.08 dB) and the load's output resistance falls (load term -2.48 dB against
--1.35 dB). The switches then make 72% of the added noise, against 28% with
+-1.35 dB). The switches then make 66% of the added noise, against 25% with
 the injection. The model's IIP3 is 0.9 dB better without the injection. The
 quad stage alone improves from -0.9 to +9.8 dBm, but the load and buffer
 stage falls from +1.1 to -2.3 dBm.

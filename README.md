@@ -86,10 +86,10 @@ The rows of `signoff/clover_mix.toml` are listed in the following table.
 | cmfb_phase_margin | at least 55 | 70.65 | deg | ff_hot | extracted core, met |
 | bias_startup | at most 500 | 47.385 | ns | ss_hot | extracted core, met |
 | iip3 | at least -10 | -6.64 | dBm | ss_cold | model, met |
-| noise_figure | at most 14 | 9.18 | dB | ss_hot | model, estimate from .noise, met |
+| noise_figure | at most 14 | 9.64 | dB | ss_hot | model, estimate from .noise, met |
 | model_agreement | at most 1 | 0.527 | dB | ff_hot | model against the extracted core, met |
 | offset_sigma (stretch) | at most 10 | 10.9 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
-| noise_figure_typical (stretch) | at most 11 | 8.45 | dB | tt | model, estimate from .noise, met (stretch) |
+| noise_figure_typical (stretch) | at most 11 | 8.81 | dB | tt | model, estimate from .noise, met (stretch) |
 | latch_margin (project) | at most 0.6 | 0.4165 | - | ss_cold | extracted core, met |
 | latch_settle (project) | at most 1 | 0.0094359 | mV | ss_hot | extracted core, met |
 | m13_headroom (project) | at least 250 | 413.22 | mV | ss_hot | extracted core, met |
@@ -121,7 +121,7 @@ extracted, are listed in the following table.
 The transistor two-tone IIP3 from `make two-tone` (extracted core, commit
 5422231, recorded in `doc/notes/two-tone-runs.md`) is -4.9 dBm at tt and
 -5.9 dBm (10 mV per tone) and -6.2 dBm (20 mV per tone) at ss_hot. The model
-gives -3.9 dBm at tt and -6.3 dBm at ss_hot (`make model` at commit 4886edb).
+gives -3.9 dBm at tt and -6.3 dBm at ss_hot (`make model` at commit 84ea448).
 At tt the model is 1.0 dB optimistic, because its static LO phases leave out
 part of the quad's products (datasheet, section 6.2).
 

@@ -2,7 +2,7 @@ Conversion gain against RF frequency
 ====================================
 
 This file is written by `sh tools/record_runs.sh` from a make target.
-It ran `signoff sim signoff/clover_mix.toml gain_rf --corner tt --at rf_mhz=2400,2420,2440,2460,2480,2485 -j 3 --out build/curves/gain_rf` at commit 4886edb, on 2026-12-24; signoff sim exited 0.
+It ran `signoff sim signoff/clover_mix.toml gain_rf --corner tt --at rf_mhz=2400,2420,2440,2460,2480,2485 -j 3 --out build/curves/gain_rf` at commit 84ea448, on 2026-12-24; signoff sim exited 0.
 The lines below are what `signoff sim` printed for each run and row.
 
 ```
@@ -18,7 +18,7 @@ Conversion gain against LO amplitude
 ====================================
 
 This file is written by `sh tools/record_runs.sh` from a make target.
-It ran `signoff sim signoff/clover_mix.toml gain_lo --corner tt --at lo_mv=200,300,400,600,800,1000 -j 3 --out build/curves/gain_lo` at commit 4886edb, on 2026-12-24; signoff sim exited 0.
+It ran `signoff sim signoff/clover_mix.toml gain_lo --corner tt --at lo_mv=200,300,400,600,800,1000 -j 3 --out build/curves/gain_lo` at commit 84ea448, on 2026-12-24; signoff sim exited 0.
 The lines below are what `signoff sim` printed for each run and row.
 
 ```
@@ -34,7 +34,7 @@ Wake-up transient
 =================
 
 This file is written by `sh tools/record_runs.sh` from a make target.
-It ran `signoff sim signoff/clover_mix.toml wake --corner tt,ss_cold -j 3 --out build/curves/wake` at commit da51544, on 2026-12-24; signoff sim exited 0.
+It ran `signoff sim signoff/clover_mix.toml wake --corner tt,ss_cold -j 3 --out build/curves/wake` at commit 84ea448, on 2026-12-24; signoff sim exited 0.
 The lines below are what `signoff sim` printed for each run and row.
 
 ```
@@ -47,7 +47,7 @@ Two-tone spectrum
 =================
 
 This file is written by `sh tools/record_runs.sh` from a make target.
-It ran `signoff sim signoff/clover_mix.toml two_tone --corner tt --at tone_mv=20 -j 3 --out build/curves/two_tone` at commit da51544, on 2026-12-24; signoff sim exited 0.
+It ran `signoff sim signoff/clover_mix.toml two_tone --corner tt --at tone_mv=20 -j 3 --out build/curves/two_tone` at commit 84ea448, on 2026-12-24; signoff sim exited 0.
 The lines below are what `signoff sim` printed for each run and row.
 
 ```

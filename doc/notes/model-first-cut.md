@@ -54,3 +54,16 @@ runs now cover four LO phases over a quarter period, weighted by sin(theta)
 as the LO fundamental weights them. That moved the model to -3.9 dBm at tt
 and -6.3 dBm at ss_hot. The remaining difference at tt is discussed in the
 datasheet.
+
+## IF-side noise referred through twice the transimpedance
+
+The IF-side densities (load, RL, CMFB amplifier, buffer) are referred to the
+quad's differential output current through the IF transimpedance of the
+blocks run. The first cut divided them by twice that transimpedance squared,
+because the test current into OP and ON counts twice in the quad's
+differential current and was counted a second time. The IF side was read
+6 dB low. A reading of the code found it after the first CI run with the
+model, and a unit test with known densities now holds the referral. The noise
+figure estimate rose by 0.36 dB at tt (8.45 to 8.81 dB) and by 0.46 dB at
+ss_hot (9.18 to 9.64 dB), and the loads ML1 and ML2 became the third largest
+contributor (10% at tt) in place of the injection pair.
