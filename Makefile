@@ -48,7 +48,7 @@ crossings: layout
 
 # model and its agreement with the transistors at every corner, recorded
 model: layout
-	sh tools/record_runs.sh doc/notes/model-runs.md "Model runs" \
+	sh tools/record_runs.sh doc/notes/model-runs.md "Model runs, nf_dsb_db an estimate from .noise" \
 	  $(CONFIG) model agree -j 5 --out build/model
 
 # gain and noise estimate with the injection on and off, recorded

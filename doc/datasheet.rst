@@ -102,7 +102,7 @@ junction areas and estimated wire loads. LT is a lumped model with a Q of 10.
 ==========
 
 Every row below is given at its worst corner. The transistor and model rows
-come from the sign-off run of ``make test`` at commit @CI@, which ended
+come from the sign-off run of ``make test`` at commit 7724f2c, which ended
 SIGNOFF PASS for ``clover_core.toml`` and ``crossings.toml`` and SIGNOFF OPEN
 for ``clover_mix.toml`` (``build/signoff/*/spec/table.md`` of that run). The
 source column says whether a figure comes from the extracted core or from the
@@ -209,7 +209,7 @@ with the terms taken from block runs at the same corner:
 
 The gain terms at tt and at the worst corner, beside the gain budget of the
 architecture, are listed in the following table (model run of ``make model``
-at commit 84ea448, recorded in the model runs note).
+at commit 7724f2c, recorded in the model runs note).
 
 ==============================  ========  =========  =========
 Term                            Budget    tt         ss_hot

@@ -9,7 +9,7 @@ The findings below come from the design review of the plan, held before
 design work began. Each was worked as a concrete case and the plan was
 changed. In this project each finding is held by a testbench or a recorded
 run. Status gives the state in the sign-off run of ``make test`` at commit
-da51544, with the core drawn and extracted and the other blocks schematic,
+7724f2c, with the core drawn and extracted and the other blocks schematic,
 at all five corners.
 
 The findings of the plan review are listed in the following table.
@@ -144,7 +144,7 @@ The cases of the second review are listed in the following table.
 
 The landed schematic was read block by block and run on testbenches outside
 the project. The findings below are held by the rows and runs named in the
-table. Status is from the sign-off run of ``make test`` at commit da51544
+table. Status is from the sign-off run of ``make test`` at commit 7724f2c
 (core extracted) unless a note is named.
 
 The findings of the review of the first landing are listed in the following

@@ -60,7 +60,7 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-The figures below are from the sign-off run of `make test` at commit da51544
+The figures below are from the sign-off run of `make test` at commit 7724f2c
 (`build/signoff/*/spec/table.md` of that run), which ended SIGNOFF PASS for
 `clover_core.toml` and `crossings.toml` and SIGNOFF OPEN for
 `clover_mix.toml`. In every transistor row the core is the netlist that Magic
@@ -121,7 +121,7 @@ extracted, are listed in the following table.
 The transistor two-tone IIP3 from `make two-tone` (extracted core, commit
 5422231, recorded in `doc/notes/two-tone-runs.md`) is -4.9 dBm at tt and
 -5.9 dBm (10 mV per tone) and -6.2 dBm (20 mV per tone) at ss_hot. The model
-gives -3.9 dBm at tt and -6.3 dBm at ss_hot (`make model` at commit 84ea448).
+gives -3.9 dBm at tt and -6.3 dBm at ss_hot (`make model` at commit 7724f2c).
 At tt the model is 1.0 dB optimistic, because its static LO phases leave out
 part of the quad's products (datasheet, section 6.2).
 

@@ -1,8 +1,8 @@
-Model runs
-==========
+Model runs, nf_dsb_db an estimate from .noise
+=============================================
 
 This file is written by `sh tools/record_runs.sh` from a make target.
-It ran `signoff sim signoff/clover_mix.toml model agree -j 5 --out build/model` at commit 84ea448, on 2026-12-24; signoff sim exited 0.
+It ran `signoff sim signoff/clover_mix.toml model agree -j 5 --out build/model` at commit 7724f2c, on 2026-12-24; signoff sim exited 0.
 The lines below are what `signoff sim` printed for each run and row.
 
 ```
