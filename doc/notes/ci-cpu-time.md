@@ -82,4 +82,4 @@ The run stays inside the 30 minutes while it shares the machine.
 CI on a clean clone of commit 7724f2c, after the IF-side noise referral of
 the model was mended, ended with the same verdicts in 26 min 13 s, with
 9386.2 s of ngspice analysis over 173 logs. `make model` ran on five cores of
-the same machine for about 10 minutes of it.
+the same machine for the first 8 minutes of it.
