@@ -1,7 +1,11 @@
 * ----------------------------------------------------------------------------
 * clover_bias.spice    reference and bias voltages for clover-mix
 * ----------------------------------------------------------------------------
-* Junctions: ad = as = 0.29 um x W, pd = ps = 2 W + 0.58 nf (um).
+* Junctions count shared diffusion, as a drawn device has them. With nf
+* fingers of width Wf = W / nf, every strip is 0.29 um by Wf and the drains
+* take the inner strips: nd = nf / 2 drain and nf / 2 + 1 source strips for
+* even nf, (nf + 1) / 2 of each for odd nf. ad = 0.29 Wf nd and
+* pd = (2 Wf + 0.58) nd, likewise as and ps with the source strips (um).
 
 .subckt clover_bias EN TA TB VBG VBLO VCMREF IBCM VBB VDD VSS
 
@@ -18,19 +22,19 @@ XMINV2P en_i en_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.5
 * ----------------------------------------------------------------------------
 * Design value 20 uA at 27 C through XRREF, 3.63 kOhm (72.5 mV on ref_res).
 XMN1 ngate ngate VSS     VSS sky130_fd_pr__nfet_01v8     W=8  L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA/um, moderate inversion, gm/ID 14
-XMN2 pcore ngate ref_res VSS sky130_fd_pr__nfet_01v8     W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ K = 4, four XMN1 fingers
-XMP1 ngate pcore VDD     VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ lvt keeps XMN2 saturated at 1.62 V, -40 C
-XMP2 pcore pcore VDD     VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16 $ as XMP1
+XMN2 pcore ngate ref_res VSS sky130_fd_pr__nfet_01v8     W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ K = 4, four XMN1 fingers
+XMP1 ngate pcore VDD     VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lvt keeps XMN2 saturated at 1.62 V, -40 C
+XMP2 pcore pcore VDD     VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as XMP1
 XRREF ref_res VSS VSS sky130_fd_pr__res_high_po w=1 l=10
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
 * Without the XMSTART devices the reference can stay at zero current.
-XMSTART1 pcore   sense ngate   VSS sky130_fd_pr__nfet_01v8 W=1    L=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ injector, VGS below zero once running
-XMSTART2 start_m en_b  VDD     VDD sky130_fd_pr__pfet_01v8 W=0.5  L=0.5  nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ removes the pull-up when disabled
-XMSTART3 sense   ngate start_m VDD sky130_fd_pr__pfet_01v8 W=0.5  L=8    nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ long, weak pull-up, throttled by ngate
-XMSTART4 sense   ngate VSS     VSS sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ sinks far more than the pull-up once running
+XMSTART1 pcore   sense ngate   VSS sky130_fd_pr__nfet_01v8 W=1    L=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, VGS below zero once running
+XMSTART2 start_m en_b  VDD     VDD sky130_fd_pr__pfet_01v8 W=0.5  L=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ removes the pull-up when disabled
+XMSTART3 sense   ngate start_m VDD sky130_fd_pr__pfet_01v8 W=0.5  L=8    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, weak pull-up, throttled by ngate
+XMSTART4 sense   ngate VSS     VSS sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks far more than the pull-up once running
 XMSTART5 sense   en_b  VSS     VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the injector off when disabled
 
 * ----------------------------------------------------------------------------
@@ -38,27 +42,27 @@ XMSTART5 sense   en_b  VSS     VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad
 * ----------------------------------------------------------------------------
 * pbias carries about 12 pF of gate and slews for up to 170 ns after EN
 * rises. XMND sets that slew rate.
-XMND  pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=40  L=1 nf=5  ad=11.6   as=11.6   pd=82.9    ps=82.9    $ 5 x XMN1, 100 uA slews the pbias gates
-XMPD  pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=1 nf=10 ad=34.8   as=34.8   pd=245.8   ps=245.8   $ 10 uA per 12 um finger, gm/ID 11
-XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=257.52 as=257.52 pd=1818.92 ps=1818.92 $ 0.74 mA, 0.83 uA/um keeps Vsd 0.25 V in saturation; 74 fingers centre the quad current on 0.48 mA with the core extracted
-XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=257.52 as=257.52 pd=1818.92 ps=1818.92 $ as XM13A
-XMFG  VBG   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=360 L=1 nf=30 ad=104.4  as=104.4  pd=737.4   ps=737.4   $ 0.3 mA into the replica
-XMFL  VBLO  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=72  L=1 nf=6  ad=20.88  as=20.88  pd=147.48  ps=147.48  $ 60 uA into XMLO
-XMFCA cm_a  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=12  L=1 nf=1  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ 10 uA into XMCMA
-XMFCB cm_b  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=12  L=1 nf=1  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ 10 uA into XMCMB
-XMFI  IBCM  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=24  L=1 nf=2  ad=6.96   as=6.96   pd=49.16   ps=49.16   $ 20 uA CMFB tail reference
-XMFB  VBB   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=36  L=1 nf=3  ad=10.44  as=10.44  pd=73.74   ps=73.74   $ 30 uA into XMBB
+XMND  pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=40  L=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74    $ 5 x XMN1, 100 uA slews the pbias gates
+XMPD  pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=1 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48   $ 10 uA per 12 um finger, gm/ID 11
+XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=128.76 as=132.24 pd=909.46 ps=934.04 $ 0.74 mA, 0.83 uA/um keeps Vsd 0.25 V in saturation; 74 fingers centre the quad current on 0.48 mA with the core extracted
+XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=128.76 as=132.24 pd=909.46 ps=934.04 $ as XM13A
+XMFG  VBG   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=360 L=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.28   $ 0.3 mA into the replica
+XMFL  VBLO  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=72  L=1 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32  $ 60 uA into XMLO
+XMFCA cm_a  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=12  L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 10 uA into XMCMA
+XMFCB cm_b  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=12  L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 10 uA into XMCMB
+XMFI  IBCM  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=24  L=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16   $ 20 uA CMFB tail reference
+XMFB  VBB   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=36  L=1 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ 30 uA into XMBB
 
 * ----------------------------------------------------------------------------
 * VBG replica
 * ----------------------------------------------------------------------------
-XMREP rep_d VBG  VSS   VSS sky130_fd_pr__nfet_01v8 W=24  L=0.25 nf=6   ad=6.96 as=6.96 pd=51.48 ps=51.48 $ M1 / 4 with the same 4 um fingers, 6 um2 for quad current matching
-XMCAS VBG   VBLO rep_d VSS sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=100 ad=116 as=116 pd=858 ps=858 $ 0.75 uA/um, VGS 0.16 V under a switch's so rep_d sits near P's mean with the LO running
+XMREP rep_d VBG  VSS   VSS sky130_fd_pr__nfet_01v8 W=24  L=0.25 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ M1 / 4 with the same 4 um fingers, 6 um2 for quad current matching
+XMCAS VBG   VBLO rep_d VSS sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=100 ad=58 as=59.16 pd=429 ps=437.58 $ 0.75 uA/um, VGS 0.16 V under a switch's so rep_d sits near P's mean with the LO running
 
 * ----------------------------------------------------------------------------
 * VBLO
 * ----------------------------------------------------------------------------
-XMLO VBLO VBLO lo_s VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 7.5 uA/um, the density of a quad switch
+XMLO VBLO VBLO lo_s VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 7.5 uA/um, the density of a quad switch
 XRLO lo_s VSS VSS sky130_fd_pr__res_high_po w=1 l=13   $ 4.7 kOhm sets P 0.1 V below its first value, so the quad drains have room under OP and M13 over T
 
 * ----------------------------------------------------------------------------
@@ -66,8 +70,8 @@ XRLO lo_s VSS VSS sky130_fd_pr__res_high_po w=1 l=13   $ 4.7 kOhm sets P 0.1 V b
 * ----------------------------------------------------------------------------
 * XRAVA and XRAVB weight a falling PMOS VSG (cm_a) against a rising NMOS
 * stack (cm_b), which keeps VCMREF within 1.06 to 1.13 V over the corners.
-XMCMA VSS  VSS  cm_a cm_a sky130_fd_pr__pfet_01v8 W=24 L=1 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 0.42 uA/um, VSG falls about 1.3 mV/K
-XMCMB cm_b cm_b cm_s VSS  sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 5 uA/um, VGS nearly flat with temperature
+XMCMA VSS  VSS  cm_a cm_a sky130_fd_pr__pfet_01v8 W=24 L=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 0.42 uA/um, VSG falls about 1.3 mV/K
+XMCMB cm_b cm_b cm_s VSS  sky130_fd_pr__nfet_01v8 W=2  L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA/um, VGS nearly flat with temperature
 XRCM  cm_s VSS    VSS sky130_fd_pr__res_high_po w=1   l=80
 XRAVA cm_a VCMREF VSS sky130_fd_pr__res_high_po w=0.5 l=140
 XRAVB cm_b VCMREF VSS sky130_fd_pr__res_high_po w=0.5 l=75
@@ -75,7 +79,7 @@ XRAVB cm_b VCMREF VSS sky130_fd_pr__res_high_po w=0.5 l=75
 * ----------------------------------------------------------------------------
 * VBB
 * ----------------------------------------------------------------------------
-XMBB VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ two buffer sink fingers, 1:8
+XMBB VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two buffer sink fingers, 1:8
 
 * ----------------------------------------------------------------------------
 * Power-down clamps

@@ -1,21 +1,25 @@
 * ----------------------------------------------------------------------------
 * clover_load.spice    PMOS load, RL and common-mode feedback
 * ----------------------------------------------------------------------------
-* Junctions: ad = as = 0.29 um x W, pd = ps = 2 W + 0.58 nf (um).
+* Junctions count shared diffusion, as a drawn device has them. With nf
+* fingers of width Wf = W / nf, every strip is 0.29 um by Wf and the drains
+* take the inner strips: nd = nf / 2 drain and nf / 2 + 1 source strips for
+* even nf, (nf + 1) / 2 of each for odd nf. ad = 0.29 Wf nd and
+* pd = (2 Wf + 0.58) nd, likewise as and ps with the source strips (um).
 
 .subckt clover_load OP ON CMO CMG VCMREF IBCM EN VDD VSS
 
 * load
-XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=69.6  as=69.6  pd=503.2 ps=503.2 $ 0.45 mA, gm/ID 7.4, Vdsat 0.27 V at ss 105 C: 0.28 V from the triode edge for IIP3; WL 240 um2
-XML2 ON CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=69.6  as=69.6  pd=503.2 ps=503.2 $ as ML1
+XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18 $ 0.45 mA, gm/ID 7.4, Vdsat 0.27 V at ss 105 C: 0.28 V from the triode edge for IIP3; WL 240 um2
+XML2 ON CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18 $ as ML1
 
 * RL halves, centre tap is the common-mode sense
 XRL1 OP CM VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kOhm per side, same type as the reference resistor
 XRL2 CM ON VSS sky130_fd_pr__res_high_po w=1 l=5 $ as RL1
 
 * CMFB amplifier
-XMC1 CMD CM   CMS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 10 uA, weak inversion for gm and low Vdsat
-XMC2 CMO VCMREF CMS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as MC1
+XMC1 CMD CM   CMS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA, weak inversion for gm and low Vdsat
+XMC2 CMO VCMREF CMS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as MC1
 XMC3 CMD CMD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, lvt keeps MC1/MC2 saturated at 1.62 V
 XMC4 CMO CMD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as MC3
 XMC5 CMS IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, 1:1 with MC6
