@@ -27,9 +27,9 @@ RIF ifp ifn 10k
 xinputs rfp rfn lop lon gp gn lp ln vbg vblo 0 clover_inputs
 xcore   gp gn lp ln op_core on_core p q ta_core tb_core vdd vss_core clover_core
 xtank   ta tb t 0 clover_tank
-xload   op on cmg cmg vcmref ibcm en vdd 0 clover_load
-xbuffer op on ifp ifn vbb vdd 0 clover_buffer
-xbias   en ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
+xload   op on cmg cmg vcmref ibcm loaden hold vdd 0 clover_load
+xbuffer op on ifp ifn vbb enb vdd 0 clover_buffer
+xbias   en enb hold loaden ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
 
 * core pin currents
 VIVSS vss_core 0       dc 0

@@ -7,15 +7,22 @@
 * even nf, (nf + 1) / 2 of each for odd nf. ad = 0.29 Wf nd and
 * pd = (2 Wf + 0.58) nd, likewise as and ps with the source strips (um).
 
-.subckt clover_bias EN TA TB VBG VBLO VCMREF IBCM VBB VDD VSS
+.subckt clover_bias EN ENB HOLD LOADEN TA TB VBG VBLO VCMREF IBCM VBB VDD VSS
 
 * ----------------------------------------------------------------------------
 * Enable
 * ----------------------------------------------------------------------------
-XMINV1N en_b EN   VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-XMINV1P en_b EN   VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
-XMINV2N en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-XMINV2P en_i en_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic
+XMINV1N enb_d EN  VSS VSS sky130_fd_pr__nfet_01v8 W=1  L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ minimum logic
+XMINV1P enb_d EN  VDD VDD sky130_fd_pr__pfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ minimum logic
+* ENB's edge is slowed to about 2 ns by XRENB and the 0.45 pF that ENB drives.
+* A clamp released slowly sheds its channel charge through itself, not past
+* the rails, and the inverter's own kick at the EN edge stays behind XRENB.
+XRENB enb_d ENB VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5 kOhm
+XCENB enb_d VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF takes the EN edge's Miller kick, else enb_d overshoots the rails by 60 mV
+* The reference's pull-ups see EN through 2 ns of RC. Driven by the bare EN
+* edge, pcore snapped to VDD and kicked ref_res 13 mV below VSS.
+XREN  EN  en_s VSS sky130_fd_pr__res_high_po w=1 l=59 $ 20 kOhm
+XCEN  en_s VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 
 * ----------------------------------------------------------------------------
 * Beta-multiplier reference
@@ -31,11 +38,11 @@ XRREF ref_res VSS VSS sky130_fd_pr__res_high_po w=1 l=10
 * Start-up
 * ----------------------------------------------------------------------------
 * Without the XMSTART devices the reference can stay at zero current.
-XMSTART1 pcore   sense ngate   VSS sky130_fd_pr__nfet_01v8 W=1    L=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, VGS below zero once running
-XMSTART2 start_m en_b  VDD     VDD sky130_fd_pr__pfet_01v8 W=0.5  L=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ removes the pull-up when disabled
-XMSTART3 sense   ngate start_m VDD sky130_fd_pr__pfet_01v8 W=0.5  L=8    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, weak pull-up, throttled by ngate
+XMSTART1 pcore   sense ngate   VSS sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ injector, VGS below zero once running; W 4 starts the reference with sense at 1.3 V, ss -40 C
+XMSTART2 start_m ENB   VDD     VDD sky130_fd_pr__pfet_01v8 W=2    L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ removes the pull-up when disabled; lifts start_m while XMSTART5 still holds sense, which takes XMSTART3's channel charge
+XMSTART3 sense   ngate start_m VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak pull-up, throttled by ngate
 XMSTART4 sense   ngate VSS     VSS sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks far more than the pull-up once running
-XMSTART5 sense   en_b  VSS     VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the injector off when disabled
+XMSTART5 sense   ENB   VSS     VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ holds the injector off when disabled
 
 * ----------------------------------------------------------------------------
 * PMOS mirror
@@ -82,15 +89,35 @@ XRAVB cm_b VCMREF VSS sky130_fd_pr__res_high_po w=0.5 l=75
 XMBB VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two buffer sink fingers, 1:8
 
 * ----------------------------------------------------------------------------
+* Hold until the mirror runs
+* ----------------------------------------------------------------------------
+* As pbias slews down after EN rises, the mirror channels (2400 um at L 1)
+* form and draw part of their charge from the drains. Left floating, the
+* outputs dipped up to 80 mV below VSS, and CMG rose 70 mV above VDD, which
+* is over 1.98 V across a device at 1.98 V. LOADEN rises once pbias carries
+* 4% of its running current. Until then HOLD keeps the mirror outputs,
+* TA, TB, OP and ON at VSS and LOADEN keeps the load gates at VDD.
+XMHP  LOADEN pbias  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.3 uA from the running mirror
+XMHN  LOADEN ngate  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.13 uA from the reference, so the trip tracks it over corners; a higher trip held the loads 70 ns longer at ss -40 C
+XMHD  LOADEN ENB    VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LOADEN low with EN low, before the reference runs
+XCLEN LOADEN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF: HOLD falls 30 ns before LOADEN releases CMG, so XMEN holds CMG through the tail spike when M13 outruns M1
+XMHIN HOLD   LOADEN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ holds HOLD at VSS against the 2 fLO ripple of OP and ON through the clamps' gates
+XMHIP HOLD   LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverter; L 0.25 because L 0.15 leaks 90 nA/um at ff, 105 C
+
+* ----------------------------------------------------------------------------
 * Power-down clamps
 * ----------------------------------------------------------------------------
-XMPUC pcore  en_i VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
-XMPUB pbias  en_i VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp, 4 um for the pbias gate load
-XMPDN ngate  en_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
-XMPDG VBG    en_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
-XMPDL VBLO   en_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
-XMPDC VCMREF en_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
-XMPDB VBB    en_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMPUC pcore  en_s VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMPUB pbias  en_s VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp, 4 um for the pbias gate load
+XMPDN ngate  ENB  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, released at EN so that the reference starts
+XMPDG VBG    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMPDL VBLO   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMPDC VCMREF HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMPDB VBB    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMPDI IBCM   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMPDA TA     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, else M13A's forming channel kicks TA 40 mV below VSS
+XCHD  HOLD   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, as XMHIN
+XMPDT TB     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPDA
 
 * ----------------------------------------------------------------------------
 * Estimated wire load, removed when the block is drawn
@@ -103,5 +130,8 @@ CWREF VCMREF VSS 5f
 CWIB  IBCM   VSS 5f
 CWVBB VBB    VSS 10f
 CWEN  EN     VSS 5f
+CWENB ENB    VSS 20f
+CWHLD HOLD   VSS 20f
+CWLEN LOADEN VSS 10f
 
 .ends clover_bias

@@ -7,7 +7,7 @@
 * even nf, (nf + 1) / 2 of each for odd nf. ad = 0.29 Wf nd and
 * pd = (2 Wf + 0.58) nd, likewise as and ps with the source strips (um).
 
-.subckt clover_load OP ON CMO CMG VCMREF IBCM EN VDD VSS
+.subckt clover_load OP ON CMO CMG VCMREF IBCM LOADEN HOLD VDD VSS
 
 * load
 XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18 $ 0.45 mA, gm/ID 7.4, Vdsat 0.27 V at ss 105 C: 0.28 V from the triode edge for IIP3; WL 240 um2
@@ -24,6 +24,7 @@ XMC3 CMD CMD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd
 XMC4 CMO CMD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as MC3
 XMC5 CMS IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, 1:1 with MC6
 XMC6 IBCM IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes IBCM from the bias
+XMC7 CMD  IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 uA bleed keeps XMC3 on, else CMD floats 70 mV above VDD while the CM input is cut off; short, because a long channel forming under IBCM kicks CMD up
 
 * Miller compensation onto the load gates, equal on both sides so that
 * the differential IF does not reach CMG
@@ -31,7 +32,10 @@ XCC1 CMG OP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 XCC2 CMG ON sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as CC1
 
 * power-down
-XMEN CMG EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the load gates up with EN low
+XMEN CMG LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=4  L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load gates at VDD until the bias runs, so CMG never floats; 250 Ohm holds 4 pF of gates against the tail spike
+XMDP OP  HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ OP at VSS against 0.65 uA of load leakage (ff, 105 C), so the quad gates never see VDD plus the LO peak; wider kicks OP below VSS on release
+XMDS CMS HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=1  L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMFB tail node, else the falling CM input pulls it 0.27 V below VSS when EN falls
+XMDN ON  HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ as MDP
 
 * ----------------------------------------------------------------------------
 * Estimated wire load, removed when the block is drawn

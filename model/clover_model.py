@@ -370,7 +370,7 @@ ILO ln lp dc 0
 xinputs rfp rfn lop lon gp gn lp ln vbg vblo 0 clover_inputs
 xcore   gp gn lp ln op_core on_core p q ta_core tb_core vdd vss_core clover_core
 xtank   ta tb t 0 clover_tank
-xbias   en ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
+xbias   en enb hold loaden ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
 VIVSS vss_core 0 dc 0
 VITA  ta ta_core dc 0
 VITB  tb tb_core dc 0
@@ -380,8 +380,8 @@ LOADED = """
 * load, buffer and IF load
 VIOP op op_core dc 0
 VION on on_core dc 0
-xload   op on cmg cmg vcmref ibcm en vdd 0 clover_load
-xbuffer op on ifp ifn vbb vdd 0 clover_buffer
+xload   op on cmg cmg vcmref ibcm loaden hold vdd 0 clover_load
+xbuffer op on ifp ifn vbb enb vdd 0 clover_buffer
 CIF ifp ifn 1p
 RIF ifp ifn 10k
 IIF on op dc 0 ac 0
