@@ -49,7 +49,6 @@ TAP_WELL      = 0.60    # p-tap to n-well
 WELL_MARGIN   = 0.25    # n-well beyond an n-tap
 WELL_GAP      = 1.35    # n-wells on different nets
 PQ_OFFSET     = 0.60    # P and Q straps from the axis
-PAIR_OFFSET   = 6.04    # injection devices from the axis
 PAIR_RING     = 0.60    # injection diffusion to its own tap ring
 PAIR_TOP      = 2.70    # its ring above the unit origin, clear of the gate bar
 GATE_BAR      = 0.38
@@ -68,6 +67,12 @@ QUAD_ROWS = ["D34566543D", "D65433456D"]
 TRANSCONDUCTOR_NETS = {"A": ("GP", "P", "VSS"), "B": ("GN", "Q", "VSS")}
 QUAD_NETS           = {"3": ("LP", "P", "OP"), "4": ("LN", "P", "ON"),
                        "5": ("LP", "Q", "ON"), "6": ("LN", "Q", "OP")}
+
+# A is MP1 and B is MP2, two units each, swapped between rows with a dummy at each end
+PAIR_ROWS = ["AB", "BA"]
+
+# unit: source and well, drain, gate
+PAIR_NETS = {"A": ("TA", "P", "Q"), "B": ("TB", "Q", "P")}
 
 # source and drain tracks, offset from the row centre
 TRANSCONDUCTOR_TRACKS = {"Q": -1.2, "VSS": 0.0, "P": 1.2}
@@ -228,6 +233,14 @@ def strap(net, x, span=None):
     return low, high
 
 
+def riser(lines, x):
+    for line in lines:
+        via2(x, line.y)
+        line.xs.append(x)
+    low, high = sorted(line.y for line in lines)
+    box(MET3, x - STRAP / 2, low - 0.2, x + STRAP / 2, high + 0.2)
+
+
 def dummy(strips, pads, ring_side, y):
     edges = strips + pads
     left = min(shape[0] for shape in edges)
@@ -294,43 +307,65 @@ for index, y in enumerate(row_ys):
 # Injection pair
 # ----------------------------------------------------------------------------
 
-# MP2 is MP1 mirrored about the axis, each in its own n-well with its source tap ring
 bar_y = row_ys[-1] + GATE_START + GATE_PITCH + RING_GAP + TAP_WIDTH / 2
 vdd_low = bar_y + TAP_WIDTH / 2 + TAP_WELL
 vdd_high = vdd_low + TAP_WIDTH + 2 * WELL_MARGIN
 diff_box = extent(pair, DIFF)
+implant = extent(pair, PSDM)
+spacing = pitch(pair)
+skirt = TAP_WIDTH + WELL_MARGIN
 ring_low = diff_box[0][1] - PAIR_RING
 ring_high = PAIR_TOP
-well_low = vdd_high + WELL_GAP
-pair_y = snap(well_low + WELL_MARGIN + TAP_WIDTH - ring_low)
-ring_half = diff_box[1][0] + PAIR_RING
+ring_inner = WELL_GAP / 2 + skirt
+unit_x = snap(ring_inner + PAIR_RING + diff_box[1][0])
+dummy_x = unit_x + spacing
+ring_outer = dummy_x + diff_box[1][0] + PAIR_RING
+row_pitch = snap(ring_high - ring_low + 2 * skirt + WELL_GAP)
+pair_ys = [snap(vdd_high + WELL_GAP + skirt - ring_low) + k * row_pitch for k in range(2)]
+strap_side = {"P": -1, "Q": 1}
 
-# MP2's gate line runs a pitch higher, so that the two crossing lines can pass
-for sign, source, drain, gate, step in ((-1, "TA", "P", "Q", 0.0), (1, "TB", "Q", "P", GATE_PITCH)):
-    x = sign * PAIR_OFFSET
-    strips, pads = place(pair, x, pair_y, mirror=sign > 0)
-    ring(x - ring_half, pair_y + ring_low, x + ring_half, pair_y + ring_high, NSDM)
-    outer = ring_half + TAP_WIDTH + WELL_MARGIN
-    box(NWELL, x - outer, pair_y + ring_low - TAP_WIDTH - WELL_MARGIN,
-        x + outer, pair_y + ring_high + TAP_WIDTH + WELL_MARGIN)
-    side = x + sign * (ring_half + TAP_WIDTH / 2)
-    label(source, MET1, side, pair_y)
+# TA and TB change sides between the rows through a channel between the wells
+channel_y = pair_ys[0] + ring_high + skirt + WELL_GAP / 2
+crossover = {"TA": track("TA", channel_y - LANE_PITCH / 2, SD_TRACK),
+             "TB": track("TB", channel_y + LANE_PITCH / 2, SD_TRACK)}
 
-    lines = {source: track(source, pair_y + diff_box[0][1] + 1.0, SD_TRACK),
-             drain: track(drain, pair_y + diff_box[1][1] - 1.0, SD_TRACK)}
-    for number, strip in enumerate(strips):
-        to_strip(strip, lines[drain if number % 2 else source])
-    for side in (-1, 1):
-        to_ring(x + side * (ring_half + TAP_WIDTH / 2), lines[source])
 
-    pad_low = min(pad[1] for pad in pads)
-    box(MET1, pads[0][0], pad_low, pads[-1][2], pad_low + GATE_BAR)
-    gate_x = centre(pads[-1] if sign < 0 else pads[0])
-    gate_y = snap(pad_low + GATE_BAR / 2)
-    via1(gate_x, gate_y)
-    line = track(gate, gate_y + step, GATE_TRACK)
-    line.xs.append(gate_x)
-    box(MET2, gate_x - 0.16, gate_y - 0.16, gate_x + 0.16, line.y + 0.16)
+# Each unit shares its n-well and source ring with the dummy beside it. A line
+# that crosses the axis to its strap meets the other net's, so P's gate line
+# runs a pitch higher and Q's drain line a pitch lower, one shift on each node.
+for row, (y, pattern) in enumerate(zip(pair_ys, PAIR_ROWS)):
+    for sign, unit in zip((-1, 1), pattern):
+        source, drain, gate = PAIR_NETS[unit]
+        strips, pads = place(pair, sign * dummy_x, y, mirror=sign > 0)
+        dummy(strips, pads, sign * (ring_outer + TAP_WIDTH / 2), y)
+        strips, pads = place(pair, sign * unit_x, y, mirror=sign > 0)
+
+        inner, outer = sorted((sign * ring_inner, sign * ring_outer))
+        ring(inner, y + ring_low, outer, y + ring_high, NSDM)
+        box(NWELL, inner - skirt, y + ring_low - skirt, outer + skirt, y + ring_high + skirt)
+        box(PSDM, min(sign * unit_x, sign * dummy_x) + implant[0][0], y + implant[0][1],
+            max(sign * unit_x, sign * dummy_x) + implant[1][0], y + implant[1][1])
+        if row == 0:
+            label(source, MET1, sign * (ring_outer + TAP_WIDTH / 2), y)
+
+        drop = GATE_PITCH if drain == "Q" and strap_side[drain] != sign else 0
+        lines = {source: track(source, y + diff_box[0][1] + 1.0, SD_TRACK),
+                 drain: track(drain, y + diff_box[1][1] - 1.0 - drop, SD_TRACK)}
+        for number, strip in enumerate(strips):
+            to_strip(strip, lines[drain if number % 2 else source])
+        for side in (inner - TAP_WIDTH / 2, outer + TAP_WIDTH / 2):
+            to_ring(side, lines[source])
+        riser([lines[source], crossover[source]], sign * (dummy_x if row == 0 else unit_x))
+
+        pad_low = min(pad[1] for pad in pads)
+        box(MET1, pads[0][0], pad_low, pads[-1][2], pad_low + GATE_BAR)
+        gate_x = centre(pads[-1] if sign < 0 else pads[0])
+        gate_y = snap(pad_low + GATE_BAR / 2)
+        via1(gate_x, gate_y)
+        lift = GATE_PITCH if gate == "P" and strap_side[gate] != sign else 0
+        line = track(gate, gate_y + lift, GATE_TRACK)
+        line.xs.append(gate_x)
+        box(MET2, gate_x - 0.16, gate_y - 0.16, gate_x + 0.16, line.y + 0.16)
 
 # ----------------------------------------------------------------------------
 # Straps, guard rings and supplies
@@ -351,7 +386,7 @@ for line in tracks:
 
 # VSS ring round both groups, with a bar between them
 ring_low_y = row_ys[0] - GATE_START - GATE_PITCH - RING_GAP
-ring_high_y = pair_y + ring_high + TAP_WIDTH + WELL_MARGIN + TAP_WELL
+ring_high_y = pair_ys[-1] + ring_high + skirt + TAP_WELL
 ring(-ring_x, ring_low_y, ring_x, ring_high_y, PSDM)
 tap_bar(-ring_x, bar_y - TAP_WIDTH / 2, ring_x, bar_y + TAP_WIDTH / 2, PSDM)
 label("VSS", MET1, 0, ring_low_y - TAP_WIDTH / 2)

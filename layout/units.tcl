@@ -13,7 +13,7 @@ file mkdir $out
 set units {
     unit_gm   sky130_fd_pr__nfet_01v8         4     0.25  2
     unit_quad sky130_fd_pr__nfet_01v8         4     0.15  2
-    unit_pair sky130_fd_pr__pfet_01v8_lvt     4     0.35  12
+    unit_pair sky130_fd_pr__pfet_01v8_lvt     4     0.35  6
 }
 
 # ----------------------------------------------------------------------------
