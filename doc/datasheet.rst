@@ -356,7 +356,7 @@ Shares of the added output noise in the model's estimate at tt.
 
 .. image:: img/clover_core_layout.png
 
-The drawn core, 30.7 um by 38.3 um.
+The drawn core, 30.7 um by 46.6 um.
 
 8. Injection
 ============
@@ -392,10 +392,14 @@ stage falls from +1.1 to -2.3 dBm.
 The core is drawn by ``layout/clover_core.py`` from unit devices that the
 kit's generator writes in Magic. M1 and M2 are interdigitated ABBA with
 dummies, the quad is common-centroid so that the devices on each LO phase
-share a centroid, and MP1 and MP2 are mirrored about the axis, each in its
-own n-well on its own source. The core is DRC clean in KLayout and Magic,
-matches its schematic in netgen (8 devices, 12 ports), covers 1176 um2 and
-adds 202 fF of wiring capacitance.
+share a centroid. MP1 and MP2 are each split into two 6-finger units, which
+are cross-coupled over two rows so that the two devices share a centroid.
+Each unit sits in an n-well on its own source, and the dummy at each row end
+is tied to the source and well of the unit beside it, so TA and TB carry one
+dummy per row each. The core is DRC clean in KLayout and Magic, matches its
+schematic in netgen (8 devices, 12 ports), covers 1432 um2 and adds 227 fF
+of wiring capacitance (extracted layout, ``signoff run
+signoff/clover_core.toml -j 2`` at commit a18eb12).
 
 10. Open items
 ==============

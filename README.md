@@ -40,8 +40,9 @@ The blocks are SPICE subcircuits in `cells/`, one a file:
 `clover_mix_open` (the CMFB loop brought out as CMO and CMG) above them.
 The core is drawn by one gdstk script (`layout/clover_core.py`) from unit
 devices that the kit's generator writes in Magic: M1 and M2 interdigitated
-ABBA with dummies, the quad common-centroid, and MP1 and MP2 mirrored about
-the axis, each in its own n-well on its own source. Its extracted netlist
+ABBA with dummies, the quad common-centroid, and MP1 and MP2 each split into
+two units, cross-coupled over two rows with a dummy at each row end and each
+unit in an n-well on its own source. Its extracted netlist
 replaces the schematic in every transistor row. The other blocks stay
 schematic.
 
@@ -104,8 +105,10 @@ The rows of `signoff/clover_mix.toml` are listed in the following table.
 
 The drawn core alone (`signoff/clover_core.toml`, kind analog) is DRC clean in
 KLayout and Magic, matches its schematic in netgen (8 devices, 12 ports),
-covers 30.7 um by 38.3 um (1176 um2) and adds 202 fF of wiring capacitance.
-Its one locked row, core_conversion_gain, is 18.584 dB at worst (ss_hot).
+covers 30.7 um by 46.6 um (1432 um2) and adds 227 fF of wiring capacitance,
+in the run of `signoff run signoff/clover_core.toml -j 2` at commit a18eb12,
+which ended SIGNOFF PASS. Its one locked row, core_conversion_gain, is
+18.589 dB at worst (ss_hot) in that run.
 The rows of `signoff/crossings.toml`, at seven crossing corners with the core
 extracted, are listed in the following table.
 
