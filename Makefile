@@ -5,7 +5,7 @@
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical test gmid startup-check layout layout-png two-tone crossings curves model injection
+.PHONY: typical test gmid startup-check tank-sensitivity layout layout-png two-tone crossings curves model injection
 
 # whole mixer at typical
 typical: layout
@@ -26,6 +26,10 @@ gmid:
 # start-up and wake without the start-up device, all corners
 startup-check:
 	sh tools/startup_check.sh $(CONFIG) "$(CORNERS)" doc/notes/startup-check.md
+
+# tank peak and tail impedance with the M13 junctions at half and one and a half times, all corners
+tank-sensitivity:
+	sh tools/tank_sensitivity.sh $(CONFIG) "$(CORNERS)" doc/notes/tank-sensitivity-runs.md
 
 # drawn core: kit units from Magic, placed and wired by gdstk
 layout:

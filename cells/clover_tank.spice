@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* clover_tank.spice    tail inductor LT and coupling capacitors
+* clover_tank.spice    tail inductor LT with its tuning and coupling capacitors
 * ----------------------------------------------------------------------------
 
 .subckt clover_tank TA TB T VSS
@@ -9,9 +9,12 @@ XCTA TA T sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, 22 Ohm at 2.45 GHz, keeps
 XCTB TB T sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ as CTA
 
 * LT, lumped with Q = 10 at 4.9 GHz
-* 1.33 nH centres the peak at T between the corners and crossings with the
-* core extracted (4.62 to 5.20 GHz), about 1.5% above 4.9 GHz at tt.
-LT  T  LTR 1.33n
-RLT LTR VSS 4.1
+* CT is 1.5 of the 1.8 pF that LT resonates with at tt, so the junctions at
+* TA and TB (M13A and M13B drains, the injection pair's wells) move the peak
+* by a few percent when they change by half. LT is then 0.52 nH, still well
+* above the inductance of its own connection to T.
+XCT T   VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF, the tank's tuning capacitance
+LT  T   LTR 0.52n
+RLT LTR VSS 1.6
 
 .ends clover_tank
