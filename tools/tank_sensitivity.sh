@@ -43,7 +43,7 @@ if changed != 2:
     sys.exit("tank-sensitivity: found %d M13 lines in clover_bias, expected 2" % changed)
 open(path, "w").write("\n".join(lines))
 PY
-  grep -i '^xm13' "$copy/cells/clover_bias.spice" | cut -d'$' -f1 > "$copy.devices"
+  grep -i '^xm13' "$copy/cells/clover_bias.spice" | cut -d'$' -f1 | sed 's/ *$//' > "$copy.devices"
 
   # the drawn core, which the configuration simulates extracted
   ( cd "$copy" && make layout ) > "$copy-layout.log" 2>&1 || {
