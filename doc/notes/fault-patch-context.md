@@ -20,4 +20,6 @@ it applies cleanly, `make layout` runs, and `signoff run
 signoff/clover_core.toml --only drc,lvs,pex` passes DRC and LVS (core
 1678 um2 with the fault).
 
-`load_resistor_high.patch` was not changed and still does not apply.
+`load_resistor_high.patch` and the injection-off variant of `make injection`
+were written again from the edited lines with `git diff`, each under its
+unchanged header, and both apply with `git apply --check`.

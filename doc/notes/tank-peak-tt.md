@@ -19,6 +19,7 @@ by 75 MHz and not into the window.
 
 ## Fix
 
-Not made yet. The tank capacitance at TA, TB and T has to be made explicit
-and large enough that the M13 junctions cannot move the peak out of its
-window, then LT or that capacitance retuned.
+The tank's capacitance was made explicit: a 1.5 pF MIM capacitor CT from T
+to VSS with LT retuned to 0.52 nH (tank tuning note). The peak then lies
+between 4.585 and 5.135 GHz at the five corners and holds with the M13
+junctions at half and one and a half times (tank sensitivity runs).
