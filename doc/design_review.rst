@@ -205,7 +205,78 @@ table.
        tank_peak at every corner; load_resistor_high caught by the model's
        iip3 row
 
-4. Notes on the runs
+4. Review of the drawn core, the model and the datasheet
+========================================================
+
+The landed design was read block by block and run on testbenches outside
+the project. Status is from the runs named in each row, core extracted and
+the other blocks schematic.
+
+The findings of the review of the drawn core are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 14
+     - With EN low and the LO running, OP and ON float to VDD and the quad
+       gates swing about 0 V, 2.25 V from gate to drain at ff_hot.
+     - serious
+     - OP, ON, TA, TB and the mirror outputs held at VSS by HOLD until the
+       mirror runs, the load gates at VDD by LOADEN, the IF pins and the
+       follower drains at VSS by ENB, follower drains switched off.
+     - ``stress`` testbench, device_stress_powerdown, device_stress_active
+       and device_stress, at every corner and crossing
+     - power-down and active met at 1.98 V; the EN edges still 11 to 26 mV
+       over at ff, pending (power-down stress note)
+   * - 15
+     - The tank was tuned against M13's drain junction with a drain strip per
+       finger; shared diffusion moves the peak to 5.71 GHz at tt.
+     - serious
+     - Junction areas that count shared diffusion in every cell, a 1.5 pF MIM
+       capacitor from T to VSS, LT at 0.52 nH.
+     - tank_peak, tank_cm_ratio at every corner and crossing, ``make
+       tank-sensitivity``
+     - met: 4.57 to 5.11 GHz at the corners, 4.485 to 5.20 GHz with the M13
+       junctions at half and one and a half times (tank notes)
+   * - 16
+     - The DSB noise figure refers the source to the corner's temperature,
+       not 290 K.
+     - moderate
+     - Not made yet.
+     - noise_figure, a model test at 105 C
+     - open, pending
+   * - 17
+     - MP1 and MP2 were mirrored, not common-centroid.
+     - moderate
+     - Each split into two 6-finger units, cross-coupled over two rows with
+       an end dummy in each well on the neighbouring source.
+     - LVS, tail_wiring_balance from ``tailcap``
+     - met: LVS match, P and Q wiring 62.28 and 62.17 fF, 0.18% apart
+   * - 18
+     - The datasheet gives active current at tt alone and no pin levels
+       with EN low.
+     - minor
+     - Minimum, typical and maximum over the five corners, and the pin
+       levels in power-down.
+     - datasheet, sections 5 and 3
+     - met
+   * - 19
+     - The model's IIP3 is several dB optimistic at the fast corners, and no
+       transistor two-tone covers the worst corner.
+     - serious
+     - Not made yet.
+     - a transistor two-tone at every corner and its row
+     - open, pending
+
+5. Notes on the runs
 ====================
 
 The shared-source copy of case S1 was run once outside CI, on commit e0e0cf9,

@@ -61,6 +61,20 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
+The circuit has changed since the run that the tables below quote. Every
+node now has a defined level with EN low: the bias holds OP, ON, TA, TB and
+its mirror outputs at VSS and the load gates at VDD until its PMOS mirror
+runs, and the buffer's IF pins and follower drains go to VSS. Every schematic
+device has junction areas that count shared diffusion. A 1.5 pF MIM capacitor
+at T with LT at 0.52 nH tunes the tank, and the injection pair is drawn
+common-centroid. With the core extracted, `signoff sim` at commits 94684c6
+and 3029f3f gives 18.52 dB of gain at worst (ss_hot), 1.51 uA in power-down
+at ff_hot, 446 ns of wake-up at ss_cold and a tank peak from 4.57 to 5.11 GHz.
+No device sees more than 1.98 V in power-down or in active operation at any
+corner, and the EN edges still exceed it by up to 26 mV at ff_cold, which is
+listed in `signoff/pending`. The datasheet (section 5) gives every figure with
+its spread over the corners, and `signoff/pending` the rows still open.
+
 The figures below are from the sign-off run of `make test` at commit 7724f2c
 (`build/signoff/*/spec/table.md` of that run), which ended SIGNOFF PASS for
 `clover_core.toml` and `crossings.toml` and SIGNOFF OPEN for
@@ -143,6 +157,7 @@ The make targets are listed in the following table.
 | `make two-tone`    | two-tone IIP3 at tt and ss_hot, recorded in `doc/notes/two-tone-runs.md` |
 | `make crossings`   | each block's shortest testbench at the crossings, recorded in `doc/notes/crossings-runs.md` |
 | `make startup-check` | start-up and wake without the start-up device, recorded in `doc/notes/startup-check.md` |
+| `make tank-sensitivity` | tank peak and tail impedance with the M13 junctions at half and one and a half times, recorded in `doc/notes/tank-sensitivity-runs.md` |
 | `make gmid`        | gm/ID tables in `build/gmid/`                                           |
 | `make model`       | the model and agree testbenches at every corner, recorded in `doc/notes/model-runs.md` |
 | `make injection`   | gain and noise estimate at tt with the injection on and off, recorded in `doc/notes/injection-runs.md` |

@@ -66,8 +66,8 @@ The core alone (quad, transconductor and injection pair with their draws of
 the 30 samples, everything else without mismatch) gives 8.33 mV, so the
 8 mV aim cannot be met by resizing the load, the buffer or the bias. Halving
 the offset of the load pair, the followers and the sinks, which would take
-four times their gate area, gives 9.29 mV on the same samples. No device was
-resized, and no attempt was recorded.
+four times their gate area, gives 9.29 mV on the same samples, an estimate
+from the group runs. The attempts that followed are in section 4.
 
 With the rest unchanged (25.8 mV2 expected outside the quad), 8 mV on
 expectation needs the quad's part to fall from 8.9 to 6.2 mV, about 2.1
@@ -76,9 +76,48 @@ estimate of the quad's sensitivity (0.48 mA, 0.54 V differential LO peak at
 the gates, 1.82 kOhm per side, 0.87 in the follower) gives 0.9 mV/mV, half
 the measured value; the rest was not traced.
 
-## 4. Not run
+## 4. Attempts
 
-The held rows (gain at every corner, active current, the two-tone IIP3 at
-tt, CMFB phase margin and wake-up at ss_cold) were not run, because the
-design was not changed. Only the tt corner and the 30 fixed-seed samples
-were used.
+Each attempt was run with the 30 fixed-seed samples at tt. The reference
+figures at commit 3029f3f (power-down levels, drawn common-centroid pair and
+retuned tank) are 10.32 mV with the core extracted and 6.68 mV with the core
+schematic (`signoff sim signoff/clover_mix.toml offset --corner tt --samples
+30`, with and without `--schematic`). The schematic core gives a smaller
+sigma from the same seeds. A check of the kit's mismatch (20 seeds, one
+nfet_01v8 of 32/0.15 in 8 fingers against 8 separate 4/0.15 devices, 0.7 V
+gate, 0.6 V drain) gave 4.26% and 4.31% current sigma, so the kit scales the
+two alike. The separate devices carry 26% less mean current, which points at
+layout-dependent terms that move the quad's operating point and sensitivity.
+That difference was not traced further.
+
+The attempts are listed in the following table.
+
+| Attempt | Change | Core | Offset sigma (mV) | Gain tt / ss_hot (dB) | Result |
+|---------|--------|------|------------------:|-----------------------|--------|
+| reference | none | extracted | 10.32 | 20.98 / 18.52 | kept |
+| 1 | ML1, ML2 480/1 (area 2x), MF1, MF2 80/0.3 (area 4x) | extracted | 10.16 | not run | dropped |
+| reference | none | schematic | 6.68 | 21.01 / 19.90 | |
+| 2 | quad 64/0.15 (area 2x) | schematic | 5.70 | 20.49 / 19.52 | not drawn |
+| 3 | quad 48/0.3 (area 3x) | schematic | 5.70 | 21.38 / 19.77 | not drawn |
+
+Attempt 1 gained almost nothing. A wider load at the same current has a
+higher gm, which offsets most of its smaller threshold sigma, so its current
+mismatch barely moves. A longer load would lower it, but a 480/2 pair puts
+about 16 pF on CMG, which the CMFB amplifier slews in well over the 500 ns of
+wake-up. Attempt 1 also doubled the load gate capacitance for 0.16 mV, so
+it was dropped.
+
+Attempts 2 and 3 cut the schematic figure by 15%. Scaled to the extracted
+core, that is about 8.8 mV, still above 8 mV. Either change means new quad
+units and rows in the core layout. Neither was drawn.
+
+After three attempts the kept design is the reference, with 10.32 mV on the
+extracted core. The stretch row stays missed and is listed in
+`signoff/pending`.
+
+## 5. Not run
+
+The two-tone IIP3, CMFB phase margin and wake-up were not run on any
+attempt, and gain was not run on attempt 1. Only the tt corner and the 30
+fixed-seed samples were used. Attempts 2 and 3 were run on scratch copies of
+the core schematic, which are not committed.
