@@ -297,8 +297,10 @@ BLOCK_GROUPS = (
     ("xtank.", "LT loss"),
     ("xload.xml", "load ML1, ML2"),
     ("xload.xrl", "RL"),
+    ("xload.xmd", "power-down switches"), ("xload.xmen", "power-down switches"),
     ("xload.", "CMFB"),
     ("xbuffer.xmf", "followers"),
+    ("xbuffer.xmsw", "power-down switches"), ("xbuffer.xmd", "power-down switches"),
     ("xbuffer.xms", "buffer sinks"),
     ("rif", "IF load"),
 )
@@ -330,7 +332,7 @@ def grouped(densities, roles):
 
 RF_GROUPS     = ("source", "RF gate bias", "M1, M2", "MP1, MP2", "M13A, M13B", "LT loss", "bias")
 SWITCH_GROUPS = ("quad", "LO port")
-IF_GROUPS     = ("load ML1, ML2", "RL", "CMFB", "followers", "buffer sinks")
+IF_GROUPS     = ("load ML1, ML2", "RL", "CMFB", "followers", "buffer sinks", "power-down switches")
 
 
 # ----------------------------------------------------------------------------
