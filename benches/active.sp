@@ -45,34 +45,34 @@ VITB  tb       tb_core dc 0
 set num_threads=1
 let rref = 3.625k
 let iref_design = 20u
-tran 10p 170n 0 10p
+tran 10p 100n 0 10p
 
 * bias check, no figure from a dead reference
-meas tran vref avg v(xbias.ref_res) from=150n to=170n
+meas tran vref avg v(xbias.ref_res) from=80n to=100n
 let iref = vref / rref
 if iref < 0.5 * iref_design
   echo "active: reference current below half its design value, no figure"
   quit 1
 end
 
-* 49 LO periods from 150 ns
-meas tran idd avg i(vdd) from=150n to=170n
-meas tran t_avg avg v(ta) from=150n to=170n
-meas tran t_peak max v(ta) from=150n to=170n
-meas tran p_avg avg v(p) from=150n to=170n
-meas tran op_avg avg v(op) from=150n to=170n
-meas tran on_avg avg v(on) from=150n to=170n
-meas tran ifp_avg avg v(ifp) from=150n to=170n
-meas tran ifn_avg avg v(ifn) from=150n to=170n
-meas tran vdd_avg avg v(vdd) from=150n to=170n
-meas tran rep_avg avg v(xbias.rep_d) from=150n to=170n
+* 49 LO periods from 80 ns
+meas tran idd avg i(vdd) from=80n to=100n
+meas tran t_avg avg v(ta) from=80n to=100n
+meas tran t_peak max v(ta) from=80n to=100n
+meas tran p_avg avg v(p) from=80n to=100n
+meas tran op_avg avg v(op) from=80n to=100n
+meas tran on_avg avg v(on) from=80n to=100n
+meas tran ifp_avg avg v(ifp) from=80n to=100n
+meas tran ifn_avg avg v(ifn) from=80n to=100n
+meas tran vdd_avg avg v(vdd) from=80n to=100n
+meas tran rep_avg avg v(xbias.rep_d) from=80n to=100n
 
 * M1 + M2 from VSS, the quad from OP and ON, the pair from TA and TB
-meas tran itrans avg i(vivss) from=150n to=170n
-meas tran iop avg i(viop) from=150n to=170n
-meas tran ion avg i(vion) from=150n to=170n
-meas tran ita avg i(vita) from=150n to=170n
-meas tran itb avg i(vitb) from=150n to=170n
+meas tran itrans avg i(vivss) from=80n to=100n
+meas tran iop avg i(viop) from=80n to=100n
+meas tran ion avg i(vion) from=80n to=100n
+meas tran ita avg i(vita) from=80n to=100n
+meas tran itb avg i(vitb) from=80n to=100n
 
 let idd_ma = -idd * 1e3
 let iref_ua = iref * 1e6
@@ -98,7 +98,7 @@ echo "quad_share_err_pct = $&quad_share_err_pct"
 echo "p_rep_mv = $&p_rep_mv"
 echo "out_cm_v = $&out_cm_v"
 echo "if_cm_v = $&if_cm_v"
-echo "sim_time_ns = 170"
+echo "sim_time_ns = 100"
 rusage time
 .endc
 .end

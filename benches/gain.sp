@@ -1,6 +1,6 @@
 clover-mix conversion gain
 * ----------------------------------------------------------------------------
-* gain.sp    conversion gain after an EN rise, LO running
+* gain.sp    conversion gain, EN high from the operating point
 * ----------------------------------------------------------------------------
 
 .include ../cells/clover_core.spice
@@ -13,7 +13,7 @@ clover-mix conversion gain
 
 * supply and enable
 VDD vdd 0 {vdd}
-VEN en  0 pulse(0 {vdd} 10n 100p 100p 1 2)
+VEN en  0 {vdd}
 
 * RF, 5 mV differential peak from 100 Ohm
 VRFP rfsp 0 sin(0  2.5m 2.46e9)
@@ -42,10 +42,10 @@ set wr_singlescale
 set wr_vecnames
 let rref = 3.625k
 let iref_design = 20u
-tran 10p 600n 0 10p
+tran 10p 200n 0 10p
 
 * bias check, no figure from a dead reference
-meas tran vref avg v(xdut.xbias.ref_res) from=500n to=600n
+meas tran vref avg v(xdut.xbias.ref_res) from=100n to=200n
 let iref = vref / rref
 if iref < 0.5 * iref_design
   echo "gain: reference current $&iref below half its design value, no figure"
@@ -56,12 +56,12 @@ let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata gain.txt vif vrf
 
-* P - Q after the EN rise, 49 LO periods
+* P - Q, 49 LO periods
 let dpq = v(xdut.p) - v(xdut.q)
-meas tran dpq_avg avg dpq from=580n to=600n
+meas tran dpq_avg avg dpq from=180n to=200n
 let dpq_mv = abs(dpq_avg) * 1e3
 echo "dpq_mv = $&dpq_mv"
-echo "sim_time_ns = 600"
+echo "sim_time_ns = 200"
 rusage time
 .endc
 .end

@@ -99,7 +99,9 @@ foreach k 0 1
   end
 
   alter rjoin = 1T
-  tran 20p 810n 0 20p
+  * With the quad gates held, nothing here moves at the LO rate, so the
+  * step can be 100 ps; the kick edges are breakpoints.
+  tran 20p 810n 0 100p
   let dpq = v(p) - v(q)
   meas tran dpq1 avg dpq from=390n to=410n
   meas tran dpq2 avg dpq from=790n to=810n

@@ -69,19 +69,19 @@ let iqq = i(vion)
 
 alter vdeflp dc = 0
 alter vdefln dc = 0
-tran 10p 170n 0 10p
+tran 10p 100n 0 10p
 
 * bias check, no figure from a dead reference
-meas tran vref avg v(xbias.ref_res) from=150n to=170n
+meas tran vref avg v(xbias.ref_res) from=80n to=100n
 let iref = vref / rref
 if iref < 0.5 * iref_design
   echo "offset: reference current below half its design value, no figure"
   quit 1
 end
 
-* 49 LO periods from 150 ns
+* 49 LO periods from 80 ns
 let vif = v(ifp) - v(ifn)
-meas tran vos avg vif from=150n to=170n
+meas tran vos avg vif from=80n to=100n
 
 let vos_mv = vos * 1e3
 let iquad_p_ma = iqp * 1e3
@@ -93,7 +93,7 @@ echo "iquad_p_ma = $&iquad_p_ma"
 echo "iquad_q_ma = $&iquad_q_ma"
 echo "iquad_p_pct = $&iquad_p_pct"
 echo "iquad_q_pct = $&iquad_q_pct"
-echo "sim_time_ns = 170"
+echo "sim_time_ns = 100"
 rusage time
 .endc
 .end

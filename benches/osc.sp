@@ -31,7 +31,9 @@ xdut en rfp rfn lop lon ifp ifn vdd 0 clover_mix
 set num_threads=1
 let rref = 3.625k
 let iref_design = 20u
-tran 20p 810n 0 20p
+* The LO is static. A 50 ps step still holds four points in a period of the
+* tank's 4.9 GHz, and trapezoidal integration does not damp a growing ring.
+tran 20p 810n 0 50p
 
 * bias check, no figure from a dead reference
 meas tran vref avg v(xdut.xbias.ref_res) from=790n to=810n

@@ -32,12 +32,12 @@ xb vddb rfbp rfbn lobp lobn ifbp ifbn vddb 0 clover_mix
 set num_threads=1
 let rref = 3.625k
 let iref_design = 20u
-tran 100p 2100n 0 100p
+tran 100p 1400n 0 500p
 
 let ia = v(xa.xbias.ref_res) / rref
 let ib = v(xb.xbias.ref_res) / rref
-meas tran ia_final avg ia from=2000n to=2100n
-meas tran ib_final avg ib from=2000n to=2100n
+meas tran ia_final avg ia from=1300n to=1400n
+meas tran ib_final avg ib from=1300n to=1400n
 
 * last exit from the 2% band, from the EN edge and from the end of the ramp
 let outside_a = abs(ia - ia_final) gt (0.02 * ia_final)
@@ -63,7 +63,7 @@ echo "settle_ramp_ns = $&settle_ramp_ns"
 echo "iref_ua = $&iref_ua"
 echo "iref_ramp_ua = $&iref_ramp_ua"
 echo "settle_ns = $&settle_ns"
-echo "sim_time_ns = 2100"
+echo "sim_time_ns = 1400"
 rusage time
 .endc
 .end

@@ -46,9 +46,9 @@ let rref = 3.625k
 let iref_design = 20u
 let idd_design = 3.45m
 
-* 40 points per LO period
+* 16 points per LO period
 let tlo = 1 / 2.45e9
-tran 10.204082p 1020n 0 10.204082p
+tran 25.510204p 720n 0 25.510204p
 
 * tracked quantities
 let supply = -i(vdd)
@@ -65,9 +65,9 @@ wrdata wake.txt supply if_cm
 
 * one-period moving average, window end times in tw
 let n = length(time)
-let np = 40
+let np = 16
 let tw = time[np, n - 1]
-let nlast = 9800
+let nlast = 3920
 let nw = length(tw)
 
 let t_latest = 0
@@ -105,7 +105,7 @@ end
 let idd_final_ma = final_supply * 1e3
 echo "idd_final_ma = $&idd_final_ma"
 echo "t_wake_ns = $&t_wake_ns"
-echo "sim_time_ns = 1020"
+echo "sim_time_ns = 720"
 rusage time
 .endc
 .end

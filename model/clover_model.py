@@ -35,6 +35,7 @@ TONE_MV       = 20.0
 TONE_SETTLE   = 10e-9
 TONE_WINDOW   = 25e-9
 TONE_PHASES   = 4
+TONE_STEP     = 2e-12
 
 # sweep and fit ranges, differential; the fits reach order 7 because the quad's
 # and load's curves are not cubic over the range that the fit needs for accuracy
@@ -43,6 +44,7 @@ GM_FIT_V      = 0.05
 IF_SWEEP_A    = 0.4e-3
 IF_FIT_A      = 0.4e-3
 FIT_ORDER     = 7
+SWEEP_STEPS   = 40
 
 LO_PHASES     = 16
 
@@ -407,15 +409,17 @@ def tone_phases():
     for index, angle in enumerate(tone_angles()):
         runs.append(f"let i_tone = $vlo * {math.sin(angle):.6f} / (2 * $r_lo)\n"
                     f"alter ILO dc = $&i_tone\n"
-                    f"tran 2p {(TONE_SETTLE + TONE_WINDOW) * 1e9:g}n 0 2p\n"
+                    f"tran {TONE_STEP * 1e12:g}p {(TONE_SETTLE + TONE_WINDOW) * 1e9:g}n 0 "
+                    f"{TONE_STEP * 1e12:g}p\n"
                     f"let vg = v(gp) - v(gn)\n"
                     f"let iq = i(viop) - i(vion)\n"
                     f"wrdata tones{index}.txt vg iq\n")
     return "\n".join(runs)
 
 
-def blocks_deck(header, netlist):
+def blocks_deck(header, netlist, tones=True):
     """Loaded mixer: bias, RF and IF factors, DC fits, the static two-tone and IF noise."""
+    two_tone = tone_phases() if tones else "* no static two-tone, the gain does not use it"
     control = f"""
 .param tone = {TONE_MV / 2 * 1e-3}
 .control
@@ -506,19 +510,19 @@ print all
 
 * transconductor, differential drain current against gate voltage
 let span_g = {GM_SWEEP_V} / (2 * $r_g)
-let step_g = span_g / 40
+let step_g = span_g / {SWEEP_STEPS}
 dc IG -$&span_g $&span_g $&step_g
 let vd = v(gp) - v(gn)
 let idrain = i(viop) + i(vita) - i(vion) - i(vitb)
 wrdata gm.txt vd idrain
 
 * load and buffer, IF voltage against differential drain current
-dc IIF {-IF_SWEEP_A} {IF_SWEEP_A} {IF_SWEEP_A / 40}
+dc IIF {-IF_SWEEP_A} {IF_SWEEP_A} {IF_SWEEP_A / SWEEP_STEPS}
 let vif = v(ifp) - v(ifn)
 wrdata if.txt vif
 
 * static two-tone at RF, LO phases over a quarter period
-{tone_phases()}
+{two_tone}
 echo "mdl blocks_done = 1"
 rusage time
 .endc
@@ -673,7 +677,7 @@ def static_two_tone(runs):
     return tone_peak, two_tone_ratio(tone_peak, tuple(sums[:2]), tuple(sums[2:]))
 
 
-def run_blocks(directory, header, netlist_path, temp):
+def run_blocks(directory, header, netlist_path, temp, tones=True):
     netlist = Path(netlist_path).read_text()
     roles = core_roles(netlist)
 
@@ -686,7 +690,7 @@ def run_blocks(directory, header, netlist_path, temp):
         raise ModelError(f"RL noise is {rl_ratio:.3g} of 4kTR: the poly resistor is not "
                          f"modelled as a thermal noise source")
 
-    log = ngspice(directory, "blocks", blocks_deck(header, netlist_path))
+    log = ngspice(directory, "blocks", blocks_deck(header, netlist_path, tones))
     figures = read_figures(log, ["iref", "v_p0", "v_lp0", "v_op0", "r_g", "r_lo", "vlo",
                                  "v_op", "v_on", "i_peak", "k_in", "v_gate", "i_quad",
                                  "z_side", "k_buf", "z_if", "blocks_done"])
@@ -705,9 +709,11 @@ def run_blocks(directory, header, netlist_path, temp):
     if_columns = read_columns(directory / "if.txt", ["vif"])
     if_gain, if_cubic = odd_fit(-2 * if_columns["scale"], if_columns["vif"], IF_FIT_A,
                                FIT_ORDER)
-    tone_runs = [(math.sin(angle), read_columns(directory / f"tones{index}.txt", ["vg", "iq"]))
-                 for index, angle in enumerate(tone_angles())]
-    tone_peak, composite_ratio = static_two_tone(tone_runs)
+    tone_peak, composite_ratio = None, None
+    if tones:
+        tone_runs = [(math.sin(angle), read_columns(directory / f"tones{index}.txt", ["vg", "iq"]))
+                     for index, angle in enumerate(tone_angles())]
+        tone_peak, composite_ratio = static_two_tone(tone_runs)
     return {
         "roles": roles, "rl": rl, "rl_noise_ratio": rl_ratio, "figures": figures,
         "if_noise": if_noise["if"], "gm": gm, "gm_ratio": gm_cubic / gm,
@@ -853,7 +859,7 @@ def model_command():
 # ----------------------------------------------------------------------------
 
 GAIN_BENCH  = ROOT / "benches" / "gain.sp"
-GAIN_WINDOW = (400e-9, 600e-9)
+GAIN_WINDOW = (100e-9, 200e-9)
 
 
 def transistor_gain_deck(header, netlist):
@@ -889,7 +895,7 @@ def transistor_gain(directory, header, netlist):
 
 def agree_command():
     directory, header, netlist, temp, _ = corner_environment()
-    gain, _ = gain_terms(run_blocks(directory, header, netlist, temp))
+    gain, _ = gain_terms(run_blocks(directory, header, netlist, temp, tones=False))
     model_db = db20(gain)
     transistor_db = transistor_gain(directory, header, netlist)
     print_figure("cg_model_db", model_db)
