@@ -35,7 +35,7 @@ TONE_MV       = 20.0
 TONE_SETTLE   = 10e-9
 TONE_WINDOW   = 25e-9
 TONE_PHASES   = 4
-TONE_STEP     = 2e-12
+TONE_STEP     = 4e-12
 
 # sweep and fit ranges, differential; the fits reach order 7 because the quad's
 # and load's curves are not cubic over the range that the fit needs for accuracy
