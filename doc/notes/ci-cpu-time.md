@@ -83,3 +83,91 @@ CI on a clean clone of commit 7724f2c, after the IF-side noise referral of
 the model was mended, ended with the same verdicts in 26 min 13 s, with
 9386.2 s of ngspice analysis over 173 logs. `make model` ran on five cores of
 the same machine for the first 8 minutes of it.
+
+## Steps and windows
+
+CI on a clean clone of commit 2ff3b8e spent 11416 s of ngspice analysis in
+207 logs and took 37 min 54 s on 8 cores, and 5333 s on a slower machine
+against CI's limit of 7200 s. The largest shares were wake (2061 s), the
+model's blocks deck (2530 s, run by model, agree and the load_resistor_high
+fault), the gain deck (2389 s, run by five testbenches), latch (1538 s),
+stress (1034 s) and offset (706 s). Every testbench below was shortened
+without removing a row, corner, crossing, mismatch sample, fault or printed
+figure.
+
+Each change was compared with `signoff sim` at tt and at the testbench's
+worst corner, on the circuit of commit 2ff3b8e with the core extracted. The
+tolerances were 0.05 dB for gain and IIP3, 2% or 2 ns for times (whichever is
+larger), 2 mV for voltages, 1% for currents and ratios and 0.5 degree for
+phase margin. The time points are the rows that ngspice wrote, which do not
+depend on the load of the machine. The CPU times are ngspice's analysis time
+from runs that shared the 8 cores with other work, so they vary by about 30%
+between batches.
+
+The changes are listed in the following table.
+
+| Testbench | Before | After | Reason |
+|-----------|--------|-------|--------|
+| gain (gain, enable's old deck, core gain, crossings, agree) | EN rise at 10 ns, 600 ns at 10 ps, FFT over 400 to 600 ns | EN high from the operating point, 200 ns at 10 ps, FFT over 100 to 200 ns | the conversion gain rows do not measure the start |
+| enable | the gain deck | its own deck, EN rise at 10 ns, 400 ns at 10 ps, FFT over 300 to 400 ns, P - Q over 380 to 400 ns | the enable rows measure after an EN rise |
+| wake | 1020 ns at 10.2 ps (40 points per LO period), final values over the last 100 ns | 720 ns at 25.5 ps (16 points per LO period), final values over the last 100 ns | |
+| latch | two 810 ns transients at a 20 ps maximum step | 100 ps maximum step | the quad gates are held, so nothing moves at the LO rate |
+| osc | 810 ns at a 20 ps maximum step | 50 ps maximum step | the LO is static; 50 ps still holds four points in a period of the tank's 4.9 GHz |
+| startup | 2100 ns at a 100 ps maximum step | 1400 ns at a 500 ps maximum step, final values over 1300 to 1400 ns | no LO; the supply ramp ends at 1 us |
+| active | 170 ns from the operating point, averages over 150 to 170 ns | 100 ns, averages over 80 to 100 ns | |
+| offset | 170 ns, average over 150 to 170 ns | 100 ns, average over 80 to 100 ns | |
+| model | static two-tone at 2 ps steps | 4 ps steps | |
+| agree | the model's whole blocks deck and the 600 ns gain deck | the blocks deck without the static two-tone, which the gain does not use, and the new gain deck | |
+
+The figures before and after are listed in the following table. The enable
+and offset rows are the five mismatch samples at tt.
+
+| Testbench | Corner | Figure | Before | After | Time points | CPU (s) |
+|-----------|--------|--------|-------:|------:|-------------|---------|
+| gain | tt | cg_db | 19.5546 | 19.5547 | 60014 to 20008 | 90.2 to 35.6 |
+| gain | ss_hot | cg_db | 18.5182 | 18.5180 | 60014 to 20008 | 88.7 to 36.9 |
+| gain | ff_cold | cg_db | 20.9824 | 20.9824 | 60014 to 20008 | 83.1 to 29.6 |
+| gain | ff_hot | cg_db | 18.7910 | 18.7910 | 60014 to 20008 | 85.3 to 29.3 |
+| gain | ss_cold | cg_db | 20.0455 | 20.2009 | 60014 to 20008 | 85.1 to 35.8 |
+| enable | tt, 5 samples | cg_db | 19.4818 to 20.1178 | 19.4871 to 20.1218 | 60014 to 40014 | 83.7 to 60.8 |
+| enable | tt, 5 samples | dpq_mv | 1.09598 to 2.95201 | 1.09637 to 2.95149 | | |
+| wake | tt | t_wake_ns | 271.94 | 271.99 | 99974 to 28273 | 163.5 to 78.8 |
+| wake | tt | idd_final_ma | 3.4912 | 3.4922 | | |
+| wake | ss_cold | t_wake_ns | 446.48 | 446.38 | 99974 to 28269 | 172.6 to 78.5 |
+| wake | ss_cold | idd_final_ma | 2.3327 | 2.3333 | | |
+| latch | tt | gm_ratio, dpq_mv | 0.33134, 0.00187 | 0.33134, 0.00188 | 81070 to 16358 | 100.3 to 20.5 |
+| latch | ss_cold | gm_ratio, dpq_mv | 0.41664, 0.00631 | 0.41664, 0.00633 | 81070 to 16342 | 97.1 to 22.9 |
+| osc | tt | ripple_mv | 0.000456 | 0.000457 | 40532 to 16246 | 50.8 to 18.3 |
+| osc | ss_hot | ripple_mv | 0.002718 | 0.002718 | 40532 to 16235 | 49.9 to 18.9 |
+| startup | tt | settle_ns | 24.00 | 24.10 | 21053 to 2935 | 66.6 to 28.6 |
+| startup | ss_cold | settle_ns | 55.35 | 54.92 | 21044 to 2917 | 76.6 to 22.4 |
+| active | tt | idd_ma, m13_vsd_mv | 3.4912, 620.32 | 3.4914, 620.34 | 17008 to 10008 | 26.0 to 18.7 |
+| active | tt | quad_share_err_pct | -1.088 | -1.075 | | |
+| active | ss_hot | idd_ma, m13_vsd_mv | 3.3171, 415.82 | 3.3174, 415.85 | 17008 to 10008 | 24.4 to 14.2 |
+| active | ss_hot | quad_share_err_pct | -4.083 | -4.060 | | |
+| offset | tt, 5 samples | vos_mv | -29.2067 to 14.0996 | -29.2063 to 14.0995 | 17009 to 10009 | 28.1 to 15.1 |
+| offset | tt, 5 samples | iquad_p_pct, iquad_q_pct | unchanged to 6 digits | | | |
+| model | tt | iip3_dbm | -3.9033 | -3.9074 | 70222 to 35222 | 180.1 to 107.3 |
+| model | ss_cold | iip3_dbm | -6.5938 | -6.5978 | 70222 to 35222 | 169.3 to 111.9 |
+| model | tt, ss_cold | cg_db, nf_dsb_db | unchanged | | | |
+| agree | tt | cg_error_db | 0.43486 | 0.43474 | 130218 to 20180 | 339.9 to 69.9 |
+| agree | ff_hot | cg_error_db | 0.50055 | 0.50053 | 130218 to 20180 | 422.2 to 59.4 |
+
+The gain at ss_cold moved by 0.155 dB, because the old window began at
+400 ns and the mixer wakes in 446 ns at ss_cold, so the old figure was read
+while the IF common mode still moved. A copy of the old deck with the EN
+rise and a 1000 ns run, read over 800 to 1000 ns, gives 20.2007 dB at
+ss_cold, against 20.2009 dB for the new deck. The gain's worst corner,
+ss_hot, moved by 0.0002 dB.
+
+Other steps were tried and not kept. Stopping the gain run at 150 ns (FFT
+over 50 to 150 ns) read within 0.001 dB at all five corners, but 200 ns
+keeps more settling before the window at the crossings, which were not run
+with it. A gain step of 20 ps read 0.042 dB high at ss_hot, too close to the
+tolerance. The enable deck at 350 ns read 0.043 dB high. Wake at 40.8 ps
+needed as many time points as at 25.5 ps, because ngspice cut the step at
+the EN edge, and read the final supply current 0.17% high. The model's
+two-tone at 6 ps and 8 ps read 0.009 and 0.016 dB low at tt for no measured gain in
+CPU time, since the DC sweeps of the blocks deck (81 points each, about 20 s
+each) take the rest. Halving the sweep points moved IIP3 by 0.004 dB and was
+not kept either, because its CPU time was not shown to fall.
