@@ -47,10 +47,10 @@ XMSTART5 sense   ENB   VSS     VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad
 * ----------------------------------------------------------------------------
 * PMOS mirror
 * ----------------------------------------------------------------------------
-* pbias carries about 12 pF of gate and slews for up to 170 ns after EN
-* rises. XMND sets that slew rate.
-XMND  pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=40  L=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74    $ 5 x XMN1, 100 uA slews the pbias gates
-XMPD  pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=1 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48   $ 10 uA per 12 um finger, gm/ID 11
+* pbias carries about 12 pF of gate and swings 1.2 V at ss -40 C after EN
+* rises. XMND sets that slew rate, and at 100 uA it took 125 ns there.
+XMND  pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=80  L=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48     $ 10 x XMN1, 200 uA halves the pbias slew for 0.1 mA of supply
+XMPD  pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=240 L=1 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38   $ 10 uA per 12 um finger, gm/ID 11, doubled with XMND so pbias keeps its level
 XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=128.76 as=132.24 pd=909.46 ps=934.04 $ 0.74 mA, 0.83 uA/um keeps Vsd 0.25 V in saturation; 74 fingers centre the quad current on 0.48 mA with the core extracted
 XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=128.76 as=132.24 pd=909.46 ps=934.04 $ as XM13A
 XMFG  VBG   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=360 L=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.28   $ 0.3 mA into the replica

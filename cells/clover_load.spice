@@ -18,11 +18,11 @@ XRL1 OP CM VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kOhm per side, same type as
 XRL2 CM ON VSS sky130_fd_pr__res_high_po w=1 l=5 $ as RL1
 
 * CMFB amplifier
-XMC1 CMD CM   CMS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA, weak inversion for gm and low Vdsat
-XMC2 CMO VCMREF CMS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as MC1
+XMC1 CMD CM   CMS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 15 uA, narrower than at 10 uA so the loop gain and phase margin stay about as they were
+XMC2 CMO VCMREF CMS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as MC1
 XMC3 CMD CMD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, lvt keeps MC1/MC2 saturated at 1.62 V
 XMC4 CMO CMD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as MC3
-XMC5 CMS IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA tail, 1:1 with MC6
+XMC5 CMS IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 30 uA tail, 3:2 with MC6, slews the load gates and CC1, CC2 at wake-up; 40 uA pulled OP 29 mV below VSS through CC1 at ff -40 C
 XMC6 IBCM IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes IBCM from the bias
 XMC7 CMD  IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 uA bleed keeps XMC3 on, else CMD floats 70 mV above VDD while the CM input is cut off; short, because a long channel forming under IBCM kicks CMD up
 
