@@ -126,22 +126,23 @@ junction areas and estimated wire loads. LT is a lumped model with a Q of 10.
 ==========
 
 The spread of the main figures over the five corners is listed in the
-following table, from ``signoff sim signoff/clover_mix.toml pd startup cmfb
-active gain tank tankcm tailcap osc`` at every corner at commit 3029f3f, and
-``signoff sim signoff/clover_mix.toml wake stress`` at commit 94684c6 for
-wake-up and stress, core extracted. The rows are judged at the corners that
-the specification names (active current at tt, power-down current at
-ff_hot), and every corner is shown here.
+following table, from ``signoff sim signoff/clover_mix.toml pd tank tankcm
+tailcap osc`` at every corner at commit 3029f3f, ``signoff sim
+signoff/clover_mix.toml stress`` at commit 94684c6 and ``signoff sim
+signoff/clover_mix.toml gain active wake startup cmfb`` at commit 1808fb3,
+core extracted. The rows are judged at the corners that the specification
+names (active current at tt, power-down current at ff_hot), and every corner
+is shown here.
 
 ======================  =======  =======  =======  ====  ===============
 Figure                  Minimum  Typical  Maximum  Unit  Minimum, maximum
 ======================  =======  =======  =======  ====  ===============
-Conversion gain         18.52    19.55    20.98    dB    ss_hot, ff_cold
-Active supply current   2.333    3.491    5.191    mA    ss_cold, ff_hot
+Conversion gain         18.52    19.56    20.99    dB    ss_hot, ff_cold
+Active supply current   2.410    3.602    5.351    mA    ss_cold, ff_hot
 Power-down current      0.0004   0.0030   1.513    uA    ss_cold, ff_hot
-Wake-up                 170.7    271.9    446.4    ns    ff_hot, ss_cold
-Bias start-up           23.7     24.0     55.4     ns    ff_cold, ss_cold
-CMFB phase margin       71.96    75.11    78.61    deg   ff_hot, ss_cold
+Wake-up                 122.2    214.6    338.0    ns    ff_hot, ss_cold
+Bias start-up           25.0     28.3     78.7     ns    ss_hot, ss_cold
+CMFB phase margin       71.82    74.47    77.59    deg   ff_cold, ss_cold
 Ripple, LO static       0.00004  0.00046  0.0027   mV    ff_cold, ss_hot
 M13A headroom           415.8    620.3    817.8    mV    ss_hot, ff_cold
 Tank peak               4.57     4.83     5.11     GHz   ss_hot, ff_cold

@@ -70,6 +70,9 @@ at T with LT at 0.52 nH tunes the tank, and the injection pair is drawn
 common-centroid. With the core extracted, `signoff sim` at commits 94684c6
 and 3029f3f gives 18.52 dB of gain at worst (ss_hot), 1.51 uA in power-down
 at ff_hot, 446 ns of wake-up at ss_cold and a tank peak from 4.57 to 5.11 GHz.
+Since then pbias slews at 200 uA and the CMFB tail runs at 30 uA, which
+brings wake-up to 338 ns at ss_cold and 287 ns at worst over the crossings
+for 0.11 mA more supply at tt (`doc/notes/wake-up-margin.md`).
 No device sees more than 1.98 V in power-down or in active operation at any
 corner, and the EN edges still exceed it by up to 26 mV at ff_cold, which is
 listed in `signoff/pending`. The datasheet (section 5) gives every figure with
