@@ -71,8 +71,10 @@ common-centroid. With the core extracted, `signoff sim` at commits 94684c6
 and 3029f3f gives 18.52 dB of gain at worst (ss_hot), 1.51 uA in power-down
 at ff_hot, 446 ns of wake-up at ss_cold and a tank peak from 4.57 to 5.11 GHz.
 No device sees more than 1.98 V in power-down or in active operation at any
-corner, and the EN edges still exceed it by up to 26 mV at ff_cold, which is
-listed in `signoff/pending`. The datasheet (section 5) gives every figure with
+corner. The stress testbench also lets EN fall as HOLD releases, rise again
+150 ns later and pulse for 40 ns (design review, rows 21 and 22), and the EN
+edges still exceed 1.98 V by up to 25 mV at ff_cold, which is listed in
+`signoff/pending`. The datasheet (section 5) gives every figure with
 its spread over the corners, and `signoff/pending` the rows still open.
 
 The figures below are from the sign-off run of `make test` at commit 7724f2c

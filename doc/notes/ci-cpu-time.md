@@ -83,3 +83,37 @@ CI on a clean clone of commit 7724f2c, after the IF-side noise referral of
 the model was mended, ended with the same verdicts in 26 min 13 s, with
 9386.2 s of ngspice analysis over 173 logs. `make model` ran on five cores of
 the same machine for the first 8 minutes of it.
+
+## Stress testbench time step
+
+The stress testbench now runs one EN sequence of 1000 ns with seven
+windows, in place of 600 ns with four. Its time step was chosen as the
+coarsest of 10, 20 and 40 ps whose figures stay within 2 mV of the 10 ps
+run at tt and ff_cold, with the kept design of the power-down stress note
+(`signoff sim` on the extracted core, three runs at a time on a shared
+machine). The figures are listed in the following table.
+
+| Window | tt 10 ps (mV) | tt 40 ps (mV) | ff_cold 10 ps (mV) | ff_cold 20 ps (mV) | ff_cold 40 ps (mV) |
+|--------|--------------:|--------------:|-------------------:|-------------------:|-------------------:|
+| pd | 1800.5 | 1800.5 | 1980.6 | 1980.6 | 1980.6 |
+| rise | 1835.9 | 1835.8 | 2005.0 | 2005.0 | 2004.7 |
+| holdfall | 1806.2 | 1806.2 | 1988.3 | 1988.4 | 1988.4 |
+| rerise | 1830.5 | 1830.1 | 2001.6 | 2001.6 | 2001.5 |
+| active | 1800.1 | 1800.1 | 1980.1 | 1980.1 | 1980.1 |
+| fall | 1803.6 | 1803.7 | 1984.1 | 1984.1 | 1984.2 |
+| pulse | 1828.4 | 1828.3 | 2000.5 | 2000.4 | 2000.1 |
+
+Every 40 ps figure is within 0.5 mV of the 10 ps one, so the testbench
+runs at 40 ps. The ngspice analysis time ("Total analysis time" in each
+run.log) is listed in the following table.
+
+| Deck | Step | tt (s) | ff_cold (s) |
+|------|------|-------:|------------:|
+| 600 ns, four windows | 10 ps | 86.5 | 84.2 |
+| 1000 ns, seven windows | 10 ps | 156.2 | 158.2 |
+| 1000 ns, seven windows | 20 ps | 78.0 | 81.4 |
+| 1000 ns, seven windows | 40 ps | 66.0 | 64.1 |
+
+At 40 ps the longer sequence costs about 22% less than the old deck did
+at 10 ps. The step is bounded by the truncation-error control at the LO
+edges more than by the maximum step, so a coarser maximum saves little.

@@ -10,8 +10,23 @@ against an ngate mirror (XMHN, 0.13 uA), so the trip tracks the reference
 over the corners. The `stress` testbench takes every MOS device of the four
 blocks from the netlist that was simulated, with its terminals on the nets
 of the deck, and prints the largest voltage between any two terminals in
-four windows. These are power-down from the operating point, the EN rise,
-active and the EN fall, with the LO running throughout.
+each window of one EN sequence, with the LO running throughout. The
+windows are listed in the following table.
+
+| Window | Time (ns) | Stimulus |
+|--------|-----------|----------|
+| pd | 20 to 60 | power-down from the operating point |
+| rise | 60 to 100 | EN rise after a long power-down |
+| holdfall | 100 to 265 | EN falls as HOLD crosses mid-supply (115 to 250 ns, by corner) |
+| rerise | 265 to 600 | EN rises 150 ns after that fall and the macro wakes up |
+| active | 600 to 700 | EN high and settled |
+| fall | 700 to 760 | EN fall from the settled state |
+| pulse | 760 to 1000 | 40 ns EN pulse, then 200 ns of power-down |
+
+A sequencer in the testbench latches the HOLD crossing and times the
+second rise from it. The testbench writes no waveforms, and so gives no
+figure, if HOLD crosses outside 115 to 250 ns, because the fall would then
+leave its window.
 
 ## Failure
 
@@ -48,37 +63,95 @@ extracted.
 | 7 | TA and TB released 20 ns after HOLD | 2.03 V, ff_cold; wake-up 614 ns | OP kicked further below VSS; dropped |
 | 8 | sense capacitor removed, injector at W 4, ENB through 5 kOhm, trip at 4% | 2.03 V, ff_cold; wake-up 448 ns | reference back at 55 ns at ss_cold |
 | 9 | stronger XMSTART2, XMDF and XMEN | 2.006 V, ff_cold | kept |
+| 10 | the new windows, on the circuit of step 9 (10 ps) | 2.024 V, ff_hot, holdfall; 2.019 V, ff_cold, holdfall | CMS 42 mV below VSS at ff_hot and ON 39 mV below VSS at ff_cold, as EN falls at HOLD release |
+| 11 | 8 fF MIM from start_m to sense, XMDF W 4, IF pull-downs W 4, XMEN W 8, OP, ON and CMS clamps W 2 | 2.003 V, ff_cold, holdfall | XMSTART1 met; VBLO 22 mV below VSS as VBG collapses through the gate-drain capacitance of XMCAS |
+| 12 | VBLO, VCMREF and IBCM clamps W 0.42, XMEN W 6 at L 0.15, XMDF W 16 or W 4 with 1 pF at VDF | 2.022 V (W 16), 1.992 V (W 4), ff_cold, holdfall | VBLO met; a strong XMDF pulls VDF down while OP and ON are released, and the followers drag them below VSS |
+| 13 | XMPUC W 0.42, XMEN back to W 4, XMDF W 4 with 1 pF or W 2 with 1.5 pF | 1.994 V, ff_hot, fall; 1.988 V, ff_cold (W 2, 1.5 pF) | pcore still 8 mV above VDD as the reference starts |
+| 14 | XMDF W 2 with 1.5 pF, XMEN W 8 at L 0.15, XMPDC back to W 1 | 1.995 V, ff_hot, holdfall | EN fall from settled met; CMS back below VSS with XMPDC at W 1 |
+| 15 | XMPDC at W 0.42 again | 1.989 V, ff_cold, holdfall (10 ps); wake-up 479 ns at ss_cold | HOLD released 7 ns later at ff_cold, and the reference settled in 87 ns instead of 50 ns |
+| 16 | start_m to sense MIM at 4 fF | 1.988 V, ff_cold; wake-up 466 ns | still slower to wake |
+| 17 | MIM removed | 2.005 V, ff_cold, rise (XMSTART1); wake-up 446.4 ns | kept |
 
 Steps 6 and 7 missed the specification's wake-up row at ss_cold. The slow
 ENB edge and the capacitor on sense held the start-up injector below its
 threshold, and the reference took 190 ns to settle instead of 41 ns. Both
 were undone in step 8.
 
+Step 10 added the windows of the design review (rows 21 and 22) and
+showed two new cases at the fall at HOLD release. At ff_cold the follower
+drains VDF fell while HOLD was released and the load still off, so OP and
+ON floated and followed VDF below VSS through the followers. At ff_hot the
+VCMREF and IBCM clamps collapsed their nodes fast and pulled CMS below VSS
+through XMC2 and XMC5. Steps 11 to 14 order those edges. The VDF pull-down
+is weak, so VDF falls only once XMSW is off and HOLD holds OP and ON again,
+with 1.5 pF holding VDF while OP falls. The VBLO, VCMREF and IBCM clamps
+are narrow, so those nodes fall no faster than the nodes that couple into
+them.
+
+The capacitor from start_m to sense (steps 11 to 16) removed the XMSTART1
+case at every EN rise, because the start_m step lifts sense by more than
+the forming channel of XMSTART3 draws from it. It also drives the injector
+harder, and the reference then took longer to settle. Wake-up at ss_cold
+rose from 446 ns to 479 ns with 8 fF and to 466 ns with 4 fF, so the
+capacitor was removed in step 17. XMSTART1 at the EN rise is again the
+largest case.
+
 ## Result
 
-The kept design gives the following figures, from `signoff sim
-signoff/clover_mix.toml wake stress` at commit 94684c6 on the extracted core,
-before the common-centroid injection pair was merged.
-Each figure is the exact voltage. The `stress_*_v` figures that the rows
-judge are rounded half up to 10 mV, the resolution of the 1.98 V limit,
-because at 1.98 V a device across the rails sits at the limit, and a
-switch's own channel charge moves the nodes it releases a few millivolts
-past the rails.
+The kept design (step 17) gives the following exact figures, from `signoff
+sim signoff/clover_mix.toml stress` on the extracted core at a 20 ps step.
+The `stress_*_v` figures that the rows judge are rounded half up to 10 mV,
+the resolution of the 1.98 V limit, so an exact figure must stay under
+1985 mV.
 
-| Corner | Power-down (mV) | EN rise (mV) | Active (mV) | EN fall (mV) | Wake-up (ns) |
-|--------|----------------:|-------------:|------------:|-------------:|-------------:|
-| tt | 1800.5 | 1836.6 | 1800.4 | 1813.9 | 271.9 |
-| ss_cold | 1620.5 | 1706.6 | 1622.1 | 1668.6 | 446.4 |
-| ss_hot | 1620.6 | 1654.2 | 1620.3 | 1631.1 | 302.3 |
-| ff_cold | 1980.5 | 2005.9 | 1980.5 | 1996.1 | 241.0 |
-| ff_hot | 1980.6 | 1991.2 | 1980.3 | 1998.9 | 170.7 |
+| Corner | pd (mV) | rise (mV) | holdfall (mV) | rerise (mV) | active (mV) | fall (mV) | pulse (mV) |
+|--------|--------:|----------:|--------------:|------------:|------------:|----------:|-----------:|
+| tt | 1800.5 | 1835.9 | 1806.2 | 1830.5 | 1800.1 | 1803.7 | 1828.4 |
+| ss_cold | 1620.5 | 1705.6 | 1672.1 | 1700.1 | 1620.5 | 1672.1 | 1696.4 |
+| ss_hot | 1620.5 | 1653.5 | 1627.1 | 1648.1 | 1620.1 | 1624.2 | 1645.7 |
+| ff_cold | 1980.6 | 2005.0 | 1988.4 | 2001.6 | 1980.1 | 1984.1 | 2000.4 |
+| ff_hot | 1980.4 | 1990.0 | 1988.4 | 1989.2 | 1980.1 | 1983.1 | 1988.8 |
 
-Power-down and active hold 1.98 V at every corner. At the ff corners the EN
-edges still exceed 1.98 V by 11 to 26 mV. The largest case is XMSTART1 at
-the EN rise (sense 26 mV below VSS at ff_cold), then the follower drain VDF
-at the EN fall and CMG at the release of LOADEN. The rows
-device_stress_powerdown and device_stress_active are met, and device_stress
-over all four windows is listed in `signoff/pending` with these figures.
+The crossings (`signoff/crossings.toml`) give the following figures from
+the same testbench.
+
+| Crossing | pd (mV) | rise (mV) | holdfall (mV) | rerise (mV) | active (mV) | fall (mV) | pulse (mV) |
+|----------|--------:|----------:|--------------:|------------:|------------:|----------:|-----------:|
+| sf_cold | 1620.5 | 1706.1 | 1672.1 | 1701.1 | 1620.3 | 1672.2 | 1697.7 |
+| sf_hot | 1620.7 | 1648.1 | 1629.2 | 1643.6 | 1620.1 | 1627.4 | 1641.7 |
+| fs_cold | 1620.6 | 1706.7 | 1670.0 | 1702.1 | 1622.7 | 1670.5 | 1699.1 |
+| fs_hot | 1620.4 | 1647.1 | 1629.7 | 1643.6 | 1620.1 | 1622.9 | 1641.8 |
+| ff_low_hot | 1620.4 | 1645.6 | 1630.6 | 1642.4 | 1620.1 | 1628.3 | 1640.9 |
+| ss_rlow_hot | 1620.6 | 1670.3 | 1631.0 | 1663.7 | 1620.1 | 1631.2 | 1660.7 |
+| ff_rhigh_cold | 1980.5 | 1993.6 | 1988.1 | 1991.6 | 1981.1 | 1983.6 | 1990.9 |
+
+Power-down, active and the EN fall from settled hold 1.98 V everywhere. On
+the circuit of step 9 the fall at HOLD release reached 2.019 V at ff_cold
+and 2.024 V at ff_hot, and it is now 1.988 V. device_stress still misses at
+ff_cold, ff_hot and ff_rhigh_cold, and the remaining cases are listed
+below.
+
+| Case | Worst (mV) | Where | Cause |
+|------|-----------:|-------|-------|
+| XMSTART1, pcore to sense | 2005.0 | ff_cold, EN rise | sense kicked below VSS by the forming channel of XMSTART3 |
+| XMC2 or XMC1, CMG or CMD to CMS | 1988.4 | ff_cold, ff_hot, holdfall | CMS below VSS as HOLD returns |
+| XMFCA, cm_a to VDD | 1988.8 | ff_hot, pulse | cm_a below VSS while pbias slews |
+
+## Levels after a short pulse
+
+After a 40 ns EN pulse, HOLD has not yet released, so every clamp is still
+on when EN falls. Two nodes are then left to leakage. P and Q keep the
+charge that the tail current left on them and decay through the quad's
+subthreshold conduction with the LO running. Between 80 and 180 ns after
+the pulse they sit at -56 to -43 mV at tt, -92 to -81 mV at ff_cold and
+0 mV at ff_hot (0.205 V in the design review's runs). The start-up node
+start_m rests at 0.76 to 1.05 V, where the subthreshold current of
+XMSTART3 into the held sense node balances the leakage of XMSTART2. Both
+levels lie between the rails, and every other terminal of the devices on
+them is held at VSS or VDD or swings with the LO by 0.27 V about VSS, so
+no device sees more than VDD from them. The pulse window covers this
+state, and its worst figure comes from the EN edges, not from these
+nodes.
 
 Power-down current at ff_hot rose from 0.22 uA to 1.51 uA. Of that, 1.3 uA
 is the leakage of ML1 and ML2 (480 um of pfet_01v8_lvt) with OP and ON at
