@@ -137,6 +137,16 @@ below.
 | XMC2 or XMC1, CMG or CMD to CMS | 1988.4 | ff_cold, ff_hot, holdfall | CMS below VSS as HOLD returns |
 | XMFCA, cm_a to VDD | 1988.8 | ff_hot, pulse | cm_a below VSS while pbias slews |
 
+The kept design was also run at the worst corner of each other row that
+the change can move. The figures are listed in the following table.
+
+| Row | Corner | Figure | Before |
+|-----|--------|--------|--------|
+| powerdown_current | ff_hot | 1.51 uA | 1.51 uA |
+| wake_up | ss_cold | 446.4 ns | 446.4 ns |
+| bias_startup | ss_cold, ss_hot | 55.05 ns, 26.5 ns | 47.4 ns at ss_hot (sign-off run) |
+| conversion_gain | ss_hot | 18.52 dB | 18.52 dB |
+
 ## Levels after a short pulse
 
 After a 40 ns EN pulse, HOLD has not yet released, so every clamp is still
