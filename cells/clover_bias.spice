@@ -39,7 +39,7 @@ XRREF ref_res VSS VSS sky130_fd_pr__res_high_po w=1 l=10
 * ----------------------------------------------------------------------------
 * Without the XMSTART devices the reference can stay at zero current.
 XMSTART1 pcore   sense ngate   VSS sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ injector, VGS below zero once running; W 4 starts the reference with sense at 1.3 V, ss -40 C
-XMSTART2 start_m ENB   VDD     VDD sky130_fd_pr__pfet_01v8 W=2    L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ removes the pull-up when disabled; lifts start_m while XMSTART5 still holds sense, which takes XMSTART3's channel charge
+XMSTART2 start_m enb_d VDD     VDD sky130_fd_pr__pfet_01v8 W=2    L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ removes the pull-up when disabled; driven from enb_d, ahead of ENB, so start_m is up while XMSTART5 still holds sense and takes XMSTART3's channel charge
 XMSTART3 sense   ngate start_m VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak pull-up, throttled by ngate
 XMSTART4 sense   ngate VSS     VSS sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks far more than the pull-up once running
 XMSTART5 sense   ENB   VSS     VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ holds the injector off when disabled
@@ -100,7 +100,7 @@ XMBB VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4
 XMHP  LOADEN pbias  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.3 uA from the running mirror
 XMHN  LOADEN ngate  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.13 uA from the reference, so the trip tracks it over corners; a higher trip held the loads 70 ns longer at ss -40 C
 XMHD  LOADEN ENB    VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LOADEN low with EN low, before the reference runs
-XCLEN LOADEN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF: HOLD falls 30 ns before LOADEN releases CMG, so XMEN holds CMG through the tail spike when M13 outruns M1
+XCLEN LOADEN VSS sky130_fd_pr__cap_mim_m3_1 w=4.06 l=4.06 $ 33 fF, 58 fF with the gate of XMEN as before: HOLD falls 30 ns before LOADEN releases CMG, so XMEN holds CMG through the tail spike when M13 outruns M1
 XMHIN HOLD   LOADEN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ holds HOLD at VSS against the 2 fLO ripple of OP and ON through the clamps' gates
 XMHIP HOLD   LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverter; L 0.25 because L 0.15 leaks 90 nA/um at ff, 105 C
 
@@ -108,6 +108,7 @@ XMHIP HOLD   LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1
 * Power-down clamps
 * ----------------------------------------------------------------------------
 XMPUC pcore  en_s VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp; narrow, because its channel charge lifts pcore above VDD as en_s releases it
+XMPUD pcore  ENB  pcore VDD sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ dummy; its channel forms as XMPUC releases pcore and takes back the charge that XMPUC leaves there
 XMPUB pbias  en_s VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp, 4 um for the pbias gate load
 XMPDN ngate  ENB  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, released at EN so that the reference starts
 XMPDG VBG    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
@@ -115,6 +116,8 @@ XMPDL VBLO   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 a
 XMPDC VCMREF HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp; narrow, because a fast VCMREF fall pulls CMS below VSS through XMC2
 XMPDB VBB    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XMPDI IBCM   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDC, through XMC5
+XMPDMA cm_a  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, else the forming mirror channel pulls cm_a 9 mV below VSS while pbias slews
+XMPDMB cm_b  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDMA
 XMPDA TA     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, else M13A's forming channel kicks TA 40 mV below VSS
 XCHD  HOLD   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, as XMHIN
 XMPDT TB     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPDA

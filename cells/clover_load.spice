@@ -32,9 +32,10 @@ XCC1 CMG OP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 XCC2 CMG ON sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as CC1
 
 * power-down
-XMEN CMG LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=8  L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ load gates at VDD until the bias runs, so CMG never floats; W 8 holds 4 pF of gates against the tail spike, and L 0.15 keeps its gate on LOADEN near that of W 4 at L 0.25
+XMEN CMG LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ load gates at VDD until the bias runs, so CMG never floats; W 20 holds 4 pF of gates as OP and ON rise at HOLD release, at L 0.15 for the least gate on LOADEN
+XMED CMD LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ CMD at VDD until the bias runs; left to XMC3 it rose 9 mV above VDD at HOLD release
 XMDP OP  HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58 $ OP at VSS against 0.65 uA of load leakage (ff, 105 C), so the quad gates never see VDD plus the LO peak; W 2 slows the fall of OP at the EN fall, which couples into VDF and IFP through the followers
-XMDS CMS HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB tail node, else the falling CM input pulls it 0.27 V below VSS when EN falls; W 2 holds it as VCMREF and IBCM collapse
+XMDS CMS HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB tail node, else the falling CM input pulls it 0.27 V below VSS when EN falls; W 4 holds it as VCMREF and IBCM collapse
 XMDN ON  HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ as MDP
 
 * ----------------------------------------------------------------------------
