@@ -73,7 +73,7 @@ at ff_hot, 446 ns of wake-up at ss_cold and a tank peak from 4.57 to 5.11 GHz.
 No device sees more than 1.98 V in power-down or in active operation at any
 corner. The stress testbench also lets EN fall as HOLD releases, rise again
 150 ns later and pulse for 40 ns (design review, rows 21 and 22), and the EN
-edges still exceed 1.98 V by up to 25 mV at ff_cold, which is listed in
+rises still exceed 1.98 V by up to 9 mV at ff_hot, which is listed in
 `signoff/pending`. The datasheet (section 5) gives every figure with
 its spread over the corners, and `signoff/pending` the rows still open.
 

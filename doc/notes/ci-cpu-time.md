@@ -89,31 +89,35 @@ the same machine for the first 8 minutes of it.
 The stress testbench now runs one EN sequence of 1000 ns with seven
 windows, in place of 600 ns with four. Its time step was chosen as the
 coarsest of 10, 20 and 40 ps whose figures stay within 2 mV of the 10 ps
-run at tt and ff_cold, with the kept design of the power-down stress note
-(`signoff sim` on the extracted core, three runs at a time on a shared
-machine). The figures are listed in the following table.
+run at tt and ff_cold (`signoff sim` on the extracted core, three runs at
+a time on a shared machine). The figures of the kept design of the
+power-down stress note are listed in the following table.
 
-| Window | tt 10 ps (mV) | tt 40 ps (mV) | ff_cold 10 ps (mV) | ff_cold 20 ps (mV) | ff_cold 40 ps (mV) |
-|--------|--------------:|--------------:|-------------------:|-------------------:|-------------------:|
-| pd | 1800.5 | 1800.5 | 1980.6 | 1980.6 | 1980.6 |
-| rise | 1835.9 | 1835.8 | 2005.0 | 2005.0 | 2004.7 |
-| holdfall | 1806.2 | 1806.2 | 1988.3 | 1988.4 | 1988.4 |
-| rerise | 1830.5 | 1830.1 | 2001.6 | 2001.6 | 2001.5 |
-| active | 1800.1 | 1800.1 | 1980.1 | 1980.1 | 1980.1 |
-| fall | 1803.6 | 1803.7 | 1984.1 | 1984.1 | 1984.2 |
-| pulse | 1828.4 | 1828.3 | 2000.5 | 2000.4 | 2000.1 |
+| Window | tt 10 ps (mV) | tt 40 ps (mV) | ff_cold 10 ps (mV) | ff_cold 40 ps (mV) |
+|--------|--------------:|--------------:|-------------------:|-------------------:|
+| pd | 1800.5 | 1800.5 | 1980.5 | 1980.6 |
+| rise | 1807.4 | 1807.3 | 1987.7 | 1987.6 |
+| holdfall | 1811.9 | 1811.8 | 1984.2 | 1984.2 |
+| rerise | 1806.7 | 1806.6 | 1987.2 | 1987.1 |
+| active | 1800.1 | 1800.1 | 1980.1 | 1980.1 |
+| fall | 1811.8 | 1811.8 | 1984.1 | 1984.2 |
+| pulse | 1811.6 | 1811.6 | 1986.9 | 1986.6 |
 
-Every 40 ps figure is within 0.5 mV of the 10 ps one, so the testbench
-runs at 40 ps. The ngspice analysis time ("Total analysis time" in each
-run.log) is listed in the following table.
+Every 40 ps figure is within 0.3 mV of the 10 ps one, and on the design of
+step 17 of that note the 20 and 40 ps runs were within 0.5 mV as well, so
+the testbench runs at 40 ps. The ngspice analysis time ("Total analysis
+time" in each run.log) is listed in the following table.
 
-| Deck | Step | tt (s) | ff_cold (s) |
-|------|------|-------:|------------:|
-| 600 ns, four windows | 10 ps | 86.5 | 84.2 |
-| 1000 ns, seven windows | 10 ps | 156.2 | 158.2 |
-| 1000 ns, seven windows | 20 ps | 78.0 | 81.4 |
-| 1000 ns, seven windows | 40 ps | 66.0 | 64.1 |
+| Deck and design | Step | tt (s) | ff_cold (s) |
+|-----------------|------|-------:|------------:|
+| 600 ns, four windows, step 9 | 10 ps | 86.5 | 84.2 |
+| 1000 ns, seven windows, step 17 | 10 ps | 156.2 | 158.2 |
+| 1000 ns, seven windows, step 17 | 20 ps | 78.0 | 81.4 |
+| 1000 ns, seven windows, step 17 | 40 ps | 66.0 | 64.1 |
+| 1000 ns, seven windows, kept | 10 ps | 169.3 | 168.8 |
+| 1000 ns, seven windows, kept | 40 ps | 56.7 | 55.7 |
 
-At 40 ps the longer sequence costs about 22% less than the old deck did
-at 10 ps. The step is bounded by the truncation-error control at the LO
-edges more than by the maximum step, so a coarser maximum saves little.
+At 40 ps the longer sequence costs about a third less than the old deck
+did at 10 ps. The step is bounded by the truncation-error control at the
+LO and EN edges more than by the maximum step, so a coarser maximum saves
+little, and the times vary by about 20% with the load of the machine.
