@@ -158,10 +158,14 @@ that of step 9. The figures are listed in the following table.
 
 | Row | Corner | Kept design | Step 17 |
 |-----|--------|--------|--------|
-| powerdown_current | ff_hot | PDV | 1.51 uA |
+| powerdown_current | ff_hot | 1.51 uA | 1.51 uA |
 | wake_up | ss_cold | 446.83 ns | 446.42 ns |
-| bias_startup | ss_cold, ss_hot | SUV | 55.05 ns, 26.5 ns |
-| conversion_gain | ss_hot | GV | 18.52 dB |
+| bias_startup | ss_cold, ss_hot | 55.75 ns, 21.9 ns | 55.05 ns, 26.5 ns |
+| conversion_gain | ss_hot | 18.52 dB | 18.52 dB |
+
+Wake-up at ss_cold is 0.4 ns longer than in step 17, and the start-up
+after the supply ramp at ss_cold 0.7 ns longer. Both stay far inside their
+limits.
 
 ## Levels after a short pulse
 
