@@ -74,8 +74,10 @@ Since then pbias slews at 200 uA and the CMFB tail runs at 30 uA, which
 brings wake-up to 338 ns at ss_cold and 287 ns at worst over the crossings
 for 0.11 mA more supply at tt (`doc/notes/wake-up-margin.md`).
 No device sees more than 1.98 V in power-down or in active operation at any
-corner, and the EN edges still exceed it by up to 26 mV at ff_cold, which is
-listed in `signoff/pending`. The datasheet (section 5) gives every figure with
+corner. The stress testbench also lets EN fall as HOLD releases, rise again
+150 ns later and pulse for 40 ns (design review, rows 21 and 22), and the EN
+rises still exceed 1.98 V by up to 9 mV at ff_hot, which is listed in
+`signoff/pending`. The datasheet (section 5) gives every figure with
 its spread over the corners, and `signoff/pending` the rows still open.
 
 The figures below are from the sign-off run of `make test` at commit 7724f2c
