@@ -54,7 +54,7 @@ xbias   en enb hold loaden ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
 .save v(vdd) v(en) v(enb) v(hold) v(loaden) v(gp) v(gn) v(lp) v(ln) v(op) v(on) v(p) v(q) v(ta) v(tb)
 .save v(cmg) v(vcmref) v(ibcm) v(ifp) v(ifn) v(vbb) v(vbg) v(vblo)
 .save v(xload.cm) v(xload.cmd) v(xload.cms) v(xbuffer.vdf)
-.save v(xbias.enb_d) v(xbias.en_s) v(xbias.ngate) v(xbias.pcore) v(xbias.ref_res) v(xbias.sense)
+.save v(xbias.enb_d) v(xbias.en_s) v(xbias.en_p) v(xbias.ngate) v(xbias.pcore) v(xbias.ref_res) v(xbias.sense)
 .save v(xbias.start_m) v(xbias.pbias) v(xbias.rep_d) v(xbias.lo_s) v(xbias.cm_a)
 .save v(xbias.cm_b) v(xbias.cm_s) v(tmr)
 
@@ -66,20 +66,21 @@ tran 40p 1000n 0 40p
 
 * Power-down comes from the operating point with EN low, which holds the
 * leakage levels that a long power-down reaches. The windows of the post
-* command place the fall at HOLD release between 115 and 250 ns, so the
-* waveforms are written only when it falls there.
+* command take the fall at HOLD release from 85 to 240 ns and the rise
+* 150 ns later after that, so the waveforms are written only when HOLD
+* releases between 90 and 235 ns.
 let t_trip = 0
 meas tran t_trip when v(tmr)=0.5m rise=1
 let t_trip_ns = t_trip * 1e9
 echo "t_trip_ns = $&t_trip_ns"
 let inside = 0
-if t_trip_ns > 115
-  if t_trip_ns < 250
+if t_trip_ns > 90
+  if t_trip_ns < 235
     let inside = 1
   end
 end
 if inside > 0
-  wrdata stress.txt v(vdd) v(en) v(enb) v(hold) v(loaden) v(gp) v(gn) v(lp) v(ln) v(op) v(on) v(p) v(q) v(ta) v(tb) v(cmg) v(vcmref) v(ibcm) v(ifp) v(ifn) v(vbb) v(vbg) v(vblo) v(xload.cm) v(xload.cmd) v(xload.cms) v(xbuffer.vdf) v(xbias.enb_d) v(xbias.en_s) v(xbias.ngate) v(xbias.pcore) v(xbias.ref_res) v(xbias.sense) v(xbias.start_m) v(xbias.pbias) v(xbias.rep_d) v(xbias.lo_s) v(xbias.cm_a) v(xbias.cm_b) v(xbias.cm_s)
+  wrdata stress.txt v(vdd) v(en) v(enb) v(hold) v(loaden) v(gp) v(gn) v(lp) v(ln) v(op) v(on) v(p) v(q) v(ta) v(tb) v(cmg) v(vcmref) v(ibcm) v(ifp) v(ifn) v(vbb) v(vbg) v(vblo) v(xload.cm) v(xload.cmd) v(xload.cms) v(xbuffer.vdf) v(xbias.enb_d) v(xbias.en_s) v(xbias.en_p) v(xbias.ngate) v(xbias.pcore) v(xbias.ref_res) v(xbias.sense) v(xbias.start_m) v(xbias.pbias) v(xbias.rep_d) v(xbias.lo_s) v(xbias.cm_a) v(xbias.cm_b) v(xbias.cm_s)
 else
   echo "stress: HOLD released at $&t_trip_ns ns, outside the windows"
 end

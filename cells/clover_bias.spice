@@ -23,6 +23,12 @@ XCENB enb_d VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF takes the EN edge'
 * edge, pcore snapped to VDD and kicked ref_res 13 mV below VSS.
 XREN  EN  en_s VSS sky130_fd_pr__res_high_po w=1 l=59 $ 20 kOhm
 XCEN  en_s VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+* pbias is held at VDD for about 8 ns after EN rises, until the reference
+* has started. With the mirror off, pbias carries little more than overlap
+* capacitance, and ngate rising through XMND's gate-drain capacitance
+* lifted it 5 mV above VDD at ff, 105 C.
+XREP  EN  en_p VSS sky130_fd_pr__res_high_po w=1 l=59 $ 20 kOhm
+XCEP  en_p VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
 
 * ----------------------------------------------------------------------------
 * Beta-multiplier reference
@@ -42,7 +48,7 @@ XMSTART1 pcore   sense ngate   VSS sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad
 XMSTART2 start_m enb_d VDD     VDD sky130_fd_pr__pfet_01v8 W=2    L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ removes the pull-up when disabled; driven from enb_d, ahead of ENB, so start_m is up while XMSTART5 still holds sense and takes XMSTART3's channel charge
 XMSTART3 sense   ngate start_m VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak pull-up, throttled by ngate
 XMSTART4 sense   ngate VSS     VSS sky130_fd_pr__nfet_01v8 W=2    L=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks far more than the pull-up once running
-XMSTART5 sense   ENB   VSS     VSS sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ holds the injector off when disabled
+XMSTART5 sense   ENB   VSS     VSS sky130_fd_pr__nfet_01v8 W=3    L=0.15 nf=1 ad=0.87   as=0.87   pd=6.58 ps=6.58 $ holds the injector off when disabled; at W 1 sense dipped 8 mV below VSS as ENB fell, with pcore still at VDD
 
 * ----------------------------------------------------------------------------
 * PMOS mirror
@@ -109,18 +115,18 @@ XMHIP HOLD   LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1
 * ----------------------------------------------------------------------------
 XMPUC pcore  en_s VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp; narrow, because its channel charge lifts pcore above VDD as en_s releases it
 XMPUD pcore  ENB  pcore VDD sky130_fd_pr__pfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ dummy; its channel forms as XMPUC releases pcore and takes back the charge that XMPUC leaves there
-XMPUB pbias  en_s VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp, 4 um for the pbias gate load
+XMPUB pbias  en_p VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ clamp, W 16 so that it holds pbias through the ngate kick
 XMPDN ngate  ENB  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, released at EN so that the reference starts
-XMPDG VBG    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XMPDG VBG    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp; W 4 holds VBG against XMFG's gate-drain capacitance as pbias falls
 XMPDL VBLO   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp; narrow, so VBLO falls no faster than VBG, whose fall reaches VBLO through XMCAS and took it 22 mV below VSS
 XMPDC VCMREF HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp; narrow, because a fast VCMREF fall pulls CMS below VSS through XMC2
 XMPDB VBB    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XMPDI IBCM   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDC, through XMC5
 XMPDMA cm_a  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, else the forming mirror channel pulls cm_a 9 mV below VSS while pbias slews
 XMPDMB cm_b  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDMA
-XMPDA TA     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clamp, else M13A's forming channel kicks TA 40 mV below VSS
+XMPDA TA     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ clamp; pbias falling at 200 uA pulls TA through M13A's gate-drain capacitance, 11 mV below VSS at ff_hot with W 2
 XCHD  HOLD   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, as XMHIN
-XMPDT TB     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPDA
+XMPDT TB     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ as XMPDA
 
 * ----------------------------------------------------------------------------
 * Estimated wire load, removed when the block is drawn
