@@ -72,15 +72,15 @@ IFP, IFN  output     IF 10 MHz into 1 pF in parallel with 10 kOhm differential
 
 With EN low the macro draws leakage alone, and every node has a defined level
 while the LO keeps running. The pin and internal levels in power-down are
-listed in the following table, from the ``stress`` testbench at commit
-94684c6 (core extracted), averaged over 49 LO periods.
+listed in the following table, from the ``stress`` testbench in the sign-off
+run at commit 5c39c0d (core extracted), averaged over 49 LO periods.
 
 ==========  ==========================  =====================================
 Node        Level with EN low           Held by
 ==========  ==========================  =====================================
 IFP, IFN    0 V (below 0.1 mV)          NMOS pull-downs in the buffer
-OP, ON      0 V (0.15 mV at ff_hot)     NMOS pull-downs on HOLD
-P, Q        0 V (0.4 mV at ss_hot)      the quad to OP and ON
+OP, ON      0 V (0.30 mV at ff_hot)     NMOS pull-downs on HOLD
+P, Q        0 V (0.30 mV at ss_hot)     the quad to OP and ON
 TA, TB      0 V                         NMOS clamps on HOLD
 T           0 V                         LT, outside the macro
 quad gates  0 V with the LO, -0.28 V    VBLO clamp, LO coupled through 1 pF
@@ -89,10 +89,15 @@ load gates  VDD                         XMEN on LOADEN
 ==========  ==========================  =====================================
 
 Nothing holds a node at a level that takes a device past 1.98 V in
-power-down or in active operation at any corner (``device_stress_powerdown``
-and ``device_stress_active``). At the EN edges, at the ff corners, the
-largest device voltage is still 11 to 26 mV above 1.98 V for a few
-nanoseconds, and that row is listed as unmet (power-down stress note).
+power-down, in active operation or through the EN edges at any corner or
+crossing (``device_stress_powerdown``, ``device_stress_active`` and
+``device_stress``). The edges include EN falling as HOLD releases, EN rising
+again 150 ns later and a 40 ns EN pulse. At the ff corners the switches'
+own charge still moves released nodes up to 5 mV past the rails, which the
+rows' 10 mV resolution holds with less than 0.1 mV to spare at ff_hot
+(power-down stress note). After a 40 ns pulse P and Q are left at up to
+81 mV below VSS and the start-up node between the rails, which stresses
+no device.
 
 4. Operating conditions
 =======================
@@ -125,63 +130,60 @@ junction areas and estimated wire loads. LT is a lumped model with a Q of 10.
 5. Results
 ==========
 
+Every figure in this section comes from the sign-off run of ``make test`` in
+CI on a clean clone of commit 5c39c0d, which ended SIGNOFF PASS for
+``clover_core.toml`` and ``crossings.toml`` and SIGNOFF OPEN for
+``clover_mix.toml`` (``build/signoff/*/spec/values.csv`` of that run), except
+the power-down current away from ff_hot, which comes from ``signoff sim
+signoff/clover_mix.toml pd`` at every corner on the same commit. The core
+is the extracted layout and the other blocks are schematics.
+
 The spread of the main figures over the five corners is listed in the
-following table, from ``signoff sim signoff/clover_mix.toml pd tank tankcm
-tailcap osc`` at every corner at commit 3029f3f, ``signoff sim
-signoff/clover_mix.toml stress`` at commit 94684c6 and ``signoff sim
-signoff/clover_mix.toml gain active wake startup cmfb`` at commit 1808fb3,
-core extracted. The rows are judged at the corners that the specification
+following table. The rows are judged at the corners that the specification
 names (active current at tt, power-down current at ff_hot), and every corner
 is shown here.
 
 ======================  =======  =======  =======  ====  ===============
 Figure                  Minimum  Typical  Maximum  Unit  Minimum, maximum
 ======================  =======  =======  =======  ====  ===============
-Conversion gain         18.52    19.56    20.99    dB    ss_hot, ff_cold
-Active supply current   2.410    3.602    5.351    mA    ss_cold, ff_hot
-Power-down current      0.0004   0.0030   1.513    uA    ss_cold, ff_hot
-Wake-up                 122.2    214.6    338.0    ns    ff_hot, ss_cold
-Bias start-up           25.0     28.3     78.7     ns    ss_hot, ss_cold
-CMFB phase margin       71.82    74.47    77.59    deg   ff_cold, ss_cold
-Ripple, LO static       0.00004  0.00046  0.0027   mV    ff_cold, ss_hot
-M13A headroom           415.8    620.3    817.8    mV    ss_hot, ff_cold
-Tank peak               4.57     4.83     5.11     GHz   ss_hot, ff_cold
-Tail CM impedance gain  0.329    0.832    0.903    dB    ff_hot, ss_cold
-Capacitance at P        344.4    352.8    362.2    fF    ff_cold, ss_cold
-Device stress, steady*  1.620    1.800    1.981    V     ss, ff
-Device stress, edges*   1.654    1.837    2.006    V     ss_hot, ff_cold
+Conversion gain         18.52    19.55    20.98    dB    ss_hot, ff_cold
+Active supply current   2.411    3.602    5.351    mA    ss_cold, ff_hot
+Power-down current      0.0005   0.0029   1.513    uA    ss_cold, ff_hot
+Wake-up                 157.8    191.9    323.4    ns    ff_hot, ss_cold
+Bias start-up           21.3     27.6     88.0     ns    ss_hot, ss_cold
+CMFB phase margin       71.79    74.45    77.58    deg   ff_cold, ss_cold
+Ripple, LO static       0.00003  0.00044  0.0027   mV    ff_cold, ss_hot
+M13A headroom           415.5    620.3    817.8    mV    ss_hot, ff_cold
+Tank peak               4.56     4.82     5.10     GHz   ss_hot, ff_cold
+Tail CM impedance gain  0.354    0.844    0.895    dB    ff_hot, ss_cold
+Capacitance at P        344.5    352.9    362.3    fF    ff_cold, ss_cold
+Device stress*          1.628    1.808    1.985    V     ss_hot, ff_hot
 ======================  =======  =======  =======  ====  ===============
 
-The starred stress figures are exact. The rows round them half up to
-10 mV, the resolution of the 1.98 V limit, so 1.981 V reads 1.98 V.
+The starred stress figure is the exact worst over every window of the
+``stress`` testbench. The rows round it half up to 10 mV, the resolution of
+the 1.98 V limit, and at ff_hot it lies under the rounding step by less than
+0.05 mV. Power-down and active operation give 1.9806 V at worst (ff_cold),
+which is the supply itself with a few tenths of a millivolt of LO ripple.
 
-The tables below come from the earlier sign-off run at commit 7724f2c,
-before the power-down levels, the junction areas that count shared
-diffusion, the retuned tank and the common-centroid injection pair.
-
-Every row below is given at its worst corner. The transistor and model rows
-come from the sign-off run of ``make test`` at commit 7724f2c, which ended
-SIGNOFF PASS for ``clover_core.toml`` and ``crossings.toml`` and SIGNOFF OPEN
-for ``clover_mix.toml`` (``build/signoff/*/spec/table.md`` of that run). The
-source column says whether a figure comes from the extracted core or from the
-model.
-
-The rows of the specification are listed in the following table.
+The rows of the specification are listed in the following table, each at
+its worst corner. The source column says whether a figure comes from the
+extracted core or from the model.
 
 =======================  ============  ======  ====  =======  ===============  ======
 Row                      Limit         Worst   Unit  Corner   Source           Status
 =======================  ============  ======  ====  =======  ===============  ======
-conversion_gain_typical  at least 12   19.695  dB    tt       extracted core   met
-conversion_gain          at least 12   18.584  dB    ss_hot   extracted core   met
-wake_up                  at most 500   388.14  ns    ss_cold  extracted core   met
-powerdown_current        at most 2     0.2166  uA    ff_hot   extracted core   met
-active_current           at most 4     3.490   mA    tt       extracted core   met
+conversion_gain_typical  at least 12   19.554  dB    tt       extracted core   met
+conversion_gain          at least 12   18.520  dB    ss_hot   extracted core   met
+wake_up                  at most 500   323.37  ns    ss_cold  extracted core   met
+powerdown_current        at most 2     1.513   uA    ff_hot   extracted core   met
+active_current           at most 4     3.602   mA    tt       extracted core   met
 no_oscillation           at most 1     0.0027  mV    ss_hot   extracted core   met
-cmfb_phase_margin        at least 55   70.65   deg   ff_hot   extracted core   met
-bias_startup             at most 500   47.39   ns    ss_hot   extracted core   met
-iip3                     at least -10  -6.64   dBm   ss_cold  model            met
-noise_figure             at most 14    9.64    dB    ss_hot   model, estimate  met
-model_agreement          at most 1     0.527   dB    ff_hot   model against    met
+cmfb_phase_margin        at least 55   71.79   deg   ff_cold  extracted core   met
+bias_startup             at most 500   88.03   ns    ss_cold  extracted core   met
+iip3                     at least -10  -6.60   dBm   ss_cold  model            met
+noise_figure             at most 14    9.66    dB    ss_hot   model, estimate  met
+model_agreement          at most 1     0.495   dB    ff_hot   model against    met
                                                               extracted core
 =======================  ============  ======  ====  =======  ===============  ======
 
@@ -190,9 +192,9 @@ The stretch rows, which gate nothing, are listed in the following table.
 ====================  ==========  =====  ====  =========  ===============  ======
 Row                   Limit       Worst  Unit  Corner     Source           Status
 ====================  ==========  =====  ====  =========  ===============  ======
-offset_sigma          at most 10  10.9   mV    tt, sigma  extracted core   missed
+offset_sigma          at most 10  11.36  mV    tt, sigma  extracted core   missed
                                                of 30
-noise_figure_typical  at most 11  8.81   dB    tt         model, estimate  met
+noise_figure_typical  at most 11  8.82   dB    tt         model, estimate  met
 ====================  ==========  =====  ====  =========  ===============  ======
 
 The project's own rows, which hold the design's budgets, are listed in the
@@ -201,32 +203,36 @@ following table.
 ==================  ============  ===========  =====  ===============  ======
 Row                 Limit         Worst        Unit   Corner           Status
 ==================  ============  ===========  =====  ===============  ======
-latch_margin        at most 0.6   0.417        ratio  ss_cold          met
-latch_settle        at most 1     0.0094       mV     ss_hot           met
-m13_headroom        at least 250  413.2        mV     ss_hot           met
-quad_share          -30 to 30     -4.1 to 3.3  %      ss_hot           met
-quad_current_p      at most 30    28.4         %      tt, 3 sigma      met
-quad_current_q      at most 30    28.4         %      tt, 3 sigma      met
-enable_gain         at least 12   19.42        dB     tt, 5 samples    met
-enable_balance      at most 50    9.71         mV     tt, 5 samples    met
-tank_peak           4.41 to 5.39  4.635-5.15   GHz    ss_hot, ff_cold  met
-tail_capacitance_p  at most 300   356.7        fF     ss_cold          unmet
-tail_capacitance_q  at most 300   356.3        fF     ss_cold          unmet
+latch_margin        at most 0.6   0.416        ratio  ss_cold          met
+latch_settle        at most 1     0.0095       mV     ss_hot           met
+m13_headroom        at least 250  415.5        mV     ss_hot           met
+quad_share          -30 to 30     -4.0 to 3.3  %      ss_hot, ff_cold  met
+quad_current_p      at most 30    21.5         %      tt, 3 sigma      met
+quad_current_q      at most 30    21.2         %      tt, 3 sigma      met
+enable_gain         at least 12   19.19        dB     tt, 5 samples    met
+enable_balance      at most 50    3.37         mV     tt, 5 samples    met
+device_stress       at most 1.98  1.98         V      ff_hot           met
+tank_peak           4.41 to 5.39  4.56-5.10    GHz    ss_hot, ff_cold  met
+tank_cm_ratio       at least 0    0.354        dB     ff_hot           met
+tail_capacitance_p  at most 300   362.3        fF     ss_cold          unmet
+tail_capacitance_q  at most 300   361.9        fF     ss_cold          unmet
 ==================  ============  ===========  =====  ===============  ======
 
 At the seven crossing corners (``signoff/crossings.toml``, same run) the
 worst figures are listed in the following table.
 
-==========================  ============  =========  =====  ===============================
-Row                         Limit         Worst      Unit   Corner
-==========================  ============  =========  =====  ===============================
-crossing_gain               at least 12   17.57      dB     ff, 1.62 V, 105 C, low R and C
-crossing_wake_up            at most 500   350.3      ns     sf, 1.62 V, -40 C
-crossing_m13_headroom       at least 250  301.5      mV     ss, 1.62 V, 105 C, low R and C
-crossing_latch_margin       at most 0.6   0.357      ratio  fs, 1.62 V, -40 C
-crossing_cmfb_phase_margin  at least 55   72.46      deg    ff, 1.62 V, 105 C, low R and C
-crossing_tank_peak          4.41 to 5.39  4.56-5.15  GHz    ss low R and C; ff high R and C
-==========================  ============  =========  =====  ===============================
+==========================  ============  ==========  =====  ===============================
+Row                         Limit         Worst       Unit   Corner
+==========================  ============  ==========  =====  ===============================
+crossing_gain               at least 12   17.56       dB     ff, 1.62 V, 105 C, low R and C
+crossing_wake_up            at most 500   283.7       ns     sf, 1.62 V, -40 C
+crossing_m13_headroom       at least 250  300.1       mV     ss, 1.62 V, 105 C, low R and C
+crossing_latch_margin       at most 0.6   0.357       ratio  fs, 1.62 V, -40 C
+crossing_cmfb_phase_margin  at least 55   73.10       deg    fs, 1.62 V, -40 C
+crossing_tank_peak          4.41 to 5.39  4.67-5.025  GHz    ff high R and C; ff, 1.62 V
+crossing_tank_cm_ratio      at least 0    0.403       dB     ff, 1.62 V, 105 C, low R and C
+crossing_device_stress      at most 1.98  1.98        V      ff, 1.98 V, -40 C, high R and C
+==========================  ============  ==========  =====  ===============================
 
 6. Model
 ========

@@ -234,8 +234,8 @@ table.
        follower drains at VSS by ENB, follower drains switched off.
      - ``stress`` testbench, device_stress_powerdown, device_stress_active
        and device_stress, at every corner and crossing
-     - power-down and active met at 1.98 V; the EN edges still 11 to 26 mV
-       over at ff, pending (power-down stress note)
+     - met: 1.98 V in power-down, active operation and every EN edge at
+       every corner and crossing, CI at 5c39c0d (rows 21 and 22)
    * - 15
      - The tank was tuned against M13's drain junction with a drain strip per
        finger; shared diffusion moves the peak to 5.71 GHz at tt.
@@ -276,7 +276,85 @@ table.
      - a transistor two-tone at every corner and its row
      - open, pending
 
-5. Notes on the runs
+5. Review of the power-down landing
+===================================
+
+The power-down landing was run again outside the project with the EN
+sequences below and its CI log was read for the cost of each testbench.
+Status is from the sign-off run of ``make test`` in CI on a clean clone of
+commit 5c39c0d, core extracted and the other blocks schematic.
+
+The findings of the review of the power-down landing are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 20
+     - LT is tuned with no connection to an off-macro inductor, and the macro
+       has no pin T. 0.15 nH more in series moves the peak to 4.015 GHz at
+       ss_hot, out of its window.
+     - moderate
+     - Not made yet. LT moves to its own cell outside the macro, with a model
+       of its connection, when the macro is assembled.
+     - tank_peak with LT at the ends of its stated tolerance
+     - open, pending
+   * - 21
+     - EN falling as HOLD releases puts 2.018 V across ``xload.xml2`` at
+       ff_cold, and the stress testbench never lets EN fall there.
+     - moderate
+     - The stress testbench lets EN fall as HOLD crosses mid-supply, rise
+       150 ns later and pulse for 40 ns. The edges are ordered in the load,
+       buffer and bias, XMSTART5 is W 3, the TA, TB and VBG clamps are
+       wider and XMPUB holds pbias until the reference has started.
+     - ``stress``, device_stress at every corner and crossing
+     - met: 1.98 V at every corner and crossing, under the 10 mV rounding
+       step by less than 0.05 mV at ff_hot (power-down stress note)
+   * - 22
+     - After a 40 ns EN pulse, P, Q and start_m are left to leakage.
+     - minor
+     - The levels are stated in the power-down stress note. P and Q sit up
+       to 81 mV below VSS and start_m between the rails, and no device on
+       them has its other terminals at VDD.
+     - the pulse window of ``stress``
+     - met
+   * - 23
+     - Power-down current is 1.513 uA at ff_hot against 2 uA, 99% of it the
+       leakage of ML1 and ML2 with 1.98 V across them.
+     - moderate
+     - Not made yet. Taken up with the standby mode, which revisits the
+       power states.
+     - powerdown_current at every corner
+     - open, pending
+   * - 24
+     - Wake-up is 446 ns at ss_cold with the bias still a schematic, and the
+       drawn bias adds wiring to pbias.
+     - moderate
+     - pbias slews at 200 uA (XMND and XMPD doubled), and the CMFB tail runs
+       at 30 uA.
+     - wake_up and crossing_wake_up
+     - met: 323 ns at ss_cold, 284 ns at worst over the crossings
+       (wake-up margin note)
+   * - 25
+     - CI spends 11416 s of ngspice analysis, 3.17 h against the 3 h budget,
+       and 5333 s on a slower machine.
+     - serious
+     - Shorter windows and coarser steps, each by a recorded comparison;
+       gain from the operating point, enable on its own deck, agree without
+       the static two-tone. No row, corner, crossing, sample or fault was
+       removed.
+     - the CI log's CPU time per run, per configuration and in total
+     - met: 5188.5 s of ngspice analysis, 21 min 53 s on 8 cores (CPU
+       time note)
+
+6. Notes on the runs
 ====================
 
 The shared-source copy of case S1 was run once outside CI, on commit e0e0cf9,

@@ -61,91 +61,80 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-The circuit has changed since the run that the tables below quote. Every
-node now has a defined level with EN low: the bias holds OP, ON, TA, TB and
-its mirror outputs at VSS and the load gates at VDD until its PMOS mirror
-runs, and the buffer's IF pins and follower drains go to VSS. Every schematic
-device has junction areas that count shared diffusion. A 1.5 pF MIM capacitor
-at T with LT at 0.52 nH tunes the tank, and the injection pair is drawn
-common-centroid. With the core extracted, `signoff sim` at commits 94684c6
-and 3029f3f gives 18.52 dB of gain at worst (ss_hot), 1.51 uA in power-down
-at ff_hot, 446 ns of wake-up at ss_cold and a tank peak from 4.57 to 5.11 GHz.
-Since then pbias slews at 200 uA and the CMFB tail runs at 30 uA, which
-brings wake-up to 338 ns at ss_cold and 287 ns at worst over the crossings
-for 0.11 mA more supply at tt (`doc/notes/wake-up-margin.md`).
-No device sees more than 1.98 V in power-down or in active operation at any
-corner. The stress testbench also lets EN fall as HOLD releases, rise again
-150 ns later and pulse for 40 ns (design review, rows 21 and 22), and the EN
-rises still exceed 1.98 V by up to 9 mV at ff_hot, which is listed in
-`signoff/pending`. The datasheet (section 5) gives every figure with
-its spread over the corners, and `signoff/pending` the rows still open.
-
-The figures below are from the sign-off run of `make test` at commit 7724f2c
-(`build/signoff/*/spec/table.md` of that run), which ended SIGNOFF PASS for
-`clover_core.toml` and `crossings.toml` and SIGNOFF OPEN for
-`clover_mix.toml`. In every transistor row the core is the netlist that Magic
+The figures below are from the sign-off run of `make test` in CI on a clean
+clone of commit 5c39c0d (`build/signoff/*/spec/table.md` of that run). It
+ended SIGNOFF PASS for `clover_core.toml` and `crossings.toml` and SIGNOFF
+OPEN for `clover_mix.toml`, in 21 min 53 s on 8 cores with 5188.5 s of
+ngspice analysis. In every transistor row the core is the netlist that Magic
 extracted from the drawn layout, with capacitance, and the other blocks are
 schematics with junction areas and estimated wire loads. The model rows come
 from `model/clover_model.py`, whose block runs use the same netlists at the
 same corner, and the noise figure is an estimate from `.noise`, because
 ngspice has no periodic noise analysis. Each figure is the worst of the five
 corners unless the row names one corner. The datasheet (`doc/datasheet.rst`)
-gives the model's terms, the typical curves and the injection comparison.
-Open items are listed in `signoff/pending`.
+gives every figure with its spread, the model's terms, the typical curves
+and the injection comparison. Open items are listed in `signoff/pending`.
 
 The rows of `signoff/clover_mix.toml` are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where | Source and status |
 |-----|-------|-------|------|-------|-------------------|
-| conversion_gain_typical | at least 12 | 19.695 | dB | tt | extracted core, met |
-| conversion_gain | at least 12 | 18.584 | dB | ss_hot | extracted core, met |
-| wake_up | at most 500 | 388.14 | ns | ss_cold | extracted core, met |
-| powerdown_current | at most 2 | 0.2166 | uA | ff_hot | extracted core, met |
-| active_current | at most 4 | 3.4901 | mA | tt | extracted core, met |
-| no_oscillation | at most 1 | 0.0026947 | mV | ss_hot | extracted core, met |
-| cmfb_phase_margin | at least 55 | 70.65 | deg | ff_hot | extracted core, met |
-| bias_startup | at most 500 | 47.385 | ns | ss_hot | extracted core, met |
-| iip3 | at least -10 | -6.64 | dBm | ss_cold | model, met |
-| noise_figure | at most 14 | 9.64 | dB | ss_hot | model, estimate from .noise, met |
-| model_agreement | at most 1 | 0.527 | dB | ff_hot | model against the extracted core, met |
-| offset_sigma (stretch) | at most 10 | 10.9 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
-| noise_figure_typical (stretch) | at most 11 | 8.81 | dB | tt | model, estimate from .noise, met (stretch) |
-| latch_margin (project) | at most 0.6 | 0.4165 | - | ss_cold | extracted core, met |
-| latch_settle (project) | at most 1 | 0.0094359 | mV | ss_hot | extracted core, met |
-| m13_headroom (project) | at least 250 | 413.22 | mV | ss_hot | extracted core, met |
-| quad_share (project) | at least -30, at most 30 | -4.1112 | % | ss_hot | extracted core, met |
-| quad_current_p (project) | at most 30 | 28.379 | % | tt, mean plus 3 sigma of 30 samples | extracted core, met |
-| quad_current_q (project) | at most 30 | 28.429 | % | tt, mean plus 3 sigma of 30 samples | extracted core, met |
-| enable_gain (project) | at least 12 | 19.422 | dB | tt sample 4 | extracted core, met |
-| enable_balance (project) | at most 50 | 9.7117 | mV | tt sample 3 | extracted core, met |
-| tank_peak (project) | 4.41 to 5.39 | 4.635 to 5.15 | GHz | ss_hot, ff_cold | extracted core, met |
-| tail_capacitance_p (project) | at most 300 | 356.66 | fF | ss_cold | extracted core, unmet, pending |
-| tail_capacitance_q (project) | at most 300 | 356.27 | fF | ss_cold | extracted core, unmet, pending |
+| conversion_gain_typical | at least 12 | 19.554 | dB | tt | extracted core, met |
+| conversion_gain | at least 12 | 18.52 | dB | ss_hot | extracted core, met |
+| wake_up | at most 500 | 323.37 | ns | ss_cold | extracted core, met |
+| powerdown_current | at most 2 | 1.513 | uA | ff_hot | extracted core, met |
+| active_current | at most 4 | 3.602 | mA | tt | extracted core, met |
+| no_oscillation | at most 1 | 0.0027 | mV | ss_hot | extracted core, met |
+| cmfb_phase_margin | at least 55 | 71.79 | deg | ff_cold | extracted core, met |
+| bias_startup | at most 500 | 88.03 | ns | ss_cold | extracted core, met |
+| iip3 | at least -10 | -6.60 | dBm | ss_cold | model, met |
+| noise_figure | at most 14 | 9.66 | dB | ss_hot | model, estimate from .noise, met |
+| model_agreement | at most 1 | 0.495 | dB | ff_hot | model against the extracted core, met |
+| offset_sigma (stretch) | at most 10 | 11.36 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
+| noise_figure_typical (stretch) | at most 11 | 8.82 | dB | tt | model, estimate from .noise, met (stretch) |
+| latch_margin (project) | at most 0.6 | 0.416 | - | ss_cold | extracted core, met |
+| latch_settle (project) | at most 1 | 0.0095 | mV | ss_hot | extracted core, met |
+| m13_headroom (project) | at least 250 | 415.5 | mV | ss_hot | extracted core, met |
+| quad_share (project) | -30 to 30 | -4.0 to 3.3 | % | ss_hot, ff_cold | extracted core, met |
+| quad_current_p (project) | at most 30 | 21.5 | % | tt, 3 sigma of 30 samples | extracted core, met |
+| quad_current_q (project) | at most 30 | 21.2 | % | tt, 3 sigma of 30 samples | extracted core, met |
+| enable_gain (project) | at least 12 | 19.19 | dB | tt sample 4 | extracted core, met |
+| enable_balance (project) | at most 50 | 3.37 | mV | tt sample 1 | extracted core, met |
+| device_stress_powerdown (project) | at most 1.98 | 1.98 | V | ff_cold | extracted core, met |
+| device_stress_active (project) | at most 1.98 | 1.98 | V | ff_cold | extracted core, met |
+| device_stress (project) | at most 1.98 | 1.98 | V | ff_hot, under the rounding step by less than 0.05 mV | extracted core, met |
+| tank_peak (project) | 4.41 to 5.39 | 4.56 to 5.10 | GHz | ss_hot, ff_cold | extracted core, met |
+| tank_cm_ratio (project) | at least 0 | 0.354 | dB | ff_hot | extracted core, met |
+| tail_capacitance_p (project) | at most 300 | 362.3 | fF | ss_cold | extracted core, unmet, pending |
+| tail_capacitance_q (project) | at most 300 | 361.9 | fF | ss_cold | extracted core, unmet, pending |
+| tail_wiring_balance (project) | at most 2 | 0.18 | % | every corner | extracted core, met |
 
 The drawn core alone (`signoff/clover_core.toml`, kind analog) is DRC clean in
 KLayout and Magic, matches its schematic in netgen (8 devices, 12 ports),
-covers 30.7 um by 46.6 um (1432 um2) and adds 227 fF of wiring capacitance,
-in the run of `signoff run signoff/clover_core.toml -j 2` at commit a18eb12,
-which ended SIGNOFF PASS. Its one locked row, core_conversion_gain, is
-18.589 dB at worst (ss_hot) in that run.
+covers 30.7 um by 46.6 um (1432 um2) and adds 227 fF of wiring capacitance.
+Its one locked row, core_conversion_gain, is 18.52 dB at worst (ss_hot) in
+the same run, which ended SIGNOFF PASS for it.
 The rows of `signoff/crossings.toml`, at seven crossing corners with the core
 extracted, are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where |
 |-----|-------|-------|------|-------|
-| crossing_gain | at least 12 | 17.574 | dB | ff, 1.62 V, 105 C, low R and C |
-| crossing_wake_up | at most 500 | 350.31 | ns | sf, 1.62 V, -40 C |
-| crossing_m13_headroom | at least 250 | 301.46 | mV | ss, 1.62 V, 105 C, low R and C |
-| crossing_latch_margin | at most 0.6 | 0.3569 | - | fs, 1.62 V, -40 C |
-| crossing_cmfb_phase_margin | at least 55 | 72.459 | deg | ff, 1.62 V, 105 C, low R and C |
-| crossing_tank_peak | 4.41 to 5.39 | 4.56 to 5.15 | GHz | ss, 1.62 V, 105 C, low R and C; ff, 1.98 V, -40 C, high R and C |
+| crossing_gain | at least 12 | 17.56 | dB | ff, 1.62 V, 105 C, low R and C |
+| crossing_wake_up | at most 500 | 283.7 | ns | sf, 1.62 V, -40 C |
+| crossing_m13_headroom | at least 250 | 300.1 | mV | ss, 1.62 V, 105 C, low R and C |
+| crossing_latch_margin | at most 0.6 | 0.357 | - | fs, 1.62 V, -40 C |
+| crossing_cmfb_phase_margin | at least 55 | 73.10 | deg | fs, 1.62 V, -40 C |
+| crossing_tank_peak | 4.41 to 5.39 | 4.67 to 5.025 | GHz | ff, 1.98 V, -40 C, high R and C; ff, 1.62 V, 105 C, low R and C |
+| crossing_tank_cm_ratio | at least 0 | 0.403 | dB | ff, 1.62 V, 105 C, low R and C |
+| crossing_device_stress (and its power-down and active rows) | at most 1.98 | 1.98 | V | ff, 1.98 V, -40 C, high R and C |
 
 The transistor two-tone IIP3 from `make two-tone` (extracted core, commit
 5422231, recorded in `doc/notes/two-tone-runs.md`) is -4.9 dBm at tt and
--5.9 dBm (10 mV per tone) and -6.2 dBm (20 mV per tone) at ss_hot. The model
-gives -3.9 dBm at tt and -6.3 dBm at ss_hot (`make model` at commit 7724f2c).
-At tt the model is 1.0 dB optimistic, because its static LO phases leave out
-part of the quad's products (datasheet, section 6.2).
+-5.9 dBm (10 mV per tone) and -6.2 dBm (20 mV per tone) at ss_hot. It was
+not run again on the present circuit. The model gives -3.9 dBm at tt and
+-5.96 dBm at ss_hot in the run above. At tt the model is 1.0 dB optimistic,
+because its static LO phases leave out part of the quad's products
+(datasheet, section 6.2).
 
 ![clover_core layout](doc/img/clover_core_layout.png)
 

@@ -209,3 +209,46 @@ At 40 ps the longer sequence costs about a third less than the old deck
 did at 10 ps. The step is bounded by the truncation-error control at the
 LO and EN edges more than by the maximum step, so a coarser maximum saves
 little, and the times vary by about 20% with the load of the machine.
+
+## CI after the changes
+
+CI on a clean clone of commit 5c39c0d (8 cores, empty HOME) ended SIGNOFF
+PASS for `clover_core.toml` and `crossings.toml` and SIGNOFF OPEN for
+`clover_mix.toml`. `make test` took 21 min 53 s of wall time, against
+37 min 54 s at 2ff3b8e, and the log sums 5188.5 s of ngspice analysis over
+207 logs, against 11416 s. The circuit had changed since 2ff3b8e (wake-up
+margin and power-down stress notes), and the stress testbench runs a
+longer EN sequence. Every row, corner, crossing, mismatch sample and fault
+of 2ff3b8e was run. The time of each configuration is listed in the
+following table.
+
+| Configuration | Logs | Total (s) |
+|---------------|------|-----------|
+| clover_core | 5 | 150.2 |
+| clover_mix | 146 | 3697.2 |
+| crossings | 56 | 1341.1 |
+| Total | 207 | 5188.5 |
+
+The testbenches that the design review named as the largest are listed in
+the following table, with their share at 2ff3b8e and at 5c39c0d. Each
+figure at 5c39c0d adds every configuration and fault that runs the deck.
+
+| Testbench | 2ff3b8e (s) | 5c39c0d (s) | Runs at 5c39c0d |
+|-----------|------------:|------------:|-----------------|
+| wake | 2061 | 610.8 | 5 corners and 7 crossings |
+| model's blocks deck (model, agree, load_resistor_high) | 2530 | 1451.0 | 15, with the gain decks of agree |
+| gain deck (core, gain, crossings; enable now apart) | 2389 | 554.3 | 17, and 5 in agree |
+| enable | in the gain deck | 388.5 | 5 samples |
+| latch (with the injection_pair_wide_margin fault) | 1538 | 372.0 | 17 |
+| stress | 1034 | 784.6 | 12 |
+| offset | 706 | 547.5 | 30 samples |
+| osc (with the injection_pair_wide fault) | not given | 176.4 | 10 |
+| startup | not given | 51.7 | 5 |
+| active | not given | 202.6 | 12 |
+
+The enable deck costs more than its comparison run suggested (78 s a run in
+CI against 55 to 61 s). Eight runs shared the cores in CI, against four to
+seven in the comparisons, and the cause was not measured further. The run
+used 48% of the 3 h budget of ngspice
+analysis time (10800 s), which keeps a 2-core machine at about 43 minutes of
+analysis at the speed of this one. No run on a 2-core machine was made.

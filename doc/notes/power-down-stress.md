@@ -16,16 +16,16 @@ windows are listed in the following table.
 | Window | Time (ns) | Stimulus |
 |--------|-----------|----------|
 | pd | 20 to 60 | power-down from the operating point |
-| rise | 60 to 100 | EN rise after a long power-down |
-| holdfall | 100 to 265 | EN falls as HOLD crosses mid-supply (115 to 250 ns, by corner) |
-| rerise | 265 to 600 | EN rises 150 ns after that fall and the macro wakes up |
+| rise | 60 to 85 | EN rise after a long power-down |
+| holdfall | 85 to 240 | EN falls as HOLD crosses mid-supply (97 to 177 ns, by corner) |
+| rerise | 240 to 600 | EN rises 150 ns after that fall and the macro wakes up |
 | active | 600 to 700 | EN high and settled |
 | fall | 700 to 760 | EN fall from the settled state |
 | pulse | 760 to 1000 | 40 ns EN pulse, then 200 ns of power-down |
 
 A sequencer in the testbench latches the HOLD crossing and times the
 second rise from it. The testbench writes no waveforms, and so gives no
-figure, if HOLD crosses outside 115 to 250 ns, because the fall would then
+figure, if HOLD crosses outside 90 to 235 ns, because the fall would then
 leave its window.
 
 ## Failure
@@ -115,9 +115,9 @@ before. A wider XMSTART5 (steps 19, 21 and 24) met the limit at both ff
 corners, but held the injector off for longer, and wake-up at ss_cold rose
 to 453 ns, so it was returned to W 1.
 
-## Result
+## Result of step 25
 
-The kept design (step 25) gives the following exact figures, from `signoff
+The kept design of step 25 gives the following exact figures, from `signoff
 sim signoff/clover_mix.toml stress` on the extracted core at the
 testbench's 40 ps step. The `stress_*_v` figures that the rows judge are
 rounded half up to 10 mV, the resolution of the 1.98 V limit, so an exact
@@ -167,21 +167,82 @@ Wake-up at ss_cold is 0.4 ns longer than in step 17, and the start-up
 after the supply ramp at ss_cold 0.7 ns longer. Both stay far inside their
 limits.
 
+## With the faster wake-up
+
+The wake-up margin note doubles the pbias slew (XMND at 200 uA) and raises
+the CMFB tail to 30 uA. With that circuit HOLD crosses mid-supply 37 ns
+after EN rises at ff_hot, against 53 ns before, so the fall at HOLD
+release left its window, and the windows were moved to those in the table
+above. The faster wake-up also leaves 100 ns of margin at ss_cold, which
+pays for the wider XMSTART5 of step 24. The steps after the merge are
+listed in the following table. Each was run with `signoff sim` at ff_cold,
+ff_hot and the crossing ff_rhigh_cold, and wake-up at ss_cold, on the
+extracted core.
+
+| Step | Change | Worst figure and corner | What it showed |
+|------|--------|-------------------------|----------------|
+| 26 | the two circuits merged, windows moved, XMSTART5 W 3 (W 4 alike) | 1991.4 mV, ff_hot, rise; 1984.2 mV, ff_cold; wake-up 330 ns (333 ns at W 4) | XMSTART1 met; pbias falling at 200 uA pulls TA and TB through the gate-drain capacitance of M13A and M13B, 11 mV below VSS, which the W 2 clamps do not hold |
+| 27 | TA and TB clamps W 6 | 1988.6 mV, ff_hot | VBG pulled below VSS through XMFG in the same way |
+| 28 | TA and TB clamps W 12, VBG clamp W 4 | 1985.5 mV, ff_hot | pbias 5.5 mV above VDD as the reference starts |
+| 29 | XMPUB on its own 8 ns RC (en_p), so that it holds pbias until ngate has risen | 1985.1 mV, ff_hot; wake-up 323 ns | the W 4 clamp is too weak to hold pbias through the kick |
+| 30 | 20 fF and 30 fF MIM from pcore to pbias, in place of step 29 | 1993.0 mV and 1999.8 mV, ff_rhigh_cold, EN fall | the compensation kicks pcore above VDD as pbias returns to VDD; dropped |
+| 31 | step 29 with XMPUB at W 16 | 1985.0 mV, ff_hot, rerise; 1984.6 mV, ff_cold; 1984.5 mV, ff_rhigh_cold; wake-up 323 ns | kept |
+
+At the EN rise ngate jumps by 0.6 V within 2 ns as the injector starts the
+reference, and its edge reaches pbias through the gate-drain capacitance
+of XMND. With the mirror off, pbias carries little more than overlap
+capacitance, so the kick is about 5 mV, twice what it was with XMND at
+W 40. XMPUB now holds pbias until about 8 ns after EN rises, by which time
+the reference has started at the fast corners. At the slow corners the
+reference starts later, but there the supply is 1.62 V.
+
+The figures of step 31 are under the 1985 mV rounding step at every fast
+corner and crossing, by less than 0.1 mV at ff_hot. The margin is that
+thin because every node that a switch releases at 1.98 V moves a few
+millivolts past the rail, and these kicks were reduced one by one rather
+than removed. The figures of the sign-off run are given in the next
+section.
+
+The sign-off run of `make test` in CI on a clean clone of commit 5c39c0d
+gives the following exact figures for the kept design, core extracted.
+
+| Corner | HOLD (ns) | pd (mV) | rise (mV) | holdfall (mV) | rerise (mV) | active (mV) | fall (mV) | pulse (mV) |
+|--------|----------:|--------:|----------:|--------------:|------------:|------------:|----------:|-----------:|
+| tt | 122.9 | 1800.5 | 1804.3 | 1808.2 | 1804.3 | 1800.2 | 1808.3 | 1808.1 |
+| ss_cold | 177.2 | 1620.5 | 1624.0 | 1694.0 | 1640.5 | 1621.1 | 1693.9 | 1692.6 |
+| ss_hot | 134.5 | 1620.5 | 1624.5 | 1628.0 | 1625.2 | 1620.1 | 1628.1 | 1627.4 |
+| ff_cold | 112.5 | 1980.6 | 1984.1 | 1984.2 | 1984.6 | 1980.3 | 1984.2 | 1984.6 |
+| ff_hot | 97.4 | 1980.4 | 1984.9 | 1984.1 | 1985.0 | 1980.4 | 1983.3 | 1984.9 |
+| sf_cold | 169.5 | 1620.5 | 1624.1 | 1698.3 | 1628.1 | 1620.2 | 1698.2 | 1697.0 |
+| sf_hot | 126.0 | 1620.7 | 1624.5 | 1630.5 | 1626.0 | 1620.2 | 1630.5 | 1629.7 |
+| fs_cold | 147.3 | 1620.6 | 1624.4 | 1697.0 | 1632.2 | 1620.2 | 1697.0 | 1695.7 |
+| fs_hot | 118.6 | 1620.3 | 1624.8 | 1627.8 | 1627.7 | 1620.2 | 1623.9 | 1624.8 |
+| ff_low_hot | 110.1 | 1620.4 | 1625.0 | 1627.0 | 1627.0 | 1620.3 | 1625.7 | 1625.6 |
+| ss_rlow_hot | 118.8 | 1620.6 | 1625.0 | 1639.3 | 1628.8 | 1620.2 | 1639.2 | 1638.4 |
+| ff_rhigh_cold | 131.4 | 1980.5 | 1983.4 | 1984.5 | 1983.4 | 1980.1 | 1983.5 | 1983.6 |
+
+HOLD is the time at which HOLD crosses mid-supply and EN falls. The
+1985.0 mV of ff_hot is printed to 0.1 mV and rounds to 1.98 V, so it lies
+under the rounding step by less than 0.05 mV. device_stress and
+crossing_device_stress are met at every corner and crossing.
+
 ## Levels after a short pulse
 
 After a 40 ns EN pulse, HOLD has not yet released, so every clamp is still
 on when EN falls. Two nodes are then left to leakage. P and Q keep the
 charge that the tail current left on them and decay through the quad's
-subthreshold conduction with the LO running. Between 80 and 200 ns after
-the pulse they sit at -51 to -40 mV at tt, -89 mV at ss_cold, -85 to
--76 mV at ff_cold and 0 mV at ff_hot (0.205 V in the design review's
-runs). The start-up node start_m rests at 0.75 to 1.04 V, where the subthreshold current of
-XMSTART3 into the held sense node balances the leakage of XMSTART2. Both
-levels lie between the rails, and every other terminal of the devices on
-them is held at VSS or VDD or swings with the LO by 0.27 V about VSS, so
-no device sees more than VDD from them. The pulse window covers this
-state, and its worst figure comes from the EN edges, not from these
-nodes.
+subthreshold conduction with the LO running. In the sign-off run at commit
+5c39c0d, 80 to 200 ns after the pulse, they sit at -47 to -37 mV at tt,
+-81 mV at ss_cold, -15 to -7 mV at ss_hot, -80 to -73 mV at ff_cold and
+0 mV at ff_hot (0.205 V in the design review's runs). The start-up node
+start_m rests at 0.75 to 1.04 V, where the subthreshold current of XMSTART3
+into the held sense node balances the leakage of XMSTART2. start_m lies
+between the rails. P and Q lie up to 81 mV below VSS, and every device on
+them (the quad, M1, M2, MP1 and MP2) has its other terminals at VSS, at TA
+or TB, which are held at VSS, or on the quad gates, which swing 0.28 V about
+VSS with the LO. No device therefore sees more than about 0.36 V from P or
+Q. The pulse window covers this state, and its worst figure comes from the
+EN edges, not from these nodes.
 
 Power-down current at ff_hot rose from 0.22 uA to 1.51 uA. Of that, 1.3 uA
 is the leakage of ML1 and ML2 (480 um of pfet_01v8_lvt) with OP and ON at

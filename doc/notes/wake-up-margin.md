@@ -143,3 +143,29 @@ capacitors, and VBG, whose cascode XMCAS waits for VBLO. Step 3 shows that
 an earlier VBLO gains little and costs stress. A further step towards
 300 ns at ss_cold would have to shorten the VBLO and VBG settling without
 letting the tail spike reach OP.
+
+## 5. With the EN-edge repairs
+
+The power-down stress note adds to this design a wider XMSTART5, wider TA,
+TB and VBG clamps and a pbias clamp that is held for about 8 ns after EN
+rises. The sign-off run of `make test` in CI on a clean clone of commit
+5c39c0d gives the following wake-up figures, core extracted, with the
+shorter `wake` testbench of the CPU time note.
+
+| Corner | Wake-up (ns) | Crossing | Wake-up (ns) |
+|--------|-------------:|----------|-------------:|
+| tt | 191.9 | sf_cold | 283.7 |
+| ss_cold | 323.4 | sf_hot | 216.6 |
+| ss_hot | 268.7 | fs_cold | 238.2 |
+| ff_cold | 159.2 | fs_hot | 215.8 |
+| ff_hot | 157.8 | ff_low_hot | 168.1 |
+| | | ss_rlow_hot | 172.9 |
+| | | ff_rhigh_cold | 251.5 |
+
+Wake-up is at most 400 ns at every corner and crossing. At ss_cold the
+quad currents still settle last (323 ns), after the IF common mode (303 ns).
+At the hot corners wake-up is 20 to 40 ns longer than in section 3, and at
+tt, ss_cold and the cold crossings it is shorter. The held pbias clamp and
+the wider XMSTART5 both move the start, and the two were not run apart.
+Bias start-up is 88 ns at ss_cold (limit 500 ns), and supply current
+3.602 mA at tt.
