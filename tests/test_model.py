@@ -272,3 +272,20 @@ def test_noise_terms_catch_factor_of_two_in_if_referral():
     _, right = noise_case(1500.0)
     _, wrong = noise_case(3000.0)
     assert dict(right)["RL"] > 3 * dict(wrong)["RL"]
+
+
+def test_blocks_deck_runs_the_static_two_tone_only_for_the_model():
+    with_tones = model.blocks_deck("header.spice", "cells.spice")
+    without = model.blocks_deck("header.spice", "cells.spice", tones=False)
+    step = f"tran {model.TONE_STEP * 1e12:g}p"
+    assert with_tones.count(step) == model.TONE_PHASES
+    assert with_tones.count("wrdata tones") == model.TONE_PHASES
+    assert "tran " not in without
+    assert "wrdata gm.txt" in without and "wrdata if.txt" in without
+
+
+def test_agree_reads_the_gain_bench_window_it_was_written_for():
+    bench = (ROOT / "benches" / "gain.sp").read_text()
+    start, stop = model.GAIN_WINDOW
+    assert f"tran 10p {stop * 1e9:g}n" in bench
+    assert f"from={start * 1e9:g}n to={stop * 1e9:g}n" in bench

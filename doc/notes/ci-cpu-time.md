@@ -210,6 +210,14 @@ did at 10 ps. The step is bounded by the truncation-error control at the
 LO and EN edges more than by the maximum step, so a coarser maximum saves
 little, and the times vary by about 20% with the load of the machine.
 
+The faults were aimed again. load_resistor_high stays on the model's iip3
+row, because the specification asks for one circuit fault that moves a
+figure of the model, and no transistor row with a limit catches a high RL
+(the gain rows have no maximum). It runs the model at 4 ps, as the model
+itself does. The two injection_pair_wide entries run osc and latch, whose
+steps are now five and two and a half times coarser, and stay listed misses.
+The tank faults run the AC decks tank and tankcm, which cost seconds.
+
 ## CI after the changes
 
 CI on a clean clone of commit 5c39c0d (8 cores, empty HOME) ended SIGNOFF
