@@ -5,7 +5,7 @@
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical test gmid startup-check tank-sensitivity layout layout-png two-tone crossings curves model injection
+.PHONY: typical test gmid startup-check tank-sensitivity layout layout-png two-tone iip3-stages crossings curves model injection
 
 # whole mixer at typical
 typical: layout
@@ -40,10 +40,19 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/clover_core.gds doc/img/clover_core_layout.png
 
-# transistor two-tone IIP3 at two levels 6 dB apart, recorded
+# transistor two-tone IIP3 at two levels 6 dB apart, tones 1 MHz apart over 1 us
+# (two_tone) against CI's 5 MHz apart over 200 ns (iip3), at tt, the worst
+# corner and the worst crossing, recorded
 two-tone: layout
-	sh tools/record_runs.sh doc/notes/two-tone-runs.md "Two-tone runs" \
-	  signoff/clover_mix.toml two_tone --corner tt,ss_hot --at tone_mv=10,20 -j 4 --out build/two-tone
+	sh tools/record_runs.sh doc/notes/two-tone-runs.md "Two-tone runs, tt and the worst corner" \
+	  $(CONFIG) two_tone iip3 --corner tt,ff_cold --at tone_mv=10,20 -j 8 --out build/two-tone
+	sh tools/record_runs.sh doc/notes/two-tone-crossing-runs.md "Two-tone runs, the worst crossing" \
+	  signoff/crossings.toml two_tone iip3 --corner ss_rlow_hot --at tone_mv=10,20 -j 4 --out build/two-tone-crossing
+
+# where the third-order products are made, each stage's tone over product, schematic core, recorded
+iip3-stages:
+	sh tools/record_runs.sh doc/notes/iip3-stages-runs.md "Two-tone stage by stage, schematic" \
+	  $(CONFIG) iip3_stages --schematic -j 5 --out build/iip3-stages
 
 # each block's shortest testbench at the crossing corners, recorded
 crossings: layout
@@ -53,7 +62,7 @@ crossings: layout
 # model and its agreement with the transistors at every corner, recorded
 model: layout
 	sh tools/record_runs.sh doc/notes/model-runs.md "Model runs, nf_dsb_db an estimate from .noise" \
-	  $(CONFIG) model agree -j 5 --out build/model
+	  $(CONFIG) model agree gain -j 8 --out build/model
 
 # gain and noise estimate with the injection on and off, recorded
 injection:
@@ -62,7 +71,7 @@ injection:
 # datasheet curves from recorded runs, the noise plot from the model run in MODEL_JSON
 CURVES      := build/curves
 MODEL_JSON  ?= build/model/spec/model/tt/model.json
-MODEL_RUN   ?= make model, signoff sim $(CONFIG) model agree -j 5 --out build/model
+MODEL_RUN   ?= make model, signoff sim $(CONFIG) model agree gain -j 8 --out build/model
 CURVES_RF   := $(CONFIG) gain_rf --corner tt --at rf_mhz=2400,2420,2440,2460,2480,2485 -j 3 --out $(CURVES)/gain_rf
 CURVES_LO   := $(CONFIG) gain_lo --corner tt --at lo_mv=200,300,400,600,800,1000 -j 3 --out $(CURVES)/gain_lo
 CURVES_WAKE := $(CONFIG) wake --corner tt,ss_cold -j 3 --out $(CURVES)/wake

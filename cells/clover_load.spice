@@ -10,8 +10,8 @@
 .subckt clover_load OP ON CMO CMG VCMREF IBCM LOADEN HOLD VDD VSS
 
 * load
-XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18 $ 0.45 mA, gm/ID 7.4, Vdsat 0.27 V at ss 105 C: 0.28 V from the triode edge for IIP3; WL 240 um2
-XML2 ON CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18 $ as ML1
+XML1 OP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18 $ 0.45 mA; W 320 for IIP3 at ss, 105 C, low R, 1.62 V, where 0.61 mA left W 240 0.2 V from the triode edge (-8.6 dBm); W 360 took the power-down leakage to 1.97 uA at ff_hot
+XML2 ON CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18 $ as ML1
 
 * RL halves, centre tap is the common-mode sense
 XRL1 OP CM VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kOhm per side, same type as the reference resistor

@@ -17,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import fft  # noqa: E402
+import two_tone  # noqa: E402
 
 F_LO          = 2.45e9
 F_RF          = 2.46e9
@@ -24,18 +25,19 @@ F_IF          = 10e6
 R_SOURCE      = 100.0
 LO_SOURCE_PK  = 0.6
 BOLTZMANN     = 1.380649e-23
+T_NOISE_REF   = 290.0
 R_REF         = 3.625e3
 IREF_DESIGN   = 20e-6
 NGSPICE_LIMIT = 1800
 
-# two-tone at RF with the LO static: 40 MHz apart so that 25 ns holds whole periods
-TONE_LOW      = 2.44e9
-TONE_HIGH     = 2.48e9
-TONE_MV       = 20.0
-TONE_SETTLE   = 10e-9
-TONE_WINDOW   = 25e-9
-TONE_PHASES   = 4
-TONE_STEP     = 4e-12
+# two-tone with the LO running, the tones of benches/iip3.sp: 5 MHz apart, so
+# that 200 ns after the gain's 100 ns of settling holds whole periods of every
+# tone and product
+TONE_LOW      = 2.460e9
+TONE_HIGH     = 2.465e9
+TONE_MV       = 10.0
+TONE_WINDOW   = (100e-9, 300e-9)
+TONE_STEP     = 10e-12
 
 # sweep and fit ranges, differential; the fits reach order 7 because the quad's
 # and load's curves are not cubic over the range that the fit needs for accuracy
@@ -99,7 +101,7 @@ def odd_fit(x, y, span, order=5):
 
 
 def intercept_peak(ratio):
-    """Input peak of one tone at the intercept, from the cubic ratio c3 / c1."""
+    """Input peak of one tone at the intercept, from the cubic ratio c3 / c1 (real or complex)."""
     if ratio == 0:
         return math.inf
     return math.sqrt(4 / (3 * abs(ratio)))
@@ -110,12 +112,14 @@ def cascade_ratio(front_ratio, back_ratio, front_gain):
     return front_ratio + back_ratio * front_gain ** 2
 
 
-def two_tone_ratio(tone_peak, fundamental, third):
-    """c3 / c1 of a memoryless stage from complex output tones.
+def two_tone_ratios(tone_peak, fundamental, third):
+    """c3 / c1 of a stage at each third-order product, complex, from complex output tones.
 
     fundamental and third are (low, high) pairs of complex amplitudes at f1, f2
-    and at 2 f1 - f2, 2 f2 - f1. The sign comes from the phase of each third-order
-    product against 2 phi1 - phi2 of the fundamentals.
+    and at 2 f1 - f2, 2 f2 - f1. Each product is taken against 2 phi1 - phi2 (or
+    2 phi2 - phi1) of the fundamentals, so that a memoryless stage gives a real
+    ratio with the sign of c3, and a stage with memory a complex one that adds
+    to the next stage's with its phase.
     """
     low, high = fundamental
     lower, upper = third
@@ -124,8 +128,13 @@ def two_tone_ratio(tone_peak, fundamental, third):
         if abs(reference) == 0:
             raise ModelError("fundamental is zero")
         aligned = product / (reference / abs(reference))
-        ratios.append(aligned.real / ((abs(low) + abs(high)) / 2))
-    return (4 / 3) * float(np.mean(ratios)) / tone_peak ** 2
+        ratios.append((4 / 3) * complex(aligned) / ((abs(low) + abs(high)) / 2) / tone_peak ** 2)
+    return tuple(ratios)
+
+
+def larger(ratios):
+    """The ratio of larger magnitude, the product that a two-tone reading counts."""
+    return max(ratios, key=abs)
 
 
 def dbm_100_ohm(peak):
@@ -135,13 +144,20 @@ def dbm_100_ohm(peak):
     return 10 * math.log10(peak ** 2 / (2 * R_SOURCE) / 1e-3)
 
 
-def noise_figure_dsb(source, added):
-    """DSB noise figure in dB from output densities of the source (both sidebands) and the rest."""
+def noise_figure_dsb(source, added, temp_c):
+    """DSB noise figure in dB from output densities of the source (both sidebands) and the rest.
+
+    .noise gives the source's density at the circuit temperature T; the noise factor
+    refers the source to 290 K: F = (source + added) / (source 290 / (T + 273.15)).
+    """
     if not source > 0:
         raise ModelError("source noise at the output is not positive")
     if added < 0:
         raise ModelError("added noise is negative")
-    return 10 * math.log10(1 + added / source)
+    kelvin = temp_c + 273.15
+    if not kelvin > 0:
+        raise ModelError(f"temperature {temp_c!r} C is below absolute zero")
+    return 10 * math.log10((source + added) / (source * T_NOISE_REF / kelvin))
 
 
 def worst(values, lower_is_worse):
@@ -352,11 +368,9 @@ SOURCES = """
 VDD vdd 0 {vdd}
 VEN en  0 {vdd}
 
-* RF, 100 Ohm differential, two tones for the static two-tone run
-VRFP1 rfsp rfp2 dc 0 ac 0 sin(0 {tone} 2.44e9)
-VRFP2 rfp2 0    dc 0      sin(0 {tone} 2.48e9)
-VRFN1 rfsn rfn2 dc 0 ac 0 sin(0 {-tone} 2.44e9)
-VRFN2 rfn2 0    dc 0      sin(0 {-tone} 2.48e9)
+* RF, 100 Ohm differential
+VRFP1 rfsp 0 dc 0 ac 0
+VRFN1 rfsn 0 dc 0 ac 0
 RRFP  rfsp rfp 50
 RRFN  rfsn rfn 50
 
@@ -389,6 +403,8 @@ xbuffer op on ifp ifn vbb enb vdd 0 clover_buffer
 CIF ifp ifn 1p
 RIF ifp ifn 10k
 IIF on op dc 0 ac 0
+ICMP 0 op dc 0 ac 0
+ICMN 0 on dc 0 ac 0
 """
 
 HELD = """
@@ -400,28 +416,9 @@ HON  non 0 VHON 1
 """
 
 
-def tone_angles():
-    return (np.arange(TONE_PHASES) + 0.5) * (math.pi / 2) / TONE_PHASES
-
-
-def tone_phases():
-    runs = []
-    for index, angle in enumerate(tone_angles()):
-        runs.append(f"let i_tone = $vlo * {math.sin(angle):.6f} / (2 * $r_lo)\n"
-                    f"alter ILO dc = $&i_tone\n"
-                    f"tran {TONE_STEP * 1e12:g}p {(TONE_SETTLE + TONE_WINDOW) * 1e9:g}n 0 "
-                    f"{TONE_STEP * 1e12:g}p\n"
-                    f"let vg = v(gp) - v(gn)\n"
-                    f"let iq = i(viop) - i(vion)\n"
-                    f"wrdata tones{index}.txt vg iq\n")
-    return "\n".join(runs)
-
-
-def blocks_deck(header, netlist, tones=True):
-    """Loaded mixer: bias, RF and IF factors, DC fits, the static two-tone and IF noise."""
-    two_tone = tone_phases() if tones else "* no static two-tone, the gain does not use it"
+def blocks_deck(header, netlist):
+    """Loaded mixer, LO static: bias, RF and IF factors, DC fits and IF noise."""
     control = f"""
-.param tone = {TONE_MV / 2 * 1e-3}
 .control
 set num_threads=1
 set wr_singlescale
@@ -503,6 +500,31 @@ echo "mdl k_buf = $&k_buf"
 echo "mdl z_if = $&z_if"
 alter @IIF[acmag] = 0
 
+* capacitance of the load and buffer at the drains, per side, the core's share of
+* the 1 A taken out through VIOP: differential at fLO, common mode at 2 fLO
+alter @IIF[acmag] = 1
+ac lin 1 {F_LO} {F_LO}
+let y_load = (1 - i(viop)) / v(op)
+let c_load_dm = imag(y_load) / (2 * pi * {F_LO})
+echo "mdl c_load_dm = $&c_load_dm"
+alter @IIF[acmag] = 0
+alter @ICMP[acmag] = 1
+alter @ICMN[acmag] = 1
+ac lin 1 {2 * F_LO} {2 * F_LO}
+let y_load = (1 - i(viop)) / v(op)
+let c_load_cm = imag(y_load) / (2 * pi * {2 * F_LO})
+echo "mdl c_load_cm = $&c_load_cm"
+
+* common-mode impedance at the IF, the CMFB loop's, as R + j omega L per side
+ac lin 1 {F_IF} {F_IF}
+let z_cm = v(op) / (1 - i(viop))
+let r_cm = real(z_cm)
+let l_cm = imag(z_cm) / (2 * pi * {F_IF})
+echo "mdl r_cm = $&r_cm"
+echo "mdl l_cm = $&l_cm"
+alter @ICMP[acmag] = 0
+alter @ICMN[acmag] = 0
+
 * IF-side noise, referred later through z_if
 echo "mdl noise if"
 noise v(ifp, ifn) VRFP1 lin 1 {F_IF} {F_IF} 1
@@ -520,9 +542,6 @@ wrdata gm.txt vd idrain
 dc IIF {-IF_SWEEP_A} {IF_SWEEP_A} {IF_SWEEP_A / SWEEP_STEPS}
 let vif = v(ifp) - v(ifn)
 wrdata if.txt vif
-
-* static two-tone at RF, LO phases over a quarter period
-{two_tone}
 echo "mdl blocks_done = 1"
 rusage time
 .endc
@@ -540,7 +559,6 @@ def noise_deck(header, netlist, v_op, v_on, lo_currents, i_peak):
                       f"noise v(nop, non) VRFP1 lin 1 {F_IF} {F_IF} 1\n"
                       f"print all\n")
     control = f"""
-.param tone = 0
 .control
 set num_threads=1
 
@@ -562,6 +580,111 @@ rusage time
 """
     held = HELD.format(v_op=f"{v_op:.6f}", v_on=f"{v_on:.6f}")
     return deck_header("clover-mix model noise", header, netlist) + SOURCES + held + control
+
+
+TAIL = """
+* supply and enable
+VDD vdd 0 {vdd}
+VEN en  0 {vdd}
+
+* RF, two tones from 100 Ohm, one source per tone
+VRFP1 rfsp rfp2 sin(0 {tone}  {low})
+VRFP2 rfp2 0    sin(0 {tone}  {high})
+VRFN1 rfsn rfn2 sin(0 {tone_n} {low})
+VRFN2 rfn2 0    sin(0 {tone_n} {high})
+RRFP  rfsp rfp 50
+RRFN  rfsn rfn 50
+
+* LO running, 0.6 V differential peak through 50 Ohm per side
+VLOP losp 0 sin(0  0.3 {f_lo})
+VLON losn 0 sin(0 -0.3 {f_lo})
+RLOP losp lop 50
+RLON losn lon 50
+
+* core, tank and bias as in the macro; the quad drains, their currents read
+* out, into a linear copy of the load
+xinputs rfp rfn lop lon gp gn lp ln vbg vblo 0 clover_inputs
+xcore   gp gn lp ln op_core on_core p q ta tb vdd 0 clover_core
+xtank   ta tb t 0 clover_tank
+xbias   en enb hold loaden ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
+VHOP op_core opx dc 0
+VHON on_core onx dc 0
+
+* differential: z_side per side at the IF
+RZD opx onx {r_between}
+
+* common mode: the CMFB loop's r_cm + j omega l_cm per side, through a pair of
+* coupled inductors that carry the DC and the common mode (L (1 - k) = l_cm)
+* and leave the differential mode L (1 + k), over 60 kOhm at the IF
+RCMP opx opl {r_cm}
+RCMN onx onl {r_cm}
+LCMP opl cmx {l_big}
+LCMN cmx onl {l_big}
+KCM  LCMP LCMN {k_cm}
+VCMX cmx 0 dc {v_cm}
+
+* capacitance: c_load_cm to ground on each drain, (c_load_dm - c_load_cm) / 2
+* between them
+CZOP opx 0 {c_load_cm}
+CZON onx 0 {c_load_cm}
+CZD  opx onx {c_between}
+"""
+
+L_COPY = 1e-3
+
+
+def load_copy(figures):
+    """Element values of the linear load copy from the blocks run's figures."""
+    z_side, r_cm, l_cm = figures["z_side"], figures["r_cm"], figures["l_cm"]
+    c_cm, c_dm = figures["c_load_cm"], figures["c_load_dm"]
+    if not (z_side > 0 and r_cm >= 0 and 0 < l_cm < L_COPY and 0 < c_cm <= c_dm):
+        raise ModelError(f"load copy needs z_side > 0, r_cm >= 0, 0 < l_cm < {L_COPY:g} H "
+                         f"and 0 < c_load_cm <= c_load_dm; the blocks run gave z_side "
+                         f"{z_side!r}, r_cm {r_cm!r}, l_cm {l_cm!r}, c_load_cm {c_cm!r}, "
+                         f"c_load_dm {c_dm!r}")
+    return {"v_cm": figures["v_op0"], "r_between": 2 * z_side, "r_cm": r_cm, "l_big": L_COPY,
+            "k_cm": 1 - l_cm / L_COPY, "c_load_cm": c_cm, "c_between": (c_dm - c_cm) / 2}
+
+
+def tail_deck(header, netlist, figures):
+    """Transconductor, tail nodes and quad with the LO running: two RF tones at the gates.
+
+    The drains see a linear copy of the load, every element from the blocks run:
+    z_side per side differentially at the IF; the CMFB loop's r_cm + j omega l_cm
+    in common mode at the IF; c_load_cm in common mode at 2 fLO and c_load_dm
+    differentially at fLO. The load's own curve comes from its DC sweep. The
+    products are made where the drains' swing meets the commutating quad and
+    the high impedance that the injection pair leaves at P and Q, which no
+    static LO phase has.
+    """
+    start, stop = TONE_WINDOW
+    step = f"{TONE_STEP * 1e12:g}p"
+    control = f"""
+.save v(gp) v(gn) i(vhop) i(vhon) v(xbias.ref_res)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop * 1e9:g}n {(start - 10e-9) * 1e9:g}n {step}
+meas tran vref avg v(xbias.ref_res) from={start * 1e9:g}n to={stop * 1e9:g}n
+let iref = vref / {R_REF}
+if iref < {0.5 * IREF_DESIGN}
+  echo "model: reference current $&iref below half its design value"
+  quit 1
+end
+let vg = v(gp) - v(gn)
+let iq = i(vhop) - i(vhon)
+wrdata tail.txt vg iq
+echo "mdl tail_done = 1"
+rusage time
+.endc
+.end
+"""
+    copy = load_copy(figures)
+    sources = TAIL.format(tone=f"{TONE_MV / 2 * 1e-3:g}", tone_n=f"{-TONE_MV / 2 * 1e-3:g}",
+                          low=f"{TONE_LOW:g}", high=f"{TONE_HIGH:g}", f_lo=f"{F_LO:g}",
+                          vdd="{vdd}", **{name: f"{value:.6g}" for name, value in copy.items()})
+    return deck_header("clover-mix model tail", header, netlist) + sources + control
 
 
 def resistor_deck(header, line):
@@ -657,27 +780,38 @@ def lo_phase_currents(vlo, r_lo):
     return [vlo * math.sin(angle) / (2 * r_lo) for angle in angles]
 
 
-def static_two_tone(runs):
-    """Peak of one tone at the gates, and c3 / c1 of the quad's IF output.
+def tail_two_tone(columns):
+    """Peak of one tone at the gates, c3 / c1 and gain from the gates to the quad's IF current.
 
-    runs holds (weight, columns) for static LO phases; each phase's RF output is
-    weighted by sin(theta), the LO fundamental, as the commutation weights it.
+    The IF tones are the RF tones less fLO; the products 2 f1 - f2 and 2 f2 - f1
+    land at the IF less fLO too, so their phases keep the sign of c3.
     """
-    start, stop = TONE_SETTLE, TONE_SETTLE + TONE_WINDOW
-    products = (TONE_LOW, TONE_HIGH, 2 * TONE_LOW - TONE_HIGH, 2 * TONE_HIGH - TONE_LOW)
-    sums = [0j] * 4
-    peaks = []
-    for weight, columns in runs:
-        time = columns["time"]
-        peaks += [abs(fft.tone(time, columns["vg"], freq, start, stop))
-                  for freq in (TONE_LOW, TONE_HIGH)]
-        for index, freq in enumerate(products):
-            sums[index] += weight * fft.tone(time, columns["iq"], freq, start, stop)
+    start, stop = TONE_WINDOW
+    time = columns["time"]
+    if_low, if_high = TONE_LOW - F_LO, TONE_HIGH - F_LO
+    try:
+        two_tone.fundamentals(columns, "vg", TONE_LOW, TONE_HIGH, start, stop)
+        two_tone.amplitudes(columns, "iq", if_low, if_high, start, stop)
+    except fft.ToneError as error:
+        raise ModelError(f"tail run: {error}") from None
+    peaks = [abs(fft.tone(time, columns["vg"], freq, start, stop)) for freq in (TONE_LOW, TONE_HIGH)]
+    tones = [fft.tone(time, columns["iq"], freq, start, stop)
+             for freq in (if_low, if_high, 2 * if_low - if_high, 2 * if_high - if_low)]
     tone_peak = float(np.mean(peaks))
-    return tone_peak, two_tone_ratio(tone_peak, tuple(sums[:2]), tuple(sums[2:]))
+    ratio = two_tone_ratios(tone_peak, tuple(tones[:2]), tuple(tones[2:]))
+    gate_to_if = (abs(tones[0]) + abs(tones[1])) / 2 / tone_peak
+    return tone_peak, ratio, gate_to_if
 
 
-def run_blocks(directory, header, netlist_path, temp, tones=True):
+def run_tail(directory, header, netlist_path, figures):
+    log = ngspice(directory, "tail", tail_deck(header, netlist_path, figures))
+    read_figures(log, ["tail_done"])
+    columns = read_columns(directory / "tail.txt", ["time", "vg", "iq"])
+    tone_peak, ratio, gate_to_if = tail_two_tone(columns)
+    return {"tone_peak": tone_peak, "composite_ratio": ratio, "gate_to_if": gate_to_if}
+
+
+def run_blocks(directory, header, netlist_path, temp):
     netlist = Path(netlist_path).read_text()
     roles = core_roles(netlist)
 
@@ -690,10 +824,11 @@ def run_blocks(directory, header, netlist_path, temp, tones=True):
         raise ModelError(f"RL noise is {rl_ratio:.3g} of 4kTR: the poly resistor is not "
                          f"modelled as a thermal noise source")
 
-    log = ngspice(directory, "blocks", blocks_deck(header, netlist_path, tones))
+    log = ngspice(directory, "blocks", blocks_deck(header, netlist_path))
     figures = read_figures(log, ["iref", "v_p0", "v_lp0", "v_op0", "r_g", "r_lo", "vlo",
                                  "v_op", "v_on", "i_peak", "k_in", "v_gate", "i_quad",
-                                 "z_side", "k_buf", "z_if", "blocks_done"])
+                                 "z_side", "k_buf", "z_if", "c_load_dm", "c_load_cm",
+                                 "r_cm", "l_cm", "blocks_done"])
     if_noise = read_noise(log)
     if "if" not in if_noise:
         raise ModelError("blocks run printed no IF noise")
@@ -709,17 +844,11 @@ def run_blocks(directory, header, netlist_path, temp, tones=True):
     if_columns = read_columns(directory / "if.txt", ["vif"])
     if_gain, if_cubic = odd_fit(-2 * if_columns["scale"], if_columns["vif"], IF_FIT_A,
                                FIT_ORDER)
-    tone_peak, composite_ratio = None, None
-    if tones:
-        tone_runs = [(math.sin(angle), read_columns(directory / f"tones{index}.txt", ["vg", "iq"]))
-                     for index, angle in enumerate(tone_angles())]
-        tone_peak, composite_ratio = static_two_tone(tone_runs)
     return {
         "roles": roles, "rl": rl, "rl_noise_ratio": rl_ratio, "figures": figures,
         "if_noise": if_noise["if"], "gm": gm, "gm_ratio": gm_cubic / gm,
         "vov": 2 * switch["id"] / switch["gm"],
-        "if_gain": if_gain, "if_ratio": if_cubic / if_gain, "tone_peak": tone_peak,
-        "composite_ratio": composite_ratio,
+        "if_gain": if_gain, "if_ratio": if_cubic / if_gain, "temp": temp,
     }
 
 
@@ -740,16 +869,26 @@ def gain_terms(blocks):
     return gain, terms
 
 
-def iip3_terms(blocks, terms):
-    """Intercept at the RF pins, and each stage's own intercept referred there."""
-    gm = blocks["gm"]
-    gate_to_if = gm * terms["tail"] * terms["two_over_pi"] * terms["switching"]
+def iip3_terms(blocks, tail, terms):
+    """Intercept at the RF pins, and each stage's own intercept referred there.
+
+    With r = c3 / c1 referred to the gate voltage:
+      r_gate_to_if = r_gm + r_tail              transconductor, then tail nodes and quad
+      r_total      = r_gate_to_if + r_if a1^2   then load and buffer, a1 the gate-to-IF-current gain
+    r_gm and r_if come from DC sweeps (LO static) and are real; r_gate_to_if and
+    a1 come from the two-tone with the LO running, one complex r per product, so
+    r_tail holds what the tail nodes and the commutating quad add, with the phase
+    of a stage with memory.
+    """
+    a1 = tail["gate_to_if"]
     stages = {
         "transconductor": blocks["gm_ratio"],
-        "quad": blocks["composite_ratio"] - blocks["gm_ratio"],
-        "load and buffer": blocks["if_ratio"] * gate_to_if ** 2,
+        "tail_and_quad": larger([ratio - blocks["gm_ratio"] for ratio in tail["composite_ratio"]]),
+        "load_and_buffer": blocks["if_ratio"] * a1 ** 2,
     }
-    total = cascade_ratio(blocks["composite_ratio"], blocks["if_ratio"], gate_to_if)
+    # each product on its own, with its phase; the larger one counts, as in a two-tone reading
+    total = larger([cascade_ratio(ratio, blocks["if_ratio"], a1)
+                    for ratio in tail["composite_ratio"]])
     at_pins = {name: intercept_peak(ratio) / terms["input"] for name, ratio in stages.items()}
     return intercept_peak(total) / terms["input"], at_pins
 
@@ -762,6 +901,7 @@ def noise_terms(blocks, noise, terms):
 
     rf = grouped(device_densities(noise["rf"]), roles)
     rf3 = grouped(device_densities(noise["rf3"]), roles)
+    # the source's density at the corner's temperature; noise_figure_dsb refers it to 290 K
     source = 2 * weight1 * rf.get("source", 0.0)
 
     added = {}
@@ -789,7 +929,7 @@ def noise_terms(blocks, noise, terms):
     total_added = sum(added.values())
     shares = sorted(((name, 100 * value / total_added) for name, value in added.items()),
                     key=lambda item: -item[1])
-    return noise_figure_dsb(source, total_added), shares
+    return noise_figure_dsb(source, total_added, blocks["temp"]), shares
 
 
 def corner_environment():
@@ -812,7 +952,8 @@ def model_command():
     directory, header, netlist, temp, corner = corner_environment()
     blocks = run_blocks(directory, header, netlist, temp)
     gain, terms = gain_terms(blocks)
-    iip3_peak, stage_peaks = iip3_terms(blocks, terms)
+    tail = run_tail(directory, header, netlist, blocks["figures"])
+    iip3_peak, stage_peaks = iip3_terms(blocks, tail, terms)
 
     figures = blocks["figures"]
     lo_currents = lo_phase_currents(figures["vlo"], figures["r_lo"])
@@ -831,8 +972,10 @@ def model_command():
     print_figure("cg_db", cg_db)
     print_figure("iip3_dbm", dbm_100_ohm(iip3_peak))
     print_figure("nf_dsb_db", nf)
-    print("note: nf_dsb_db is an estimate from .noise runs with switching weights; "
-          "ngspice has no periodic noise analysis")
+    print_figure("nf_temp_c", temp)
+    print(f"note: nf_dsb_db is an estimate from .noise runs with switching weights, at "
+          f"{temp:g} C with the source referred to {T_NOISE_REF:g} K; ngspice has no periodic "
+          f"noise analysis")
     for name, value in terms.items():
         print_figure(f"factor_{name}_db", db20(value))
     print_figure("gm_ms", blocks["gm"] * 1e3)
@@ -840,7 +983,8 @@ def model_command():
     print_figure("vov_mv", blocks["vov"] * 1e3)
     print_figure("vlo_mv", figures["vlo"] * 1e3)
     for name, peak in stage_peaks.items():
-        print_figure(f"iip3_{name.replace(' ', '_')}_dbm", dbm_100_ohm(peak))
+        print_figure(f"iip3_{name}_dbm", dbm_100_ohm(peak))
+    print_figure("tail_gain_ms", tail["gate_to_if"] * 1e3)
     for rank, (name, share) in enumerate(shares[:3], start=1):
         print(f"noise contributor {rank}: {name}, {share:.1f}% of the added noise")
         print_figure(f"noise_share_{rank}_pct", share)
@@ -848,6 +992,8 @@ def model_command():
 
     summary = {
         "corner": corner, "cg_db": cg_db, "iip3_dbm": dbm_100_ohm(iip3_peak), "nf_dsb_db": nf,
+        "nf_temp_c": temp,
+        "iip3_terms_dbm": {name: dbm_100_ohm(peak) for name, peak in stage_peaks.items()},
         "factors_db": {name: db20(value) for name, value in terms.items()},
         "noise_contributors": [{"name": name, "share_pct": share} for name, share in shares],
     }
@@ -858,15 +1004,14 @@ def model_command():
 # Agreement with the transistors
 # ----------------------------------------------------------------------------
 
-GAIN_BENCH  = ROOT / "benches" / "gain.sp"
-GAIN_WINDOW = (100e-9, 200e-9)
+TONE_BENCH = ROOT / "benches" / "iip3.sp"
 
 
-def transistor_gain_deck(header, netlist):
-    """benches/gain.sp, with the cells of this corner in place of its own copies."""
+def transistor_deck(header, netlist, bench=TONE_BENCH):
+    """A bench deck, with the cells of this corner in place of its own copies."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(),
                              re.IGNORECASE | re.MULTILINE))
-    lines = GAIN_BENCH.read_text().splitlines()
+    lines = bench.read_text().splitlines()
     kept, replaced = [], 0
     for line in lines[1:]:
         match = re.match(r"\s*\.include\s+\.\./cells/(\w+)\.spice\s*$", line)
@@ -877,30 +1022,40 @@ def transistor_gain_deck(header, netlist):
         else:
             kept.append(f".include {ROOT / 'cells' / (match.group(1) + '.spice')}")
     if replaced == 0:
-        raise ModelError(f"{GAIN_BENCH.name} includes none of the cells of the netlist")
+        raise ModelError(f"{bench.name} includes none of the cells of the netlist")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + kept) + "\n"
 
 
-def transistor_gain(directory, header, netlist):
-    ngspice(directory, "gain", transistor_gain_deck(header, netlist))
-    columns = fft.read_wrdata(directory / "gain.txt")
+def transistor_two_tone(directory, header, netlist):
+    """Gain of the 2.460 GHz tone into 10 MHz, and IIP3, from one run of benches/iip3.sp."""
+    ngspice(directory, "iip3", transistor_deck(header, netlist))
+    columns = fft.read_wrdata(directory / "two_tone.txt")
     for name in ("vif", "vrf"):
         if name not in columns:
-            raise ModelError(f"gain.txt has no column {name}")
-    start, stop = GAIN_WINDOW
-    output = fft.tone(columns["time"], columns["vif"], F_IF, start, stop)
-    source = fft.tone(columns["time"], columns["vrf"], F_RF, start, stop)
-    return db20(abs(output) / abs(source))
+            raise ModelError(f"two_tone.txt has no column {name}")
+    start, stop = TONE_WINDOW
+    if_low, if_high = TONE_LOW - F_LO, TONE_HIGH - F_LO
+    output = fft.tone(columns["time"], columns["vif"], if_low, start, stop)
+    source = fft.tone(columns["time"], columns["vrf"], TONE_LOW, start, stop)
+    tone_in = two_tone.fundamentals(columns, "vrf", TONE_LOW, TONE_HIGH, start, stop)
+    fundamental, third = two_tone.amplitudes(columns, "vif", if_low, if_high, start, stop)
+    return db20(abs(output) / abs(source)), two_tone.intercept_dbm(tone_in, fundamental, third)
 
 
 def agree_command():
     directory, header, netlist, temp, _ = corner_environment()
-    gain, _ = gain_terms(run_blocks(directory, header, netlist, temp, tones=False))
-    model_db = db20(gain)
-    transistor_db = transistor_gain(directory, header, netlist)
+    blocks = run_blocks(directory, header, netlist, temp)
+    gain, terms = gain_terms(blocks)
+    tail = run_tail(directory, header, netlist, blocks["figures"])
+    iip3_peak, _ = iip3_terms(blocks, tail, terms)
+    model_db, model_dbm = db20(gain), dbm_100_ohm(iip3_peak)
+    transistor_db, transistor_dbm = transistor_two_tone(directory, header, netlist)
     print_figure("cg_model_db", model_db)
     print_figure("cg_transistor_db", transistor_db)
     print_figure("cg_error_db", abs(model_db - transistor_db))
+    print_figure("iip3_model_dbm", model_dbm)
+    print_figure("iip3_transistor_dbm", transistor_dbm)
+    print_figure("iip3_error_db", abs(model_dbm - transistor_dbm))
 
 
 # ----------------------------------------------------------------------------

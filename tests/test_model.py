@@ -4,6 +4,8 @@
 
 import json
 import math
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -53,30 +55,64 @@ def test_fit_refuses_too_few_points():
 # Intercept from complex two-tone products
 # ----------------------------------------------------------------------------
 
-def synthetic_ratio(cubic, delay=0.0):
-    time = np.linspace(0, model.TONE_SETTLE + model.TONE_WINDOW, 35001)
+def synthetic_tail(cubic, delay=0.0, phase=0.0, tones=(1.0, 1.0), linear=LINEAR):
+    """Columns of a tail run: RF tones at the gates, the quad's IF current a cubic of
+    the gates' tones moved down by fLO, with a delay and an extra phase on the products."""
+    start, stop = model.TONE_WINDOW
+    time = np.linspace(start - 10e-9, stop, 84001)
     tone = 0.01
-    drive = tone * (np.cos(2 * math.pi * model.TONE_LOW * time)
-                    + np.cos(2 * math.pi * model.TONE_HIGH * time + 0.7))
-    output = LINEAR * drive + cubic * drive ** 3
-    shifted = np.interp(time - delay, time, output)
-    columns = {"time": time, "vg": drive, "iq": shifted}
-    return model.static_two_tone([(1.0, columns)])
+    first, second = (tone * level for level in tones)
+    gate = (first * np.cos(2 * math.pi * model.TONE_LOW * time)
+            + second * np.cos(2 * math.pi * model.TONE_HIGH * time + 0.7))
+    if_low, if_high = model.TONE_LOW - model.F_LO, model.TONE_HIGH - model.F_LO
+    moved = (first * np.cos(2 * math.pi * if_low * (time - delay))
+             + second * np.cos(2 * math.pi * if_high * (time - delay) + 0.7))
+    current = linear * moved + cubic * moved ** 3
+    if phase:
+        # the products alone turned by phase, as a stage with memory turns them
+        low, high = 2 * if_low - if_high, 2 * if_high - if_low
+        for freq, angle in ((low, -0.7), (high, 1.4)):
+            part = 0.75 * cubic * tone ** 3
+            current += part * (np.cos(2 * math.pi * freq * (time - delay) + angle + phase)
+                               - np.cos(2 * math.pi * freq * (time - delay) + angle))
+    return {"time": time, "vg": gate, "iq": current}
 
 
 @pytest.mark.parametrize("cubic", [CUBIC, -CUBIC])
-def test_two_tone_reads_known_intercept_and_sign(cubic):
-    peak, ratio = synthetic_ratio(cubic, delay=20e-12)
+def test_tail_two_tone_reads_known_intercept_and_sign(cubic):
+    peak, ratios, gain = model.tail_two_tone(synthetic_tail(cubic, delay=20e-9))
     assert peak == pytest.approx(0.01, rel=1e-3)
-    assert math.copysign(1, ratio) == math.copysign(1, cubic)
-    found = model.dbm_100_ohm(model.intercept_peak(ratio))
-    assert found == pytest.approx(intercept_dbm(LINEAR, cubic), abs=0.1)
+    # each fundamental carries (9/4) c3 A^2 from the two tones' cubic
+    assert gain == pytest.approx(LINEAR + 2.25 * cubic * 0.01 ** 2, rel=1e-3)
+    for ratio in ratios:
+        assert abs(ratio.imag) < 0.01 * abs(ratio.real)
+        assert math.copysign(1, ratio.real) == math.copysign(1, cubic)
+        found = model.dbm_100_ohm(model.intercept_peak(ratio))
+        assert found == pytest.approx(intercept_dbm(LINEAR, cubic), abs=0.1)
 
 
-def test_two_tone_catches_factor_of_two():
-    _, ratio = synthetic_ratio(2 * CUBIC)
-    found = model.dbm_100_ohm(model.intercept_peak(ratio))
+def test_tail_two_tone_keeps_the_phase_of_a_stage_with_memory():
+    _, ratios, _ = model.tail_two_tone(synthetic_tail(CUBIC, phase=math.pi / 2))
+    for ratio in ratios:
+        assert abs(ratio.real) < 0.01 * abs(ratio.imag)
+        found = model.dbm_100_ohm(model.intercept_peak(ratio))
+        assert found == pytest.approx(intercept_dbm(LINEAR, CUBIC), abs=0.1)
+
+
+def test_tail_two_tone_catches_factor_of_two():
+    _, ratios, _ = model.tail_two_tone(synthetic_tail(2 * CUBIC))
+    found = model.dbm_100_ohm(model.intercept_peak(model.larger(ratios)))
     assert abs(found - intercept_dbm(LINEAR, CUBIC)) > 2.9
+
+
+def test_tail_two_tone_without_products_fails():
+    with pytest.raises(model.ModelError):
+        model.tail_two_tone(synthetic_tail(0.0))
+
+
+def test_tail_two_tone_without_a_tone_fails():
+    with pytest.raises(model.ModelError):
+        model.tail_two_tone(synthetic_tail(CUBIC, tones=(1.0, 0.0)))
 
 
 def test_cascade_matches_composed_polynomial():
@@ -126,11 +162,54 @@ def test_switching_refuses_lo_too_small():
 # Noise figure and worst corner
 # ----------------------------------------------------------------------------
 
+T_290_C = model.T_NOISE_REF - 273.15
+
+
 def test_noise_figure_known_and_factor_of_two():
-    assert model.noise_figure_dsb(1.0, 1.0) == pytest.approx(10 * math.log10(2), abs=1e-12)
-    assert model.noise_figure_dsb(1.0, 2.0) - model.noise_figure_dsb(1.0, 1.0) > 1.7
+    assert model.noise_figure_dsb(1.0, 1.0, T_290_C) == pytest.approx(10 * math.log10(2),
+                                                                     abs=1e-12)
+    assert (model.noise_figure_dsb(1.0, 2.0, T_290_C)
+            - model.noise_figure_dsb(1.0, 1.0, T_290_C)) > 1.7
     with pytest.raises(model.ModelError):
-        model.noise_figure_dsb(0.0, 1.0)
+        model.noise_figure_dsb(0.0, 1.0, T_290_C)
+
+
+@pytest.mark.parametrize("temp_c, expected_db", [(105.0, 1.15), (27.0, 0.15), (T_290_C, 0.0)])
+def test_noiseless_network_reads_the_source_against_290_k(temp_c, expected_db):
+    # the source alone at T: F = (T + 273.15) / 290
+    found = model.noise_figure_dsb(4e-18 * (temp_c + 273.15) / 300, 0.0, temp_c)
+    assert found == pytest.approx(expected_db, abs=0.005)
+    assert found == pytest.approx(10 * math.log10((temp_c + 273.15) / 290), abs=1e-9)
+
+
+RESISTOR_NETWORK = """clover-mix test: resistor-only network
+RRFP rfp in 50
+RRFN rfn 0 50
+VRFP1 rfp 0 dc 0 ac 1
+RLOAD in 0 1k noisy=0
+.options temp={temp}
+.control
+set num_threads=1
+echo "mdl noise rf"
+noise v(in) VRFP1 lin 1 2.46e9 2.46e9 1
+print all
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("temp_c, expected_db", [(105.0, 1.15), (27.0, 0.15)])
+def test_resistor_only_network_through_ngspice(tmp_path, temp_c, expected_db):
+    deck = tmp_path / "network.sp"
+    deck.write_text(RESISTOR_NETWORK.format(temp=temp_c))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    groups = model.grouped(model.device_densities(model.read_noise(result.stdout)["rf"]),
+                           model.core_roles(NETLIST))
+    assert set(groups) == {"source"}
+    found = model.noise_figure_dsb(groups["source"], 0.0, temp_c)
+    assert found == pytest.approx(expected_db, abs=0.005)
 
 
 @pytest.mark.parametrize("order", [["ss_hot", "tt"], ["tt", "ss_hot"]])
@@ -246,14 +325,14 @@ def test_tone_reader_is_shared():
     assert model.fft is fft
 
 
-def noise_case(z_if):
+def noise_case(z_if, temp_c=T_290_C):
     roles = model.core_roles(NETLIST)
     quiet = {"spectrum": 0.0}
     noise = {"rf": {"spectrum": 1.0, "rrfp": 3e-11, "m.xcore.x1.msky130_fd_pr__nfet_01v8": 4e-11},
              "rf3": dict(quiet)}
     for index in range(model.LO_PHASES):
         noise[f"phase{index}"] = {"spectrum": 1.0, "m.xcore.x2.msky130_fd_pr__nfet_01v8": 2e-11}
-    blocks = {"roles": roles, "figures": {"z_if": z_if},
+    blocks = {"roles": roles, "figures": {"z_if": z_if}, "temp": temp_c,
               "if_noise": {"spectrum": 1.0, "r.xload.xrl1.rbody": 2e-11 * 1500.0}}
     terms = {"two_over_pi": 2 / math.pi, "switching": 0.9}
     return model.noise_terms(blocks, noise, terms)
@@ -268,24 +347,92 @@ def test_noise_terms_refer_each_side_to_the_quad_current():
     assert dict(shares)["RL"] == pytest.approx(100 * 4e-22 / added, rel=1e-9)
 
 
+def test_noise_terms_refer_the_source_to_290_k():
+    hot, _ = noise_case(1500.0, temp_c=105.0)
+    room, _ = noise_case(1500.0)
+    assert hot - room == pytest.approx(10 * math.log10(378.15 / 290), abs=1e-9)
+
+
 def test_noise_terms_catch_factor_of_two_in_if_referral():
     _, right = noise_case(1500.0)
     _, wrong = noise_case(3000.0)
     assert dict(right)["RL"] > 3 * dict(wrong)["RL"]
 
 
-def test_blocks_deck_runs_the_static_two_tone_only_for_the_model():
-    with_tones = model.blocks_deck("header.spice", "cells.spice")
-    without = model.blocks_deck("header.spice", "cells.spice", tones=False)
-    step = f"tran {model.TONE_STEP * 1e12:g}p"
-    assert with_tones.count(step) == model.TONE_PHASES
-    assert with_tones.count("wrdata tones") == model.TONE_PHASES
-    assert "tran " not in without
-    assert "wrdata gm.txt" in without and "wrdata if.txt" in without
+FIGURES = {"v_op0": 1.1, "z_side": 1500.0, "r_cm": 60.0, "l_cm": 4e-6,
+           "c_load_cm": 0.34e-12, "c_load_dm": 0.55e-12}
 
 
-def test_agree_reads_the_gain_bench_window_it_was_written_for():
-    bench = (ROOT / "benches" / "gain.sp").read_text()
-    start, stop = model.GAIN_WINDOW
+def test_blocks_deck_runs_no_transient():
+    deck = model.blocks_deck("header.spice", "cells.spice")
+    assert "tran " not in deck
+    assert "wrdata gm.txt" in deck and "wrdata if.txt" in deck
+
+
+def test_tail_deck_runs_the_tones_of_the_transistor_bench():
+    deck = model.tail_deck("header.spice", "cells.spice", FIGURES)
+    start, stop = model.TONE_WINDOW
+    assert len(re.findall(r"^tran ", deck, re.MULTILINE)) == 1
+    assert f"tran {model.TONE_STEP * 1e12:g}p {stop * 1e9:g}n" in deck
+    assert f"from={start * 1e9:g}n to={stop * 1e9:g}n" in deck
+    assert f"{model.TONE_LOW:g}" in deck and f"{model.TONE_HIGH:g}" in deck
+    assert f"sin(0 {model.TONE_MV / 2 * 1e-3:g}" in deck
+
+
+def test_load_copy_gives_each_drain_the_measured_load():
+    copy = model.load_copy(FIGURES)
+    # differential per side: the resistor between the drains, halved
+    assert copy["r_between"] / 2 == pytest.approx(1500.0)
+    # common mode per side: L (1 - k); differential: L (1 + k), open at the IF
+    assert copy["l_big"] * (1 - copy["k_cm"]) == pytest.approx(4e-6)
+    assert 2 * math.pi * 5e6 * copy["l_big"] * (1 + copy["k_cm"]) > 40 * 1500.0
+    # capacitance per side: c_load_cm in common mode, c_load_dm differentially
+    assert copy["c_load_cm"] == pytest.approx(0.34e-12)
+    assert copy["c_load_cm"] + 2 * copy["c_between"] == pytest.approx(0.55e-12)
+
+
+@pytest.mark.parametrize("name, value", [("l_cm", 0.0), ("l_cm", 2e-3), ("c_load_cm", 0.0),
+                                         ("c_load_dm", 0.1e-12), ("z_side", -1.0)])
+def test_load_copy_refuses_what_it_cannot_build(name, value):
+    with pytest.raises(model.ModelError):
+        model.load_copy(dict(FIGURES, **{name: value}))
+
+
+def iip3_case(tail_ratio):
+    blocks = {"gm_ratio": -3.5, "if_ratio": -9e4}
+    tail = {"composite_ratio": (complex(-3.5 + tail_ratio), complex(-3.5 + tail_ratio)),
+            "gate_to_if": 6.5e-3}
+    peak, stages = model.iip3_terms(blocks, tail, {"input": 0.9})
+    return model.dbm_100_ohm(peak), {name: model.dbm_100_ohm(value)
+                                     for name, value in stages.items()}
+
+
+def test_iip3_terms_read_the_tail_term_back():
+    total, stages = iip3_case(-20.0)
+    assert stages["tail_and_quad"] == pytest.approx(intercept_dbm(1.0, -20.0)
+                                                    - 20 * math.log10(0.9), abs=1e-9)
+    expected = model.dbm_100_ohm(model.intercept_peak(-3.5 - 20.0 - 9e4 * 6.5e-3 ** 2) / 0.9)
+    assert total == pytest.approx(expected, abs=1e-9)
+
+
+def test_iip3_terms_catch_factor_of_two_in_the_tail_term():
+    right, _ = iip3_case(-20.0)
+    wrong, _ = iip3_case(-40.0)
+    assert right - wrong > 1.5
+
+
+def test_iip3_terms_add_a_turned_tail_term_with_its_phase():
+    blocks = {"gm_ratio": 0.0, "if_ratio": -9e4}
+    turned = {"composite_ratio": (-20j, -20j), "gate_to_if": 6.5e-3}
+    peak, _ = model.iip3_terms(blocks, turned, {"input": 1.0})
+    expected = model.intercept_peak(abs(complex(-9e4 * 6.5e-3 ** 2, -20.0)))
+    assert peak == pytest.approx(expected, rel=1e-9)
+
+
+def test_agree_reads_the_iip3_bench_it_was_written_for():
+    bench = model.TONE_BENCH.read_text()
+    start, stop = model.TONE_WINDOW
     assert f"tran 10p {stop * 1e9:g}n" in bench
     assert f"from={start * 1e9:g}n to={stop * 1e9:g}n" in bench
+    assert f".param tone_mv = {model.TONE_MV:g}" in bench
+    assert f"{model.TONE_LOW / 1e9:.3f}e9" in bench and f"{model.TONE_HIGH / 1e9:.3f}e9" in bench

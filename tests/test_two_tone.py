@@ -155,3 +155,71 @@ def test_single_input_tone_fails(tmp_path, run_tool):
                       "--stop", STOP, "--in", "vrf", "--out", "vif", "--rf", "200e6,201e6", "--if", "10e6,11e6")
     assert result.returncode != 0
     assert "lacks one of its two tones" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# The plan of benches/iip3.sp: tones 5 MHz apart, 200 ns after 100 ns
+# ----------------------------------------------------------------------------
+
+PLAN_RF    = (2.460e9, 2.465e9)
+PLAN_IF    = (10e6, 15e6)
+PLAN_START = 100e-9
+PLAN_STOP  = 300e-9
+
+
+def write_plan(path, cubic=CUBIC, tones=(1.0, 1.0), third=(1.0, 1.0)):
+    """IF a cubic of the two IF tones on a 10 ps grid, as ngspice writes it; third
+    scales each product, 0 removes it."""
+    time = np.arange(90e-9, 310e-9 + 5e-12, 10e-12)
+    levels = [TONE * level for level in tones]
+    drive = sum(level * np.cos(2 * np.pi * freq * time) for level, freq in zip(levels, PLAN_IF))
+    vif = LINEAR * drive + cubic * drive**3
+    for scale, freq in zip(third, two_tone.products(*PLAN_IF)):
+        product = 0.75 * cubic * TONE**3 * np.cos(2 * np.pi * freq * time)
+        vif += (scale - 1) * product
+    vrf = sum(level * np.cos(2 * np.pi * freq * time) for level, freq in zip(levels, PLAN_RF))
+    vpq = 3 * vrf + 0.5 * cubic * vrf**3
+    table = np.column_stack([time, vif, vrf, vpq])
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("time vif vrf vpq\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+def plan_run(run_tool, path, *extra):
+    return run_tool("two_tone.py", path, "--start", PLAN_START, "--stop", PLAN_STOP, "--in", "vrf",
+                    "--out", "vif", "--rf", "2.460e9,2.465e9", "--if", "10e6,15e6", *extra)
+
+
+def test_plan_reads_known_intercept_within_a_tenth_of_a_db(tmp_path, run_tool):
+    result = plan_run(run_tool, write_plan(tmp_path / "plan.txt"))
+    assert result.returncode == 0, result.stderr
+    found = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(found["iip3_dbm"]) == pytest.approx(intercept_expected(LINEAR, CUBIC), abs=0.1)
+
+
+def test_plan_rf_stage_reads_its_own_ratio(tmp_path, run_tool):
+    result = plan_run(run_tool, write_plan(tmp_path / "plan.txt"), "--rf-stage", "vpq")
+    assert result.returncode == 0, result.stderr
+    found = {name: float(value) for name, value in
+             (line.split(" = ") for line in result.stdout.splitlines())}
+    # vpq = 3 u + (c / 2) u^3 of the RF tones: tone over product 3 / (0.75 * |c| / 2 * A^2)
+    expected = 20 * math.log10(3 / (0.375 * abs(CUBIC) * TONE**2))
+    assert found["vpq_dbc"] == pytest.approx(expected, abs=0.1)
+    # the tone carries (9/4) c3 A^3 from both tones; 10 ps of linear interpolation reads 0.2% low
+    assert found["vpq_tone"] == pytest.approx(3 * TONE + 2.25 * 0.5 * CUBIC * TONE**3, rel=3e-3)
+
+
+@pytest.mark.parametrize("third", [(0.0, 0.0)])
+def test_plan_without_products_fails(tmp_path, run_tool, third):
+    result = plan_run(run_tool, write_plan(tmp_path / "plan.txt", third=third))
+    assert result.returncode != 0
+    assert "no third-order product" in result.stderr
+
+
+@pytest.mark.parametrize("tones", [(1.0, 0.0), (0.0, 1.0)])
+def test_plan_without_a_tone_fails(tmp_path, run_tool, tones):
+    result = plan_run(run_tool, write_plan(tmp_path / "plan.txt", tones=tones))
+    assert result.returncode != 0
+    assert "lacks one of its two tones" in result.stderr

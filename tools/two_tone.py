@@ -75,6 +75,8 @@ def main(argv=None):
                         help="output tones (Hz)")
     parser.add_argument("--stage", action="append", default=[], metavar="VECTOR",
                         help="also print tone over product (dBc) of an IF column")
+    parser.add_argument("--rf-stage", action="append", default=[], metavar="VECTOR",
+                        help="also print the tone and tone over product (dBc) of an RF column, at the RF tones")
     args = parser.parse_args(argv)
 
     try:
@@ -86,6 +88,10 @@ def main(argv=None):
                  ("iip3_dbm", intercept_dbm(tone_in, fundamental, third))]
         for vector in args.stage:
             stage_tone, stage_third = amplitudes(columns, vector, *args.intermediate, args.start, args.stop)
+            lines.append((f"{vector}_dbc", 20 * math.log10(stage_tone / stage_third)))
+        for vector in args.rf_stage:
+            stage_tone, stage_third = amplitudes(columns, vector, *args.rf, args.start, args.stop)
+            lines.append((f"{vector}_tone", stage_tone))
             lines.append((f"{vector}_dbc", 20 * math.log10(stage_tone / stage_third)))
     except ToneError as error:
         print(f"two_tone.py: error: {error}", file=sys.stderr)
