@@ -333,6 +333,7 @@ def test_model_case_reads(cases):
     (lambda model: model["noise_contributors"].reverse(), "descending"),
     (lambda model: model["noise_contributors"].pop(0), "add up"),
     (lambda model: model.pop("nf_dsb_db"), "nf_dsb_db"),
+    (lambda model: model.pop("nf_temp_c"), "nf_temp_c"),
     (lambda model: model["noise_contributors"][0].update(share_pct="48"), "numeric share_pct"),
     (lambda model: model.update(noise_contributors=[]), "missing or empty"),
 ])

@@ -385,7 +385,7 @@ def read_model(path):
 
     if not isinstance(model.get("corner"), str) or not model["corner"]:
         raise CurveError(f"{path}: no corner name")
-    for key in ("cg_db", "iip3_dbm", "nf_dsb_db"):
+    for key in ("cg_db", "iip3_dbm", "nf_dsb_db", "nf_temp_c"):
         if not finite_number(model.get(key)):
             raise CurveError(f"{path}: '{key}' is missing or not a finite number")
 
@@ -414,7 +414,7 @@ def read_model(path):
         raise CurveError(f"{path}: shares add up to {sum(shares):.4g}%, not 100%")
 
     return {"corner": model["corner"], "nf_dsb_db": float(model["nf_dsb_db"]),
-            "names": names, "shares": np.array(shares)}
+            "nf_temp_c": float(model["nf_temp_c"]), "names": names, "shares": np.array(shares)}
 
 
 # ----------------------------------------------------------------------------
@@ -550,7 +550,8 @@ def draw_noise(model, footer, path):
     axis.invert_yaxis()
     axis.set_xlim(0, max(model["shares"]) * 1.2)
     axis.set_xlabel("Share of the added output noise (%)")
-    axis.set_title(f"DSB noise contributors, {model['corner']}, NF {model['nf_dsb_db']:.1f} dB (estimate)")
+    axis.set_title(f"DSB noise contributors, {model['corner']}, NF {model['nf_dsb_db']:.1f} dB "
+                   f"at {model['nf_temp_c']:g} C, source at 290 K (estimate)")
     axis.grid(True, axis="x", color="0.9")
     finish(figure, footer, path)
 

@@ -2,22 +2,31 @@ Model runs, nf_dsb_db an estimate from .noise
 =============================================
 
 This file is written by `sh tools/record_runs.sh` from a make target.
-It ran `signoff sim signoff/clover_mix.toml model agree -j 5 --out build/model` at commit 7724f2c, on 2026-12-24; signoff sim exited 0.
+It ran `signoff sim signoff/clover_mix.toml model agree gain -j 8 --out build/model` at commit 75bcbd5, on 2026-12-25; signoff sim exited 0.
 The lines below are what `signoff sim` printed for each run and row.
 
 ```
-model tt: cg_db=20.094, iip3_dbm=-3.9227, nf_dsb_db=8.8126, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=28.137, factor_switching_db=-0.95736, factor_input_db=-0.98316, factor_tail_db=0.083957, factor_load_db=-1.3484, factor_buffer_db=-0.91564, gm_ms=12.734, rl_ohm=2003.8, vov_mv=125.93, vlo_mv=543.19, iip3_transconductor_dbm=3.394, iip3_quad_dbm=-0.94269, iip3_load_and_buffer_dbm=1.1495, noise_share_1_pct=56.363, noise_share_2_pct=25.268, noise_share_3_pct=9.868, rl_noise_of_4ktr=1
-model ss_cold: cg_db=19.939, iip3_dbm=-6.6428, nf_dsb_db=8.7634, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=27.986, factor_switching_db=-0.75048, factor_input_db=-0.86184, factor_tail_db=-0.24584, factor_load_db=-1.3346, factor_buffer_db=-0.93224, gm_ms=11.409, rl_ohm=2198.2, vov_mv=100.85, vlo_mv=548.46, iip3_transconductor_dbm=4.6723, iip3_quad_dbm=-4.9753, iip3_load_and_buffer_dbm=-0.53375, noise_share_1_pct=58.6, noise_share_2_pct=20.051, noise_share_3_pct=11.543, rl_noise_of_4ktr=1
-model ss_hot: cg_db=18.728, iip3_dbm=-6.3339, nf_dsb_db=9.6429, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=27.988, factor_switching_db=-1.0861, factor_input_db=-0.83874, factor_tail_db=-0.83115, factor_load_db=-1.6049, factor_buffer_db=-0.97731, gm_ms=10.706, rl_ohm=2343.2, vov_mv=143.41, vlo_mv=549.25, iip3_transconductor_dbm=6.4894, iip3_quad_dbm=-1.0916, iip3_load_and_buffer_dbm=-4.4545, noise_share_1_pct=55.996, noise_share_2_pct=23.096, noise_share_3_pct=11.902, rl_noise_of_4ktr=1
-model ff_cold: cg_db=21.137, iip3_dbm=-2.1895, nf_dsb_db=8.0983, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=28.511, factor_switching_db=-0.79311, factor_input_db=-1.1586, factor_tail_db=0.78106, factor_load_db=-1.3842, factor_buffer_db=-0.89731, gm_ms=15.75, rl_ohm=1691.5, vov_mv=103.96, vlo_mv=536.29, iip3_transconductor_dbm=1.6827, iip3_quad_dbm=2.0845, iip3_load_and_buffer_dbm=4.4611, noise_share_1_pct=53.294, noise_share_2_pct=30.976, noise_share_3_pct=7.8632, rl_noise_of_4ktr=1
-model ff_hot: cg_db=19.415, iip3_dbm=-1.2121, nf_dsb_db=9.0484, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=27.978, factor_switching_db=-1.2595, factor_input_db=-1.1236, factor_tail_db=0.25434, factor_load_db=-1.5807, factor_buffer_db=-0.93055, gm_ms=13.9, rl_ohm=1802.4, vov_mv=160.97, vlo_mv=536.83, iip3_transconductor_dbm=2.8362, iip3_quad_dbm=5.6783, iip3_load_and_buffer_dbm=2.7492, noise_share_1_pct=50.854, noise_share_2_pct=32.886, noise_share_3_pct=8.8376, rl_noise_of_4ktr=1
-agree tt: cg_model_db=20.094, cg_transistor_db=19.695, cg_error_db=0.39852
-agree ss_cold: cg_model_db=19.939, cg_transistor_db=20.237, cg_error_db=0.29846
-agree ss_hot: cg_model_db=18.728, cg_transistor_db=18.584, cg_error_db=0.14357
-agree ff_cold: cg_model_db=21.137, cg_transistor_db=21.073, cg_error_db=0.063397
-agree ff_hot: cg_model_db=19.415, cg_transistor_db=18.888, cg_error_db=0.5274
-row iip3, met on the schematic: -6.6428 dBm (at least -10) at ss_cold; 5 values from -6.6428 to -1.2121
-row noise_figure, met on the schematic: 9.64288 dB (at most 14) at ss_hot; 5 values from 8.0983 to 9.6429
-row model_agreement, met on the schematic: 0.527403 dB (at most 1) at ff_hot; 5 values from 0.063397 to 0.5274
-row noise_figure_typical, met on the schematic: 8.81257 dB (at most 11) at tt
+gain tt: vref=0.072538, dpq_avg=5.9972e-05, dpq_mv=0.059972, sim_time_ns=200, cg_db=19.544
+gain ss_cold: vref=0.056063, dpq_avg=4.434e-05, dpq_mv=0.04434, sim_time_ns=200, cg_db=20.206
+gain ss_hot: vref=0.082914, dpq_avg=4.1636e-05, dpq_mv=0.041636, sim_time_ns=200, cg_db=18.584
+gain ff_cold: vref=0.064321, dpq_avg=9.1213e-05, dpq_mv=0.091213, sim_time_ns=200, cg_db=20.955
+gain ff_hot: vref=0.094034, dpq_avg=8.1864e-05, dpq_mv=0.081864, sim_time_ns=200, cg_db=18.795
+model tt: cg_db=20.011, iip3_dbm=-4.8525, nf_dsb_db=9.0347, nf_temp_c=27, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=28.134, factor_switching_db=-0.95765, factor_input_db=-0.98173, factor_tail_db=0.01571, factor_load_db=-1.359, factor_buffer_db=-0.91811, gm_ms=12.73, rl_ohm=2003.8, vov_mv=125.97, vlo_mv=543.19, iip3_transconductor_dbm=3.3478, iip3_tail_and_quad_dbm=-3.5257, iip3_load_and_buffer_dbm=3.3027, tail_gain_ms=6.5887, noise_share_1_pct=55.282, noise_share_2_pct=24.939, noise_share_3_pct=11.4, rl_noise_of_4ktr=1
+model ss_cold: cg_db=19.873, iip3_dbm=-6.02, nf_dsb_db=7.898, nf_temp_c=-40, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=27.99, factor_switching_db=-0.75071, factor_input_db=-0.86062, factor_tail_db=-0.31772, factor_load_db=-1.3324, factor_buffer_db=-0.93357, gm_ms=11.414, rl_ohm=2198.2, vov_mv=100.88, vlo_mv=548.45, iip3_transconductor_dbm=3.754, iip3_tail_and_quad_dbm=-4.4428, iip3_load_and_buffer_dbm=0.70959, tail_gain_ms=6.4534, noise_share_1_pct=57.306, noise_share_2_pct=19.802, noise_share_3_pct=13.261, rl_noise_of_4ktr=1
+model ss_hot: cg_db=18.774, iip3_dbm=-5.1956, nf_dsb_db=10.887, nf_temp_c=105, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=27.987, factor_switching_db=-1.0859, factor_input_db=-0.83765, factor_tail_db=-0.90183, factor_load_db=-1.4829, factor_buffer_db=-0.98168, gm_ms=10.704, rl_ohm=2343.2, vov_mv=143.39, vlo_mv=549.25, iip3_transconductor_dbm=3.7191, iip3_tail_and_quad_dbm=-2.0718, iip3_load_and_buffer_dbm=-1.0475, tail_gain_ms=5.0822, noise_share_1_pct=54.663, noise_share_2_pct=22.744, noise_share_3_pct=13.796, rl_noise_of_4ktr=1
+model ff_cold: cg_db=21.024, iip3_dbm=-7.299, nf_dsb_db=7.2066, nf_temp_c=-40, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=28.505, factor_switching_db=-0.79407, factor_input_db=-1.157, factor_tail_db=0.71965, factor_load_db=-1.4276, factor_buffer_db=-0.89905, gm_ms=15.738, rl_ohm=1691.5, vov_mv=104.08, vlo_mv=536.28, iip3_transconductor_dbm=1.5882, iip3_tail_and_quad_dbm=-6.8508, iip3_load_and_buffer_dbm=5.9338, tail_gain_ms=9.329, noise_share_1_pct=52.498, noise_share_2_pct=30.62, noise_share_3_pct=9.0931, rl_noise_of_4ktr=1
+model ff_hot: cg_db=19.331, iip3_dbm=-4.7674, nf_dsb_db=10.266, nf_temp_c=105, factor_two_over_pi_db=-3.9224, factor_gm_rl_db=27.965, factor_switching_db=-1.2605, factor_input_db=-1.1219, factor_tail_db=0.18921, factor_load_db=-1.5843, factor_buffer_db=-0.93446, gm_ms=13.881, rl_ohm=1802.4, vov_mv=161.09, vlo_mv=536.82, iip3_transconductor_dbm=3.7985, iip3_tail_and_quad_dbm=-4.0052, iip3_load_and_buffer_dbm=5.3356, tail_gain_ms=6.8608, noise_share_1_pct=50.002, noise_share_2_pct=32.428, noise_share_3_pct=10.237, rl_noise_of_4ktr=1
+agree tt: cg_model_db=20.011, cg_transistor_db=19.517, cg_error_db=0.494, iip3_model_dbm=-4.8525, iip3_transistor_dbm=-4.9725, iip3_error_db=0.11999
+agree ss_cold: cg_model_db=19.873, cg_transistor_db=20.162, cg_error_db=0.28958, iip3_model_dbm=-6.02, iip3_transistor_dbm=-6.3273, iip3_error_db=0.3073
+agree ss_hot: cg_model_db=18.774, cg_transistor_db=18.549, cg_error_db=0.22527, iip3_model_dbm=-5.1956, iip3_transistor_dbm=-5.159, iip3_error_db=0.036578
+agree ff_cold: cg_model_db=21.024, cg_transistor_db=20.917, cg_error_db=0.10748, iip3_model_dbm=-7.299, iip3_transistor_dbm=-7.7054, iip3_error_db=0.40634
+agree ff_hot: cg_model_db=19.331, cg_transistor_db=18.77, cg_error_db=0.56114, iip3_model_dbm=-4.7674, iip3_transistor_dbm=-5.0851, iip3_error_db=0.31768
+row conversion_gain_typical, met on the schematic: 19.5442 dB (at least 12) at tt
+row conversion_gain, met on the schematic: 18.584 dB (at least 12) at ss_hot; 5 values from 18.584 to 20.955
+row iip3, met on the schematic: -7.29901 dBm (at least -10) at ff_cold; 5 values from -7.299 to -4.7674
+row noise_figure, met on the schematic: 10.8874 dB (at most 14) at ss_hot; 5 values from 7.2066 to 10.887
+row model_agreement, met on the schematic: 0.561136 dB (at most 1) at ff_hot; 5 values from 0.10748 to 0.56114
+row noise_figure_typical, met on the schematic: 9.03474 dB (at most 11) at tt
+row iip3_transistor, met on the schematic: -7.70535 dBm (at least -10) at ff_cold; 5 values from -7.7054 to -4.9725
+row model_iip3_agreement, met on the schematic: 0.406336 dB (at most 1) at ff_cold; 5 values from 0.036578 to 0.40634
 ```
