@@ -550,8 +550,8 @@ def draw_noise(model, footer, path):
     axis.invert_yaxis()
     axis.set_xlim(0, max(model["shares"]) * 1.2)
     axis.set_xlabel("Share of the added output noise (%)")
-    axis.set_title(f"DSB noise contributors, {model['corner']}, NF {model['nf_dsb_db']:.1f} dB "
-                   f"at {model['nf_temp_c']:g} C, source at 290 K (estimate)")
+    axis.set_title(f"DSB noise contributors, {model['corner']}\nNF {model['nf_dsb_db']:.1f} dB "
+                   f"(estimate) at {model['nf_temp_c']:g} C, source at 290 K")
     axis.grid(True, axis="x", color="0.9")
     finish(figure, footer, path)
 
