@@ -131,7 +131,7 @@ junction areas and estimated wire loads. LT is a lumped model with a Q of 10.
 ==========
 
 Every figure in this section comes from the sign-off run of ``make test`` in
-CI on a clean clone of commit 5c39c0d, which ended SIGNOFF PASS for
+CI on a clean clone of commit 66715a1, which ended SIGNOFF PASS for
 ``clover_core.toml`` and ``crossings.toml`` and SIGNOFF OPEN for
 ``clover_mix.toml`` (``build/signoff/*/spec/values.csv`` of that run), except
 the power-down current away from ff_hot, which comes from ``signoff sim
@@ -146,24 +146,27 @@ is shown here.
 ======================  =======  =======  =======  ====  ===============
 Figure                  Minimum  Typical  Maximum  Unit  Minimum, maximum
 ======================  =======  =======  =======  ====  ===============
-Conversion gain         18.52    19.55    20.98    dB    ss_hot, ff_cold
-Active supply current   2.411    3.602    5.351    mA    ss_cold, ff_hot
-Power-down current      0.0005   0.0029   1.513    uA    ss_cold, ff_hot
-Wake-up                 157.8    191.9    323.4    ns    ff_hot, ss_cold
+Conversion gain         18.58    19.54    20.96    dB    ss_hot, ff_cold
+Active supply current   2.410    3.603    5.351    mA    ss_cold, ff_hot
+Power-down current      0.0005   0.0034   1.754    uA    ss_cold, ff_hot
+Wake-up                 157.8    189.2    329.4    ns    ff_hot, ss_cold
 Bias start-up           21.3     27.6     88.0     ns    ss_hot, ss_cold
-CMFB phase margin       71.79    74.45    77.58    deg   ff_cold, ss_cold
+CMFB phase margin       71.57    74.22    77.49    deg   ff_cold, ss_cold
 Ripple, LO static       0.00003  0.00044  0.0027   mV    ff_cold, ss_hot
-M13A headroom           415.5    620.3    817.8    mV    ss_hot, ff_cold
+M13A headroom           415.4    620.2    817.6    mV    ss_hot, ff_cold
 Tank peak               4.56     4.82     5.10     GHz   ss_hot, ff_cold
-Tail CM impedance gain  0.354    0.844    0.895    dB    ff_hot, ss_cold
-Capacitance at P        344.5    352.9    362.3    fF    ff_cold, ss_cold
+Tail CM impedance gain  0.349    0.841    0.894    dB    ff_hot, ss_cold
+Capacitance at P        343.7    352.6    362.3    fF    ff_cold, ss_cold
+IIP3, transistors       -7.71    -4.97    -4.97    dBm   ff_cold, tt
+IIP3, model             -7.30    -4.85    -4.77    dBm   ff_cold, ff_hot
+Noise figure, model     7.21     9.03     10.89    dB    ff_cold, ss_hot
 Device stress*          1.628    1.808    1.985    V     ss_hot, ff_hot
 ======================  =======  =======  =======  ====  ===============
 
 The starred stress figure is the exact worst over every window of the
 ``stress`` testbench. The rows round it half up to 10 mV, the resolution of
 the 1.98 V limit, and at ff_hot it lies under the rounding step by less than
-0.05 mV. Power-down and active operation give 1.9806 V at worst (ff_cold),
+0.05 mV. Power-down and active operation give 1.9805 V at worst (ff_cold),
 which is the supply itself with a few tenths of a millivolt of LO ripple.
 
 The rows of the specification are listed in the following table, each at
@@ -173,17 +176,17 @@ extracted core or from the model.
 =======================  ============  ======  ====  =======  ===============  ======
 Row                      Limit         Worst   Unit  Corner   Source           Status
 =======================  ============  ======  ====  =======  ===============  ======
-conversion_gain_typical  at least 12   19.554  dB    tt       extracted core   met
-conversion_gain          at least 12   18.520  dB    ss_hot   extracted core   met
-wake_up                  at most 500   323.37  ns    ss_cold  extracted core   met
-powerdown_current        at most 2     1.513   uA    ff_hot   extracted core   met
+conversion_gain_typical  at least 12   19.544  dB    tt       extracted core   met
+conversion_gain          at least 12   18.584  dB    ss_hot   extracted core   met
+wake_up                  at most 500   329.44  ns    ss_cold  extracted core   met
+powerdown_current        at most 2     1.754   uA    ff_hot   extracted core   met
 active_current           at most 4     3.602   mA    tt       extracted core   met
 no_oscillation           at most 1     0.0027  mV    ss_hot   extracted core   met
-cmfb_phase_margin        at least 55   71.79   deg   ff_cold  extracted core   met
+cmfb_phase_margin        at least 55   71.57   deg   ff_cold  extracted core   met
 bias_startup             at most 500   88.03   ns    ss_cold  extracted core   met
-iip3                     at least -10  -6.60   dBm   ss_cold  model            met
-noise_figure             at most 14    9.66    dB    ss_hot   model, estimate  met
-model_agreement          at most 1     0.495   dB    ff_hot   model against    met
+iip3                     at least -10  -7.30   dBm   ff_cold  model            met
+noise_figure             at most 14    10.89   dB    ss_hot   model, estimate  met
+model_agreement          at most 1     0.561   dB    ff_hot   model against    met
                                                               extracted core
 =======================  ============  ======  ====  =======  ===============  ======
 
@@ -192,31 +195,33 @@ The stretch rows, which gate nothing, are listed in the following table.
 ====================  ==========  =====  ====  =========  ===============  ======
 Row                   Limit       Worst  Unit  Corner     Source           Status
 ====================  ==========  =====  ====  =========  ===============  ======
-offset_sigma          at most 10  11.36  mV    tt, sigma  extracted core   missed
+offset_sigma          at most 10  11.39  mV    tt, sigma  extracted core   missed
                                                of 30
-noise_figure_typical  at most 11  8.82   dB    tt         model, estimate  met
+noise_figure_typical  at most 11  9.03   dB    tt         model, estimate  met
 ====================  ==========  =====  ====  =========  ===============  ======
 
 The project's own rows, which hold the design's budgets, are listed in the
 following table.
 
-==================  ============  ===========  =====  ===============  ======
-Row                 Limit         Worst        Unit   Corner           Status
-==================  ============  ===========  =====  ===============  ======
-latch_margin        at most 0.6   0.416        ratio  ss_cold          met
-latch_settle        at most 1     0.0095       mV     ss_hot           met
-m13_headroom        at least 250  415.5        mV     ss_hot           met
-quad_share          -30 to 30     -4.0 to 3.3  %      ss_hot, ff_cold  met
-quad_current_p      at most 30    21.5         %      tt, 3 sigma      met
-quad_current_q      at most 30    21.2         %      tt, 3 sigma      met
-enable_gain         at least 12   19.19        dB     tt, 5 samples    met
-enable_balance      at most 50    3.37         mV     tt, 5 samples    met
-device_stress       at most 1.98  1.98         V      ff_hot           met
-tank_peak           4.41 to 5.39  4.56-5.10    GHz    ss_hot, ff_cold  met
-tank_cm_ratio       at least 0    0.354        dB     ff_hot           met
-tail_capacitance_p  at most 300   362.3        fF     ss_cold          unmet
-tail_capacitance_q  at most 300   361.9        fF     ss_cold          unmet
-==================  ============  ===========  =====  ===============  ======
+====================  ============  ===========  =====  ===============  ======
+Row                   Limit         Worst        Unit   Corner           Status
+====================  ============  ===========  =====  ===============  ======
+latch_margin          at most 0.6   0.417        ratio  ss_cold          met
+latch_settle          at most 1     0.0095       mV     ss_hot           met
+m13_headroom          at least 250  415.4        mV     ss_hot           met
+quad_share            -30 to 30     -4.0 to 3.3  %      ss_hot, ff_cold  met
+quad_current_p        at most 30    21.5         %      tt, 3 sigma      met
+quad_current_q        at most 30    21.2         %      tt, 3 sigma      met
+enable_gain           at least 12   19.17        dB     tt, 5 samples    met
+enable_balance        at most 50    3.36         mV     tt, 5 samples    met
+device_stress         at most 1.98  1.98         V      ff_hot           met
+iip3_transistor       at least -10  -7.71        dBm    ff_cold          met
+model_iip3_agreement  at most 1     0.41         dB     ff_cold          met
+tank_peak             4.41 to 5.39  4.56-5.10    GHz    ss_hot, ff_cold  met
+tank_cm_ratio         at least 0    0.349        dB     ff_hot           met
+tail_capacitance_p    at most 300   362.3        fF     ss_cold          unmet
+tail_capacitance_q    at most 300   361.9        fF     ss_cold          unmet
+====================  ============  ===========  =====  ===============  ======
 
 At the seven crossing corners (``signoff/crossings.toml``, same run) the
 worst figures are listed in the following table.
@@ -224,14 +229,15 @@ worst figures are listed in the following table.
 ==========================  ============  ==========  =====  ===============================
 Row                         Limit         Worst       Unit   Corner
 ==========================  ============  ==========  =====  ===============================
-crossing_gain               at least 12   17.56       dB     ff, 1.62 V, 105 C, low R and C
-crossing_wake_up            at most 500   283.7       ns     sf, 1.62 V, -40 C
-crossing_m13_headroom       at least 250  300.1       mV     ss, 1.62 V, 105 C, low R and C
+crossing_gain               at least 12   17.77       dB     ff, 1.62 V, 105 C, low R and C
+crossing_wake_up            at most 500   294.3       ns     sf, 1.62 V, -40 C
+crossing_m13_headroom       at least 250  300.0       mV     ss, 1.62 V, 105 C, low R and C
 crossing_latch_margin       at most 0.6   0.357       ratio  fs, 1.62 V, -40 C
-crossing_cmfb_phase_margin  at least 55   73.10       deg    fs, 1.62 V, -40 C
-crossing_tank_peak          4.41 to 5.39  4.67-5.025  GHz    ff high R and C; ff, 1.62 V
-crossing_tank_cm_ratio      at least 0    0.403       dB     ff, 1.62 V, 105 C, low R and C
+crossing_cmfb_phase_margin  at least 55   72.96       deg    fs, 1.62 V, -40 C
+crossing_tank_peak          4.41 to 5.39  4.675-5.025 GHz    ff high R and C; ff, 1.62 V
+crossing_tank_cm_ratio      at least 0    0.398       dB     ff, 1.62 V, 105 C, low R and C
 crossing_device_stress      at most 1.98  1.98        V      ff, 1.98 V, -40 C, high R and C
+crossing_iip3               at least -10  -7.80       dBm    ss, 1.62 V, 105 C, low R and C
 ==========================  ============  ==========  =====  ===============================
 
 6. Model
@@ -242,8 +248,10 @@ every corner. It simulates the blocks through the corner's header and
 netlist (the drawn core extracted), fits their transfers and prints
 conversion gain, IIP3 and the DSB noise figure estimate. Nothing is carried
 from one testbench to another. The ``agree`` testbench runs the same gain
-path and the whole-mixer gain transient at the same corner, and prints the
-absolute difference.
+and IIP3 paths and the transistor two-tone at the same corner, and prints
+the absolute difference of each: the gain of the 2.460 GHz tone into 10 MHz
+stays within 0.05 dB of the ``gain`` testbench at every corner, so one
+transient serves both (IIP3 at the tail note).
 
 6.1 Conversion gain
 -------------------
@@ -273,25 +281,26 @@ with the terms taken from block runs at the same corner:
 
 The gain terms at tt and at the worst corner, beside the gain budget of the
 architecture, are listed in the following table (model run of ``make model``
-at commit 7724f2c, recorded in the model runs note).
+at commit 75bcbd5, recorded in the model runs note).
 
 ==============================  ========  =========  =========
 Term                            Budget    tt         ss_hot
 ==============================  ========  =========  =========
 2/pi                            -3.9 dB   -3.92 dB   -3.92 dB
-gm RL                           +26.0 dB  +28.14 dB  +27.99 dB
+gm RL                           +26.0 dB  +28.13 dB  +27.99 dB
 switching, Vov and VLO          -0.9 dB   -0.96 dB   -1.09 dB
 RF input coupling, k_in         -0.4 dB   -0.98 dB   -0.84 dB
-tail, k_tail                    -1.0 dB   +0.08 dB   -0.83 dB
-load output resistance, k_load  -0.8 dB   -1.35 dB   -1.60 dB
+tail, k_tail                    -1.0 dB   +0.02 dB   -0.90 dB
+load output resistance, k_load  -0.8 dB   -1.36 dB   -1.48 dB
 buffer, k_buf                   -1.2 dB   -0.92 dB   -0.98 dB
-model total                     +17.8 dB  20.09 dB   18.73 dB
-transistors, gain transient     none      19.70 dB   18.58 dB
+model total                     +17.8 dB  20.01 dB   18.77 dB
+transistors, two-tone in agree  none      19.52 dB   18.55 dB
+transistors, gain testbench     none      19.54 dB   18.58 dB
 ==============================  ========  =========  =========
 
 At tt gm is 12.7 mS, RL 2.00 kOhm, Vov 126 mV and VLO 543 mV. The model
-agrees with the transistors within 0.53 dB at every corner (ff_hot is the
-widest, 19.42 dB against 18.89 dB).
+agrees with the transistors within 0.57 dB at every corner (ff_hot is the
+widest, 19.33 dB against 18.77 dB).
 
 6.2 IIP3
 --------
@@ -299,44 +308,52 @@ widest, 19.42 dB against 18.89 dB).
 IIP3 is quoted for the differential voltage at the RF pins as a power into
 100 Ohm, as the clover-mix architecture defines it (section 6,
 Testbenches). The model cascades three third-order stages, each as the
-ratio c3 / c1 of an odd polynomial:
+ratio c3 / c1 referred to the gate voltage:
 
-- the transconductor, from the DC fit of the differential drain current of
-  M1 and M2 against the gate voltage, loaded as in the mixer;
-- the quad with the injection pair, from a static two-tone at the gates
-  (2.44 and 2.48 GHz, 20 mV differential peak per tone at the source) with
-  the LO held at four phases over a quarter period, each phase's RF output
-  weighted by sin(theta) as the LO fundamental weights it in commutation;
-- the load and buffer, from a DC sweep of a differential current into OP and
-  ON against the IF voltage, with the IF load.
+- the transconductor, r_gm, from the DC fit of the differential drain
+  current of M1 and M2 against the gate voltage, loaded as in the mixer;
+- the tail nodes and the quad, r_tail, from a two-tone of the core, tank and
+  bias with the LO running (the tones, level and window of the transistor
+  two-tone), read as c3 / c1 from the gates to the quad's IF current at each
+  product, complex, less r_gm. The quad drains go into a linear copy of the
+  load from the blocks run at the same corner: its IF impedance per side
+  differentially, the CMFB loop's R + j omega L per side in common mode, and
+  its capacitance at fLO and 2 fLO;
+- the load and buffer, r_if, from a DC sweep of a differential current into
+  OP and ON against the IF voltage, with the IF load.
 
-The stages add with their signs, so c3 / c1 at the gates is the
-transconductor's and quad's composite plus the load and buffer's times the
-square of the current gain from the gates to the quad's IF current. Each
-stage's own intercept, referred to the RF pins, is printed beside the total.
+At each product r_total = r_gm + r_tail + r_if a1^2, with a1 the gain from
+the gates to the quad's IF current in the same two-tone; the larger product
+counts, as in the transistor reading. The products are made in the quad
+while its drains swing, and the injection pair's negative conductance at P
+and Q raises them; a static LO phase sees neither (IIP3 at the tail note).
 
-The model's IIP3 and the transistor two-tone of ``make two-tone`` (extracted
-core, 10 and 20 mV per tone, recorded in the two-tone runs note) are listed
-in the following table.
+The ``agree`` testbench runs the transistor two-tone (``benches/iip3.sp``:
+2.460 and 2.465 GHz, 10 mV differential peak per tone from 100 Ohm, IF tones
+at 10 and 15 MHz, products at 5 and 20 MHz, 200 ns after 100 ns of settling)
+at the same corner. Each stage's intercept referred to the RF pins, the
+model's total and the transistors' are listed in the following table (model
+run of ``make model`` at commit 75bcbd5, recorded in the model runs note).
+The specification's iip3 row is judged on the model's figure; the project's
+iip3_transistor row holds the transistors' to the same limit.
 
-======  =========  =================  =================  =============
-Corner  Model      Transistor, 10 mV  Transistor, 20 mV  Difference
-======  =========  =================  =================  =============
-tt      -3.92 dBm  -4.91 dBm          -4.94 dBm          1.0 dB
-ss_hot  -6.33 dBm  -5.87 dBm          -6.15 dBm          0.2 to 0.5 dB
-======  =========  =================  =================  =============
+=======  ==============  ==============  ===============  =========  ===========  ==========
+Corner   Transconductor  Tail and quad   Load and buffer  Model      Transistors  Difference
+=======  ==============  ==============  ===============  =========  ===========  ==========
+tt       +3.35 dBm       -3.53 dBm       +3.30 dBm        -4.85 dBm  -4.97 dBm    0.12 dB
+ss_cold  +3.75 dBm       -4.44 dBm       +0.71 dBm        -6.02 dBm  -6.33 dBm    0.31 dB
+ss_hot   +3.72 dBm       -2.07 dBm       -1.05 dBm        -5.20 dBm  -5.16 dBm    0.04 dB
+ff_cold  +1.59 dBm       -6.85 dBm       +5.93 dBm        -7.30 dBm  -7.71 dBm    0.41 dB
+ff_hot   +3.80 dBm       -4.01 dBm       +5.34 dBm        -4.77 dBm  -5.09 dBm    0.32 dB
+=======  ==============  ==============  ===============  =========  ===========  ==========
 
-At tt the model is 1.0 dB optimistic. A diagnostic copy of the two-tone
-testbench with ammeters at the quad drains showed the quad's output current
-products at 59.3 dBc at tt (10 mV per tone), so the transconductor, pair and
-quad reach -3.8 dBm on the transistors, while the model gives -2.3 dBm for the
-same stages. The static runs hold the LO still, so whatever the switching
-itself adds to the quad's products is outside the model. The charge that the
-tail capacitance takes at every commutation is the likely cause, but it was
-not isolated. At ss_hot the load and buffer dominate (-4.5 dBm alone), the
-quad stage matters less, and the model and the transistors agree within
-0.5 dB. The worst corner of the model, ss_cold at -6.64 dBm, carries 3.4 dB
-of margin, more than the difference seen at tt.
+The tail nodes and quad set the intercept at every corner but ss_hot, where
+the load and buffer come level with them. The transistor two-tone reads
+0.25 to 0.33 dB below the 1 MHz-spaced one of ``make two-tone`` (1 us after
+400 ns) at tt, ff_cold and ss_rlow_hot, and its products grow 2.9:1 to
+3.0:1 at tones 6 dB larger (two-tone runs notes, commit 75bcbd5). At the
+seven crossings the transistor IIP3 is at worst -7.80 dBm at ss, 1.62 V,
+105 C with low resistors, where the load node makes the products.
 
 6.3 Noise estimate
 ------------------
@@ -360,25 +377,36 @@ phases. Every figure labelled nf_dsb_db is such an estimate. The method is:
    through the transimpedance of the same run. The 10 kOhm IF load is
    outside the macro and is not counted.
 4. The source reference is the 100 Ohm source's density at the fundamental,
-   both sidebands. The DSB noise factor is one plus the added density over
-   it.
+   both sidebands. ``.noise`` gives it at the corner's temperature T, and
+   the noise factor refers the source to 290 K:
+   F = (source + added) / (source 290 / (T + 273.15)). A network that adds
+   nothing reads 1.15 dB at 105 C and 0.15 dB at 27 C, and the model's tests
+   hold both, on the formula and on a resistor-only network run in ngspice.
+   The model prints T as nf_temp_c beside nf_dsb_db.
 
 ``.noise`` of RL alone must give 4kTR within 20% at every corner, else the
 model stops. It gives 1.00 at all five corners, so the poly resistors make
 noise.
 
 The noise figure estimate at each corner and its three largest
-contributors, as shares of the added noise, are listed in the following table.
+contributors, as shares of the added noise, are listed in the following
+table (model run of ``make model`` at commit 75bcbd5, recorded in the model
+runs note; the sign-off run gives the same figures).
 
-=======  =========  =================================
-Corner   nf_dsb_db  Largest contributors
-=======  =========  =================================
-tt       8.81 dB    M1, M2 56%; quad 25%; ML1, ML2 10%
-ss_cold  8.76 dB    M1, M2 59%; quad 20%; ML1, ML2 12%
-ss_hot   9.64 dB    M1, M2 56%; quad 23%; ML1, ML2 12%
-ff_cold  8.10 dB    M1, M2 53%; quad 31%; ML1, ML2 8%
-ff_hot   9.05 dB    M1, M2 51%; quad 33%; ML1, ML2 9%
-=======  =========  =================================
+=======  ======  =========  ==================================
+Corner   T       nf_dsb_db  Largest contributors
+=======  ======  =========  ==================================
+tt       27 C    9.03 dB    M1, M2 55%; quad 25%; ML1, ML2 11%
+ss_cold  -40 C   7.90 dB    M1, M2 57%; quad 20%; ML1, ML2 13%
+ss_hot   105 C   10.89 dB   M1, M2 55%; quad 23%; ML1, ML2 14%
+ff_cold  -40 C   7.21 dB    M1, M2 52%; quad 31%; ML1, ML2 9%
+ff_hot   105 C   10.27 dB   M1, M2 50%; quad 32%; ML1, ML2 10%
+=======  ======  =========  ==================================
+
+With the source left at the corner's temperature, the estimate read 8.10
+to 9.64 dB (model run at commit 7724f2c, ML1 and ML2 at W 240). The 290 K
+reference adds 0.15 dB at 27 C and 1.15 dB at 105 C and takes 0.95 dB off
+at -40 C.
 
 The estimate leaves out the switch noise that the tail capacitance converts
 near 2 fLO, because the switches are weighted from 10 MHz runs, and it takes
@@ -391,7 +419,8 @@ measured.
 Each plot names its run in its footer. All curves are at tt with the core
 extracted, except the noise contributors, which come from the model. They
 were made by ``make curves`` at commit 84ea448 (recorded in the curves runs
-note).
+note), except the noise contributors, redrawn by ``tools/curves.py`` from the
+model record of the sign-off run at commit 66715a1.
 
 .. image:: img/cg_vs_rf.png
 
@@ -416,7 +445,8 @@ IF output spectrum of the two-tone testbench, 20 mV per tone.
 
 .. image:: img/noise.png
 
-Shares of the added output noise in the model's estimate at tt.
+Shares of the added output noise in the model's estimate at tt, source
+referred to 290 K.
 
 .. image:: img/clover_core_layout.png
 
@@ -439,6 +469,10 @@ gain, model                20.09 dB      17.31 dB
 nf_dsb_db, model estimate  8.81 dB       12.67 dB
 IIP3, model                -3.92 dBm     -3.00 dBm
 =========================  ============  =============
+
+The IIP3 and noise figures of this table come from the model as it stood at
+that run: the quad stage from static LO phases, and the source at the
+corner's temperature (at tt the 290 K reference adds 0.15 dB).
 
 The injection buys 2.6 dB of gain on the transistors and 3.9 dB of noise
 figure in the model's estimate. Without it the quad carries the whole
@@ -474,11 +508,11 @@ following table.
 ======================  ===================================================
 Item                    State
 ======================  ===================================================
-tail_capacitance_p, _q  356.7 and 356.3 fF at ss_cold against 300 fF. Three
+tail_capacitance_p, _q  362.3 and 361.9 fF at ss_cold against 300 fF. Three
                         attempts to shrink the pair and quad cost M13
                         headroom at the ss crossing with low resistors
                         (tail capacitance note). Gain holds.
-offset_sigma (stretch)  10.9 mV against 10 mV. It gates nothing.
+offset_sigma (stretch)  11.39 mV against 10 mV. It gates nothing.
 wide-pair fault         The pair drawn with 8 um fingers is caught by
                         neither no_oscillation nor latch_margin (worst
                         ratio 0.57). Two listed misses.

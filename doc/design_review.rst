@@ -250,9 +250,13 @@ table.
      - The DSB noise figure refers the source to the corner's temperature,
        not 290 K.
      - moderate
-     - Not made yet.
-     - noise_figure, a model test at 105 C
-     - open, pending
+     - The source density scaled by 290 / (T + 273.15) in the noise factor;
+       the model prints T (nf_temp_c) beside nf_dsb_db.
+     - noise_figure at every corner; model tests of a network that adds
+       nothing and of a resistor-only network in ngspice, 1.15 dB at 105 C
+       and 0.15 dB at 27 C
+     - met: 7.21 to 10.89 dB, worst ss_hot (model runs note, commit
+       75bcbd5), against 8.10 to 9.64 dB before
    * - 17
      - MP1 and MP2 were mirrored, not common-centroid.
      - moderate
@@ -272,9 +276,18 @@ table.
      - The model's IIP3 is several dB optimistic at the fast corners, and no
        transistor two-tone covers the worst corner.
      - serious
-     - Not made yet.
-     - a transistor two-tone at every corner and its row
-     - open, pending
+     - A transistor two-tone short enough for CI (tones 5 MHz apart, 200 ns)
+       in ``agree`` at every corner and on its own at every crossing. The
+       model's quad stage from a two-tone with the LO running into a linear
+       copy of the load, every element from the blocks run (IIP3 at the tail
+       note). ML1 and ML2 at W 320 for the ss crossing with low resistors,
+       which read -8.56 dBm.
+     - iip3_transistor, model_iip3_agreement, crossing_iip3; ``make
+       two-tone`` and ``make iip3-stages``, recorded
+     - met: transistors -7.71 dBm at worst of the corners (ff_cold) and
+       -7.80 dBm of the crossings (ss_rlow_hot); model within 0.41 dB at
+       every corner, against 5.5 dB before (model runs and two-tone runs
+       notes, commit 75bcbd5)
 
 5. Review of the power-down landing
 ===================================
@@ -332,7 +345,8 @@ following table.
      - Not made yet. Taken up with the standby mode, which revisits the
        power states.
      - powerdown_current at every corner
-     - open, pending
+     - open, pending; 1.754 uA at ff_hot since ML1 and ML2 went to W 320
+       for IIP3 (row 19; CI at commit 66715a1)
    * - 24
      - Wake-up is 446 ns at ss_cold with the bias still a schematic, and the
        drawn bias adds wiring to pbias.

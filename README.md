@@ -62,9 +62,9 @@ The macro's pins are listed in the following table.
 ## 3. Results
 
 The figures below are from the sign-off run of `make test` in CI on a clean
-clone of commit 5c39c0d (`build/signoff/*/spec/table.md` of that run). It
+clone of commit 66715a1 (`build/signoff/*/spec/table.md` of that run). It
 ended SIGNOFF PASS for `clover_core.toml` and `crossings.toml` and SIGNOFF
-OPEN for `clover_mix.toml`, in 21 min 53 s on 8 cores with 5188.5 s of
+OPEN for `clover_mix.toml`, in 14 min 21 s on 8 cores with 3836.8 s of
 ngspice analysis. In every transistor row the core is the netlist that Magic
 extracted from the drawn layout, with capacitance, and the other blocks are
 schematics with junction areas and estimated wire loads. The model rows come
@@ -79,32 +79,34 @@ The rows of `signoff/clover_mix.toml` are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where | Source and status |
 |-----|-------|-------|------|-------|-------------------|
-| conversion_gain_typical | at least 12 | 19.554 | dB | tt | extracted core, met |
-| conversion_gain | at least 12 | 18.52 | dB | ss_hot | extracted core, met |
-| wake_up | at most 500 | 323.37 | ns | ss_cold | extracted core, met |
-| powerdown_current | at most 2 | 1.513 | uA | ff_hot | extracted core, met |
+| conversion_gain_typical | at least 12 | 19.544 | dB | tt | extracted core, met |
+| conversion_gain | at least 12 | 18.584 | dB | ss_hot | extracted core, met |
+| wake_up | at most 500 | 329.44 | ns | ss_cold | extracted core, met |
+| powerdown_current | at most 2 | 1.754 | uA | ff_hot | extracted core, met |
 | active_current | at most 4 | 3.602 | mA | tt | extracted core, met |
 | no_oscillation | at most 1 | 0.0027 | mV | ss_hot | extracted core, met |
-| cmfb_phase_margin | at least 55 | 71.79 | deg | ff_cold | extracted core, met |
+| cmfb_phase_margin | at least 55 | 71.57 | deg | ff_cold | extracted core, met |
 | bias_startup | at most 500 | 88.03 | ns | ss_cold | extracted core, met |
-| iip3 | at least -10 | -6.60 | dBm | ss_cold | model, met |
-| noise_figure | at most 14 | 9.66 | dB | ss_hot | model, estimate from .noise, met |
-| model_agreement | at most 1 | 0.495 | dB | ff_hot | model against the extracted core, met |
-| offset_sigma (stretch) | at most 10 | 11.36 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
-| noise_figure_typical (stretch) | at most 11 | 8.82 | dB | tt | model, estimate from .noise, met (stretch) |
-| latch_margin (project) | at most 0.6 | 0.416 | - | ss_cold | extracted core, met |
+| iip3 | at least -10 | -7.30 | dBm | ff_cold | model, met |
+| noise_figure | at most 14 | 10.89 | dB | ss_hot | model, estimate from .noise, source at 290 K, met |
+| model_agreement | at most 1 | 0.561 | dB | ff_hot | model against the extracted core, met |
+| offset_sigma (stretch) | at most 10 | 11.39 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
+| noise_figure_typical (stretch) | at most 11 | 9.03 | dB | tt | model, estimate from .noise, source at 290 K, met (stretch) |
+| latch_margin (project) | at most 0.6 | 0.417 | - | ss_cold | extracted core, met |
 | latch_settle (project) | at most 1 | 0.0095 | mV | ss_hot | extracted core, met |
-| m13_headroom (project) | at least 250 | 415.5 | mV | ss_hot | extracted core, met |
+| m13_headroom (project) | at least 250 | 415.4 | mV | ss_hot | extracted core, met |
 | quad_share (project) | -30 to 30 | -4.0 to 3.3 | % | ss_hot, ff_cold | extracted core, met |
 | quad_current_p (project) | at most 30 | 21.5 | % | tt, 3 sigma of 30 samples | extracted core, met |
 | quad_current_q (project) | at most 30 | 21.2 | % | tt, 3 sigma of 30 samples | extracted core, met |
-| enable_gain (project) | at least 12 | 19.19 | dB | tt sample 4 | extracted core, met |
-| enable_balance (project) | at most 50 | 3.37 | mV | tt sample 1 | extracted core, met |
+| enable_gain (project) | at least 12 | 19.17 | dB | tt sample 4 | extracted core, met |
+| enable_balance (project) | at most 50 | 3.36 | mV | tt sample 1 | extracted core, met |
 | device_stress_powerdown (project) | at most 1.98 | 1.98 | V | ff_cold | extracted core, met |
 | device_stress_active (project) | at most 1.98 | 1.98 | V | ff_cold | extracted core, met |
 | device_stress (project) | at most 1.98 | 1.98 | V | ff_hot, under the rounding step by less than 0.05 mV | extracted core, met |
+| iip3_transistor (project) | at least -10 | -7.71 | dBm | ff_cold | extracted core, two-tone in agree, met |
+| model_iip3_agreement (project) | at most 1 | 0.41 | dB | ff_cold | model against the extracted core, met |
 | tank_peak (project) | 4.41 to 5.39 | 4.56 to 5.10 | GHz | ss_hot, ff_cold | extracted core, met |
-| tank_cm_ratio (project) | at least 0 | 0.354 | dB | ff_hot | extracted core, met |
+| tank_cm_ratio (project) | at least 0 | 0.349 | dB | ff_hot | extracted core, met |
 | tail_capacitance_p (project) | at most 300 | 362.3 | fF | ss_cold | extracted core, unmet, pending |
 | tail_capacitance_q (project) | at most 300 | 361.9 | fF | ss_cold | extracted core, unmet, pending |
 | tail_wiring_balance (project) | at most 2 | 0.18 | % | every corner | extracted core, met |
@@ -112,29 +114,34 @@ The rows of `signoff/clover_mix.toml` are listed in the following table.
 The drawn core alone (`signoff/clover_core.toml`, kind analog) is DRC clean in
 KLayout and Magic, matches its schematic in netgen (8 devices, 12 ports),
 covers 30.7 um by 46.6 um (1432 um2) and adds 227 fF of wiring capacitance.
-Its one locked row, core_conversion_gain, is 18.52 dB at worst (ss_hot) in
+Its one locked row, core_conversion_gain, is 18.58 dB at worst (ss_hot) in
 the same run, which ended SIGNOFF PASS for it.
 The rows of `signoff/crossings.toml`, at seven crossing corners with the core
 extracted, are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where |
 |-----|-------|-------|------|-------|
-| crossing_gain | at least 12 | 17.56 | dB | ff, 1.62 V, 105 C, low R and C |
-| crossing_wake_up | at most 500 | 283.7 | ns | sf, 1.62 V, -40 C |
-| crossing_m13_headroom | at least 250 | 300.1 | mV | ss, 1.62 V, 105 C, low R and C |
+| crossing_gain | at least 12 | 17.77 | dB | ff, 1.62 V, 105 C, low R and C |
+| crossing_wake_up | at most 500 | 294.3 | ns | sf, 1.62 V, -40 C |
+| crossing_m13_headroom | at least 250 | 300.0 | mV | ss, 1.62 V, 105 C, low R and C |
 | crossing_latch_margin | at most 0.6 | 0.357 | - | fs, 1.62 V, -40 C |
-| crossing_cmfb_phase_margin | at least 55 | 73.10 | deg | fs, 1.62 V, -40 C |
-| crossing_tank_peak | 4.41 to 5.39 | 4.67 to 5.025 | GHz | ff, 1.98 V, -40 C, high R and C; ff, 1.62 V, 105 C, low R and C |
-| crossing_tank_cm_ratio | at least 0 | 0.403 | dB | ff, 1.62 V, 105 C, low R and C |
+| crossing_cmfb_phase_margin | at least 55 | 72.96 | deg | fs, 1.62 V, -40 C |
+| crossing_tank_peak | 4.41 to 5.39 | 4.675 to 5.025 | GHz | ff, 1.98 V, -40 C, high R and C; ff, 1.62 V, 105 C, low R and C |
+| crossing_tank_cm_ratio | at least 0 | 0.398 | dB | ff, 1.62 V, 105 C, low R and C |
 | crossing_device_stress (and its power-down and active rows) | at most 1.98 | 1.98 | V | ff, 1.98 V, -40 C, high R and C |
+| crossing_iip3 | at least -10 | -7.80 | dBm | ss, 1.62 V, 105 C, low R and C |
 
-The transistor two-tone IIP3 from `make two-tone` (extracted core, commit
-5422231, recorded in `doc/notes/two-tone-runs.md`) is -4.9 dBm at tt and
--5.9 dBm (10 mV per tone) and -6.2 dBm (20 mV per tone) at ss_hot. It was
-not run again on the present circuit. The model gives -3.9 dBm at tt and
--5.96 dBm at ss_hot in the run above. At tt the model is 1.0 dB optimistic,
-because its static LO phases leave out part of the quad's products
-(datasheet, section 6.2).
+The transistor IIP3 runs at every corner (in `agree`) and every crossing,
+with tones at 2.460 and 2.465 GHz, 10 mV differential peak each, read over
+200 ns. In the run above it is -7.71 dBm at worst of the corners (ff_cold)
+and -7.80 dBm of the crossings (ss, 1.62 V, 105 C, low R and C), and the
+model's IIP3 lies within 0.41 dB of it at every corner. The model's quad
+stage is a two-tone with the LO running into a linear copy of the load
+(datasheet, section 6.2; `doc/notes/iip3-tail.md`). `make two-tone` (commit
+75bcbd5, `doc/notes/two-tone-runs.md`) finds the 1 MHz-spaced two-tone over
+1 us 0.25 to 0.33 dB above the short one at tt, ff_cold and ss_rlow_hot, and
+the products growing 2.9:1 to 3.0:1 at tones 6 dB larger. The noise figure
+refers the source to 290 K.
 
 ![clover_core layout](doc/img/clover_core_layout.png)
 
@@ -148,12 +155,13 @@ The make targets are listed in the following table.
 | `make test`        | the CI run: pytest, the drawn core, then `signoff run` on each configuration |
 | `make layout`      | writes `build/gds/clover_core.gds` from the kit's unit devices and `layout/clover_core.py` |
 | `make layout-png`  | redraws `doc/img/clover_core_layout.png` from the GDS                  |
-| `make two-tone`    | two-tone IIP3 at tt and ss_hot, recorded in `doc/notes/two-tone-runs.md` |
+| `make two-tone`    | transistor IIP3 with tones 1 MHz and 5 MHz apart, at two levels, at tt, ff_cold and ss_rlow_hot, recorded in `doc/notes/two-tone-runs.md` and `doc/notes/two-tone-crossing-runs.md` |
+| `make iip3-stages` | each stage's tone over third-order product at every corner, schematic core, recorded in `doc/notes/iip3-stages-runs.md` |
 | `make crossings`   | each block's shortest testbench at the crossings, recorded in `doc/notes/crossings-runs.md` |
 | `make startup-check` | start-up and wake without the start-up device, recorded in `doc/notes/startup-check.md` |
 | `make tank-sensitivity` | tank peak and tail impedance with the M13 junctions at half and one and a half times, recorded in `doc/notes/tank-sensitivity-runs.md` |
 | `make gmid`        | gm/ID tables in `build/gmid/`                                           |
-| `make model`       | the model and agree testbenches at every corner, recorded in `doc/notes/model-runs.md` |
+| `make model`       | the model, agree and gain testbenches at every corner, recorded in `doc/notes/model-runs.md` |
 | `make injection`   | gain and noise estimate at tt with the injection on and off, recorded in `doc/notes/injection-runs.md` |
 | `make curves`      | the datasheet's curves in `doc/img/`, after `make model`, recorded in `doc/notes/curves-runs.md` |
 

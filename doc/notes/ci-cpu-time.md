@@ -260,3 +260,34 @@ seven in the comparisons, and the cause was not measured further. The run
 used 48% of the 3 h budget of ngspice
 analysis time (10800 s), which keeps a 2-core machine at about 43 minutes of
 analysis at the speed of this one. No run on a 2-core machine was made.
+
+## With the transistor two-tone
+
+CI on a clean clone of commit 66715a1 (8 cores, empty HOME) ended SIGNOFF
+PASS for `clover_core.toml` and `crossings.toml` and SIGNOFF OPEN for
+`clover_mix.toml`. `make test` took 14 min 21 s of wall time, and the log
+sums 3836.8 s of ngspice analysis over 229 logs (clover_core 132.3,
+clover_mix 2584.7, crossings 1119.8), 36% of the 3 h budget. The 22 logs
+more than at 2df3b87 are the model's tail runs and the transistor two-tone.
+
+The model's static two-tone (four LO phases at 4 ps) is gone, and three
+decks are new: the tail run (the core with the LO running, 300 ns at 10 ps),
+the transistor two-tone in `agree` in place of its gain transient (the same
+300 ns deck serves both, within 0.05 dB of the `gain` testbench at every
+corner, IIP3 at the tail note), and the same two-tone at the seven
+crossings. Their cost in this run is listed in the following table.
+
+| Testbench | Logs | Total (s) |
+|-----------|------|-----------|
+| model: blocks, tail, noise | 15 | 355.1 |
+| agree: blocks, tail, two-tone | 15 | 501.3 |
+| fault load_resistor_high (model) | 15 | 262.5 |
+| crossings iip3 | 7 | 239.6 |
+
+At 2df3b87 the model's blocks deck alone took 1451 s over the same 15 runs
+of model, agree and the fault, with the gain decks of agree. The 200 ns
+window is the shortest that holds whole periods of tones 5 MHz apart, and
+10 ps is the step of the gain transient whose settling it shares; the
+1 MHz-spaced two-tone over 1 us reads 0.25 to 0.33 dB higher (two-tone runs
+notes), so the short one errs on the safe side. A coarser step was not
+compared.

@@ -83,3 +83,18 @@ fingers) gave -4.91 dBm at tt and -5.87 dBm at ss_hot at 10 mV per tone, and
 -4.94 dBm and -6.15 dBm at 20 mV per tone. The products grew 12.1 dB and
 12.6 dB for the 6 dB step, so the tones are in the 3:1 region. The worst,
 -6.15 dBm at ss_hot, is 1.85 dB above the -8 dBm target.
+
+## At every corner and crossing
+
+`make two-tone` covered tt and ss_hot only. A transistor two-tone short
+enough for CI (`benches/iip3.sp`, tones 5 MHz apart, 200 ns) now runs in the
+`agree` testbench at the five corners and on its own at the seven crossings
+(the IIP3 at the tail note). On the circuit of commit 2df3b87 it found the
+worst IIP3 at ss_rlow_hot (ss, 1.62 V, 105 C, low resistors), -8.56 dBm,
+where the low resistors raise the bias and ML1 and ML2 carry 0.61 mA with
+0.20 V from the triode edge. ML1 and ML2 went to W 320 (attempt 4 of the
+load's sizing, after the three above): -7.80 dBm there and -7.71 dBm at
+ff_cold, the worst of the five corners, with gain within 0.04 dB of before.
+W 360 gave -7.52 dBm but 1.97 uA of power-down leakage against 2 uA.
+`make two-tone` now runs both testbenches at tt, ff_cold and ss_rlow_hot
+(two-tone runs notes).
