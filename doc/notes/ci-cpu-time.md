@@ -289,5 +289,8 @@ of model, agree and the fault, with the gain decks of agree. The 200 ns
 window is the shortest that holds whole periods of tones 5 MHz apart, and
 10 ps is the step of the gain transient whose settling it shares; the
 1 MHz-spaced two-tone over 1 us reads 0.25 to 0.33 dB higher (two-tone runs
-notes), so the short one errs on the safe side. A coarser step was not
-compared.
+notes), so the short one errs on the safe side. A 20 ps step was compared
+with `signoff sim ... iip3` on a copy of commit b16e8c9: -4.83, -7.96 and
+-7.76 dBm at tt, ff_cold and ss_rlow_hot against -4.97, -7.71 and -7.80 dBm
+at 10 ps, up to 0.26 dB apart, for 16 s of analysis against about 30 s, and
+its RF tone read 0.6% low. The 10 ps step was kept.
