@@ -333,7 +333,9 @@ The ``agree`` testbench runs the transistor two-tone (``benches/iip3.sp``:
 at 10 and 15 MHz, products at 5 and 20 MHz, 200 ns after 100 ns of settling)
 at the same corner. Each stage's intercept referred to the RF pins, the
 model's total and the transistors' are listed in the following table (model
-run of ``make model`` at commit 75bcbd5, recorded in the model runs note).
+run of ``make model`` at commit 75bcbd5, recorded in the model runs note; the
+model's block runs and the transistor two-tone both use the extracted core,
+and the sign-off run gives the same figures).
 The specification's iip3 row is judged on the model's figure; the project's
 iip3_transistor row holds the transistors' to the same limit.
 
@@ -348,10 +350,11 @@ ff_hot   +3.80 dBm       -4.01 dBm       +5.34 dBm        -4.77 dBm  -5.09 dBm  
 =======  ==============  ==============  ===============  =========  ===========  ==========
 
 The tail nodes and quad set the intercept at every corner but ss_hot, where
-the load and buffer come level with them. The transistor two-tone reads
+the load and buffer set it (-1.05 dBm against -2.07 dBm). The transistor two-tone reads
 0.25 to 0.33 dB below the 1 MHz-spaced one of ``make two-tone`` (1 us after
 400 ns) at tt, ff_cold and ss_rlow_hot, and its products grow 2.9:1 to
-3.0:1 at tones 6 dB larger (two-tone runs notes, commit 75bcbd5). At the
+3.0:1 at tones 6 dB larger (two-tone runs notes, commit 75bcbd5, core
+extracted). At the
 seven crossings the transistor IIP3 is at worst -7.80 dBm at ss, 1.62 V,
 105 C with low resistors, where the load node makes the products.
 

@@ -138,7 +138,7 @@ and -7.80 dBm of the crossings (ss, 1.62 V, 105 C, low R and C), and the
 model's IIP3 lies within 0.41 dB of it at every corner. The model's quad
 stage is a two-tone with the LO running into a linear copy of the load
 (datasheet, section 6.2; IIP3 at the tail note). `make two-tone` (commit
-75bcbd5, two-tone runs notes) finds the 1 MHz-spaced two-tone over
+75bcbd5, core extracted, two-tone runs notes) finds the 1 MHz-spaced two-tone over
 1 us 0.25 to 0.33 dB above the short one at tt, ff_cold and ss_rlow_hot, and
 the products growing 2.9:1 to 3.0:1 at tones 6 dB larger. The noise figure
 refers the source to 290 K.

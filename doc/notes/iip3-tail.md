@@ -29,8 +29,8 @@ is over 100 to 300 ns: 200 ns holds whole periods of every tone and product
 (LO 490, RF 492 and 493, IF 2 and 3, products 1 and 4). It costs 25 to 35 s of
 ngspice analysis per corner.
 
-`make two-tone` (two-tone runs notes, commit 75bcbd5, ML1 and ML2 at W 320)
-runs it beside the 1 MHz-spaced `two_tone.sp` (1 us after 400 ns) at tt, at
+`make two-tone` (two-tone runs notes, commit 75bcbd5, ML1 and ML2 at W 320,
+core extracted) runs it beside the 1 MHz-spaced `two_tone.sp` (1 us after 400 ns) at tt, at
 ff_cold, the worst of the five corners, and at ss_rlow_hot, the worst
 crossing. The results are listed in the following table.
 
@@ -125,7 +125,7 @@ counting, as in the transistor reading.
 ## Attempts
 
 IIP3 error of the model against `iip3.sp` in the same `agree` run, in dB, by
-`signoff sim ... model agree` at the five corners on the circuit of commit
+`signoff sim ... model agree` (core extracted in both) at the five corners on the circuit of commit
 75bcbd5 (ML1 and ML2 at W 320), each attempt a state of the tail deck before
 that commit:
 
@@ -149,6 +149,8 @@ At ss_rlow_hot (ss, 1.62 V, 105 C, low resistors) the transistor IIP3 was
 and the load node 47.4 dBc, so the load makes the products: the low
 resistors raise the bias currents, ML1 and ML2 carry 0.61 mA against 0.41 mA
 at ss_hot, and their Vsd of 0.50 V lies 0.20 V from the 0.31 V Vdsat.
+
+Each size was run with `signoff sim` (core extracted, other blocks schematic):
 
 - ML1 and ML2 at W 320 (from 240, L 1): -7.80 dBm there, -7.71 dBm at
   ff_cold, gain unchanged within 0.04 dB, power-down current 1.75 uA at
