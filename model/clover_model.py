@@ -147,8 +147,12 @@ def dbm_100_ohm(peak):
 def noise_figure_dsb(source, added, temp_c):
     """DSB noise figure in dB from output densities of the source (both sidebands) and the rest.
 
-    .noise gives the source's density at the circuit temperature T; the noise factor
-    refers the source to 290 K: F = (source + added) / (source 290 / (T + 273.15)).
+    .noise gives the source's density at the circuit temperature T. The noise factor
+    takes the input termination at 290 K, in the total and in the part it makes,
+    while the added noise stays at T:
+      source_290 = source 290 / (T + 273.15)
+      F          = (source_290 + added) / source_290 = 1 + (added / source) (T + 273.15) / 290
+    so a network that adds nothing reads 0 dB at every temperature.
     """
     if not source > 0:
         raise ModelError("source noise at the output is not positive")
@@ -157,7 +161,8 @@ def noise_figure_dsb(source, added, temp_c):
     kelvin = temp_c + 273.15
     if not kelvin > 0:
         raise ModelError(f"temperature {temp_c!r} C is below absolute zero")
-    return 10 * math.log10((source + added) / (source * T_NOISE_REF / kelvin))
+    source_290 = source * T_NOISE_REF / kelvin
+    return 10 * math.log10((source_290 + added) / source_290)
 
 
 def worst(values, lower_is_worse):
@@ -908,10 +913,14 @@ def noise_terms(blocks, noise, terms):
     for group in RF_GROUPS:
         if group != "source":
             added[group] = 2 * weight1 * rf.get(group, 0.0)
+    # the input termination is at 290 K at every frequency, so its sidebands at
+    # 3 fLO, which the noise factor counts as added, are referred to 290 K too
+    to_290 = T_NOISE_REF / (blocks["temp"] + 273.15)
     for group, value in rf3.items():
         if group in RF_GROUPS:
             name = "source at 3 fLO" if group == "source" else group
-            added[name] = added.get(name, 0.0) + 2 * weight3 * value
+            scale = to_290 if group == "source" else 1.0
+            added[name] = added.get(name, 0.0) + 2 * weight3 * value * scale
 
     phases = [grouped(device_densities(noise[f"phase{index}"]), roles)
               for index in range(LO_PHASES)]

@@ -174,18 +174,28 @@ def test_noise_figure_known_and_factor_of_two():
         model.noise_figure_dsb(0.0, 1.0, T_290_C)
 
 
-@pytest.mark.parametrize("temp_c, expected_db", [(105.0, 1.15), (27.0, 0.15), (T_290_C, 0.0)])
-def test_noiseless_network_reads_the_source_against_290_k(temp_c, expected_db):
-    # the source alone at T: F = (T + 273.15) / 290
+@pytest.mark.parametrize("temp_c", [105.0, 27.0, T_290_C, -40.0])
+def test_noiseless_network_reads_0_db_at_every_temperature(temp_c):
+    # the input termination is at 290 K by definition, so a network that adds
+    # nothing reads F = 1 whatever the source's density at T
     found = model.noise_figure_dsb(4e-18 * (temp_c + 273.15) / 300, 0.0, temp_c)
-    assert found == pytest.approx(expected_db, abs=0.005)
-    assert found == pytest.approx(10 * math.log10((temp_c + 273.15) / 290), abs=1e-9)
+    assert found == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("temp_c", [105.0, 27.0, -40.0])
+def test_added_noise_counts_at_t_against_the_source_at_290_k(temp_c):
+    # F = 1 + (added / source) (T + 273.15) / 290
+    found = model.noise_figure_dsb(1.0, 1.0, temp_c)
+    assert found == pytest.approx(10 * math.log10(1 + (temp_c + 273.15) / 290), abs=1e-12)
 
 
 RESISTOR_NETWORK = """clover-mix test: resistor-only network
-RRFP rfp in 50
-RRFN rfn 0 50
+* 100 Ohm source (RRFP, RRFN) and RSER, a 100 Ohm series resistor of the
+* network, into a noiseless load: the network adds as much as the source at T
 VRFP1 rfp 0 dc 0 ac 1
+RRFP rfp a 50
+RRFN a b 50
+RSER b in 100
 RLOAD in 0 1k noisy=0
 .options temp={temp}
 .control
@@ -198,18 +208,22 @@ print all
 """
 
 
-@pytest.mark.parametrize("temp_c, expected_db", [(105.0, 1.15), (27.0, 0.15)])
+# F = 1 + (T + 273.15) / 290, the matched 6 dB pad's 1 + (L - 1) T / 290 with L = 2
+@pytest.mark.parametrize("temp_c, expected_db", [(105.0, 3.625), (27.0, 3.086),
+                                                 (T_290_C, 3.010)])
 def test_resistor_only_network_through_ngspice(tmp_path, temp_c, expected_db):
     deck = tmp_path / "network.sp"
     deck.write_text(RESISTOR_NETWORK.format(temp=temp_c))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
                             text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    groups = model.grouped(model.device_densities(model.read_noise(result.stdout)["rf"]),
-                           model.core_roles(NETLIST))
+    densities = model.device_densities(model.read_noise(result.stdout)["rf"])
+    added = densities.pop("rser")
+    groups = model.grouped(densities, model.core_roles(NETLIST))
     assert set(groups) == {"source"}
-    found = model.noise_figure_dsb(groups["source"], 0.0, temp_c)
-    assert found == pytest.approx(expected_db, abs=0.005)
+    assert added == pytest.approx(groups["source"], rel=1e-6)
+    found = model.noise_figure_dsb(groups["source"], added, temp_c)
+    assert found == pytest.approx(expected_db, abs=0.0005)
 
 
 @pytest.mark.parametrize("order", [["ss_hot", "tt"], ["tt", "ss_hot"]])
@@ -348,9 +362,32 @@ def test_noise_terms_refer_each_side_to_the_quad_current():
 
 
 def test_noise_terms_refer_the_source_to_290_k():
+    # the same densities at 105 C: the added part grows by 378.15 / 290 against the source
     hot, _ = noise_case(1500.0, temp_c=105.0)
     room, _ = noise_case(1500.0)
-    assert hot - room == pytest.approx(10 * math.log10(378.15 / 290), abs=1e-9)
+    assert 10 ** (hot / 10) - 1 == pytest.approx((10 ** (room / 10) - 1) * 378.15 / 290,
+                                                  rel=1e-9)
+
+
+def test_source_at_3_flo_referred_to_290_k():
+    roles = model.core_roles(NETLIST)
+    terms = {"two_over_pi": 2 / math.pi, "switching": 0.9}
+    shares = {}
+    for temp_c in (T_290_C, 105.0):
+        noise = {"rf": {"spectrum": 1.0, "rrfp": 3e-11},
+                 "rf3": {"spectrum": 1.0, "rrfp": 3e-11}}
+        for index in range(model.LO_PHASES):
+            noise[f"phase{index}"] = {"spectrum": 1.0, "m.xcore.x2.msky130_fd_pr__nfet_01v8": 2e-11}
+        blocks = {"roles": roles, "figures": {"z_if": 1500.0}, "temp": temp_c,
+                  "if_noise": {"spectrum": 1.0, "r.xload.xrl1.rbody": 2e-11 * 1500.0}}
+        nf, listed = model.noise_terms(blocks, noise, terms)
+        weight1 = (2 / math.pi * 0.9) ** 2
+        source = 2 * weight1 * 9e-22
+        to_290 = 290 / (temp_c + 273.15)
+        added = 2 * weight1 / 9 * 9e-22 * to_290 + 4e-22 + 4e-22
+        assert nf == pytest.approx(10 * math.log10(1 + added / (source * to_290)), abs=1e-9)
+        shares[temp_c] = dict(listed)["source at 3 fLO"]
+    assert shares[105.0] < shares[T_290_C]
 
 
 def test_noise_terms_catch_factor_of_two_in_if_referral():
