@@ -135,7 +135,9 @@ CI on a clean clone of commit 66715a1, which ended SIGNOFF PASS for
 ``clover_core.toml`` and ``crossings.toml`` and SIGNOFF OPEN for
 ``clover_mix.toml`` (``build/signoff/*/spec/values.csv`` of that run), except
 the power-down current away from ff_hot, which comes from ``signoff sim
-signoff/clover_mix.toml pd`` at every corner on the same commit. The core
+signoff/clover_mix.toml pd`` at every corner on the same commit, and the
+noise figure, which comes from the run of ``make model`` at commit 305dd2e
+(model runs note), after the noise factor was mended (section 6.3). The core
 is the extracted layout and the other blocks are schematics.
 
 The spread of the main figures over the five corners is listed in the
@@ -159,7 +161,7 @@ Tail CM impedance gain  0.349    0.841    0.894    dB    ff_hot, ss_cold
 Capacitance at P        343.7    352.6    362.3    fF    ff_cold, ss_cold
 IIP3, transistors       -7.71    -4.97    -4.97    dBm   ff_cold, tt
 IIP3, model             -7.30    -4.85    -4.77    dBm   ff_cold, ff_hot
-Noise figure, model     7.21     9.03     10.89    dB    ff_cold, ss_hot
+Noise figure, model     7.37     9.02     10.78    dB    ff_cold, ss_hot
 Device stress*          1.628    1.808    1.985    V     ss_hot, ff_hot
 ======================  =======  =======  =======  ====  ===============
 
@@ -185,7 +187,7 @@ no_oscillation           at most 1     0.0027  mV    ss_hot   extracted core   m
 cmfb_phase_margin        at least 55   71.57   deg   ff_cold  extracted core   met
 bias_startup             at most 500   88.03   ns    ss_cold  extracted core   met
 iip3                     at least -10  -7.30   dBm   ff_cold  model            met
-noise_figure             at most 14    10.89   dB    ss_hot   model, estimate  met
+noise_figure             at most 14    10.78   dB    ss_hot   model, estimate  met
 model_agreement          at most 1     0.561   dB    ff_hot   model against    met
                                                               extracted core
 =======================  ============  ======  ====  =======  ===============  ======
@@ -197,7 +199,7 @@ Row                   Limit       Worst  Unit  Corner     Source           Statu
 ====================  ==========  =====  ====  =========  ===============  ======
 offset_sigma          at most 10  11.39  mV    tt, sigma  extracted core   missed
                                                of 30
-noise_figure_typical  at most 11  9.03   dB    tt         model, estimate  met
+noise_figure_typical  at most 11  9.02   dB    tt         model, estimate  met
 ====================  ==========  =====  ====  =========  ===============  ======
 
 The project's own rows, which hold the design's budgets, are listed in the
@@ -281,7 +283,8 @@ with the terms taken from block runs at the same corner:
 
 The gain terms at tt and at the worst corner, beside the gain budget of the
 architecture, are listed in the following table (model run of ``make model``
-at commit 75bcbd5, recorded in the model runs note).
+at commit 75bcbd5; the model runs note, recorded again at commit 305dd2e,
+gives the same gain and IIP3 figures).
 
 ==============================  ========  =========  =========
 Term                            Budget    tt         ss_hot
@@ -333,7 +336,8 @@ The ``agree`` testbench runs the transistor two-tone (``benches/iip3.sp``:
 at 10 and 15 MHz, products at 5 and 20 MHz, 200 ns after 100 ns of settling)
 at the same corner. Each stage's intercept referred to the RF pins, the
 model's total and the transistors' are listed in the following table (model
-run of ``make model`` at commit 75bcbd5, recorded in the model runs note; the
+run of ``make model`` at commit 75bcbd5; the model runs note, recorded again
+at commit 305dd2e, gives the same figures; the
 model's block runs and the transistor two-tone both use the extracted core,
 and the sign-off run gives the same figures).
 The specification's iip3 row is judged on the model's figure; the project's
@@ -380,12 +384,15 @@ phases. Every figure labelled nf_dsb_db is such an estimate. The method is:
    through the transimpedance of the same run. The 10 kOhm IF load is
    outside the macro and is not counted.
 4. The source reference is the 100 Ohm source's density at the fundamental,
-   both sidebands. ``.noise`` gives it at the corner's temperature T, and
-   the noise factor refers the source to 290 K:
-   F = (source + added) / (source 290 / (T + 273.15)). A network that adds
-   nothing reads 1.15 dB at 105 C and 0.15 dB at 27 C, and the model's tests
-   hold both, on the formula and on a resistor-only network run in ngspice.
-   The model prints T as nf_temp_c beside nf_dsb_db.
+   both sidebands. ``.noise`` gives it at the corner's temperature T. The
+   noise factor takes the input termination at 290 K, both in the total and
+   in the part it makes, while the macro's own noise stays at T:
+   F = 1 + (added / source) (T + 273.15) / 290. The source's sidebands at
+   3 fLO, which count as added, are referred to 290 K as well. A network
+   that adds nothing reads 0 dB at every temperature, and a 100 Ohm series
+   resistor after the 100 Ohm source, run in ngspice, reads 3.625 dB at
+   105 C and 3.086 dB at 27 C (1 + (L - 1) T / 290 with L = 2); the model's
+   tests hold these. The model prints T as nf_temp_c beside nf_dsb_db.
 
 ``.noise`` of RL alone must give 4kTR within 20% at every corner, else the
 model stops. It gives 1.00 at all five corners, so the poly resistors make
@@ -393,23 +400,26 @@ noise.
 
 The noise figure estimate at each corner and its three largest
 contributors, as shares of the added noise, are listed in the following
-table (model run of ``make model`` at commit 75bcbd5, recorded in the model
-runs note; the sign-off run gives the same figures).
+table (model run of ``make model`` at commit 305dd2e, recorded in the model
+runs note).
 
 =======  ======  =========  ==================================
 Corner   T       nf_dsb_db  Largest contributors
 =======  ======  =========  ==================================
-tt       27 C    9.03 dB    M1, M2 55%; quad 25%; ML1, ML2 11%
-ss_cold  -40 C   7.90 dB    M1, M2 57%; quad 20%; ML1, ML2 13%
-ss_hot   105 C   10.89 dB   M1, M2 55%; quad 23%; ML1, ML2 14%
-ff_cold  -40 C   7.21 dB    M1, M2 52%; quad 31%; ML1, ML2 9%
-ff_hot   105 C   10.27 dB   M1, M2 50%; quad 32%; ML1, ML2 10%
+tt       27 C    9.02 dB    M1, M2 55%; quad 25%; ML1, ML2 11%
+ss_cold  -40 C   8.04 dB    M1, M2 57%; quad 20%; ML1, ML2 13%
+ss_hot   105 C   10.78 dB   M1, M2 55%; quad 23%; ML1, ML2 14%
+ff_cold  -40 C   7.37 dB    M1, M2 52%; quad 31%; ML1, ML2 9%
+ff_hot   105 C   10.14 dB   M1, M2 50%; quad 32%; ML1, ML2 10%
 =======  ======  =========  ==================================
 
 With the source left at the corner's temperature, the estimate read 8.10
-to 9.64 dB (model run at commit 7724f2c, ML1 and ML2 at W 240). The 290 K
-reference adds 0.15 dB at 27 C and 1.15 dB at 105 C and takes 0.95 dB off
-at -40 C.
+to 9.64 dB (model run at commit 7724f2c, ML1 and ML2 at W 240). Referring
+the source to 290 K multiplies the added part, F - 1, by (T + 273.15) / 290:
+1.035 at 27 C, 1.304 at 105 C and 0.804 at -40 C. A first form of the
+reference, at commit 66715a1, also counted the source's own excess over 290 K
+as added noise; it read 9.03, 7.90, 10.89, 7.21 and 10.27 dB at the five
+corners (noise reference note).
 
 The estimate leaves out the switch noise that the tail capacitance converts
 near 2 fLO, because the switches are weighted from 10 MHz runs, and it takes
@@ -475,7 +485,8 @@ IIP3, model                -3.92 dBm     -3.00 dBm
 
 The IIP3 and noise figures of this table come from the model as it stood at
 that run: the quad stage from static LO phases, and the source at the
-corner's temperature (at tt the 290 K reference adds 0.15 dB).
+corner's temperature (at tt the 290 K reference multiplies F - 1 by 1.035,
+0.13 and 0.14 dB here).
 
 The injection buys 2.6 dB of gain on the transistors and 3.9 dB of noise
 figure in the model's estimate. Without it the quad carries the whole

@@ -250,13 +250,18 @@ table.
      - The DSB noise figure refers the source to the corner's temperature,
        not 290 K.
      - moderate
-     - The source density scaled by 290 / (T + 273.15) in the noise factor;
-       the model prints T (nf_temp_c) beside nf_dsb_db.
+     - The source density scaled by 290 / (T + 273.15) wherever the noise
+       factor uses it, F = 1 + (added / source) (T + 273.15) / 290, the
+       source's 3 fLO sidebands included; the model prints T (nf_temp_c)
+       beside nf_dsb_db.
      - noise_figure at every corner; model tests of a network that adds
-       nothing and of a resistor-only network in ngspice, 1.15 dB at 105 C
-       and 0.15 dB at 27 C
-     - met: 7.21 to 10.89 dB, worst ss_hot (model runs note, commit
-       75bcbd5), against 8.10 to 9.64 dB before
+       nothing (0 dB at every temperature) and of a resistor-only network in
+       ngspice, a 100 Ohm series resistor after the source (3.625 dB at
+       105 C, 3.086 dB at 27 C)
+     - met: 7.37 to 10.78 dB, worst ss_hot (model runs note, commit
+       305dd2e), against 8.10 to 9.64 dB before. A first form at commit
+       66715a1 also counted the source's excess over 290 K as added and read
+       7.21 to 10.89 dB (noise reference note)
    * - 17
      - MP1 and MP2 were mirrored, not common-centroid.
      - moderate

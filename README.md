@@ -65,7 +65,10 @@ The figures below are from the sign-off run of `make test` in CI on a clean
 clone of commit 66715a1 (`build/signoff/*/spec/table.md` of that run). It
 ended SIGNOFF PASS for `clover_core.toml` and `crossings.toml` and SIGNOFF
 OPEN for `clover_mix.toml`, in 14 min 21 s on 8 cores with 3836.8 s of
-ngspice analysis. In every transistor row the core is the netlist that Magic
+ngspice analysis. The two noise rows come instead from the run of `make model`
+at commit 305dd2e (model runs note), after the noise factor was mended to
+take the input termination at 290 K in the total as well (noise reference
+note); the other model rows of that run are the same as in CI. In every transistor row the core is the netlist that Magic
 extracted from the drawn layout, with capacitance, and the other blocks are
 schematics with junction areas and estimated wire loads. The model rows come
 from `model/clover_model.py`, whose block runs use the same netlists at the
@@ -88,10 +91,10 @@ The rows of `signoff/clover_mix.toml` are listed in the following table.
 | cmfb_phase_margin | at least 55 | 71.57 | deg | ff_cold | extracted core, met |
 | bias_startup | at most 500 | 88.03 | ns | ss_cold | extracted core, met |
 | iip3 | at least -10 | -7.30 | dBm | ff_cold | model, met |
-| noise_figure | at most 14 | 10.89 | dB | ss_hot | model, estimate from .noise, source at 290 K, met |
+| noise_figure | at most 14 | 10.78 | dB | ss_hot | model, estimate from .noise, source at 290 K, met; `make model` at 305dd2e |
 | model_agreement | at most 1 | 0.561 | dB | ff_hot | model against the extracted core, met |
 | offset_sigma (stretch) | at most 10 | 11.39 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
-| noise_figure_typical (stretch) | at most 11 | 9.03 | dB | tt | model, estimate from .noise, source at 290 K, met (stretch) |
+| noise_figure_typical (stretch) | at most 11 | 9.02 | dB | tt | model, estimate from .noise, source at 290 K, met (stretch); `make model` at 305dd2e |
 | latch_margin (project) | at most 0.6 | 0.417 | - | ss_cold | extracted core, met |
 | latch_settle (project) | at most 1 | 0.0095 | mV | ss_hot | extracted core, met |
 | m13_headroom (project) | at least 250 | 415.4 | mV | ss_hot | extracted core, met |

@@ -46,7 +46,8 @@ within 0.3 dB between the two levels. The short testbench reads 0.25 to
 
 The same run of `agree` serves the gain agreement as well: the gain of the
 2.460 GHz tone into 10 MHz lies within 0.05 dB of the `gain` testbench at
-every corner (model runs note, commit 75bcbd5: tt 19.517 against 19.544 dB,
+every corner (model runs note, commit 75bcbd5, recorded again at 305dd2e with the same
+figures: tt 19.517 against 19.544 dB,
 ss_cold 20.162 against 20.206, ss_hot 18.549 against 18.584, ff_cold 20.917
 against 20.955, ff_hot 18.770 against 18.795).
 
@@ -107,7 +108,7 @@ comes from the blocks run at the same corner:
   capacitance at fLO).
 
 At tt these are 1.71 kOhm, 74 Ohm and 4.4 uH, 0.37 pF and 0.61 pF (model
-runs note, commit 75bcbd5, blocks log). The
+runs note, commit 75bcbd5, blocks log; the same at 305dd2e). The
 run gives c3 / c1 from the gates to the quad's IF current at each product,
 complex, because a stage with memory turns the products (-130 to -175 degrees
 against a memoryless stage's 0 or 180). The model's term is
