@@ -3,6 +3,12 @@ clover-mix CMFB loop gain
 * cmfb.sp    CMFB loop gain by Tian's method, CMO to CMG break
 * ----------------------------------------------------------------------------
 
+.include ../cells/clover_core.spice
+.include ../cells/clover_inputs.spice
+.include ../cells/clover_tank.spice
+.include ../cells/clover_load.spice
+.include ../cells/clover_buffer.spice
+.include ../cells/clover_bias.spice
 .include ../cells/clover_mix_open.spice
 
 * supply and enable

@@ -3,6 +3,12 @@ clover-mix wake-up from enable
 * wake.sp    settling of every bias current and the IF common mode
 * ----------------------------------------------------------------------------
 
+.include ../cells/clover_core.spice
+.include ../cells/clover_inputs.spice
+.include ../cells/clover_tank.spice
+.include ../cells/clover_load.spice
+.include ../cells/clover_buffer.spice
+.include ../cells/clover_bias.spice
 .include ../cells/clover_mix.spice
 
 * supply, enable rises at 20 ns

@@ -128,19 +128,4 @@ XMPDA TA     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.
 XCHD  HOLD   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, as XMHIN
 XMPDT TB     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ as XMPDA
 
-* ----------------------------------------------------------------------------
-* Estimated wire load, removed when the block is drawn
-* ----------------------------------------------------------------------------
-CWTA  TA     VSS 10f
-CWTB  TB     VSS 10f
-CWBG  VBG    VSS 10f
-CWLO  VBLO   VSS 10f
-CWREF VCMREF VSS 5f
-CWIB  IBCM   VSS 5f
-CWVBB VBB    VSS 10f
-CWEN  EN     VSS 5f
-CWENB ENB    VSS 20f
-CWHLD HOLD   VSS 20f
-CWLEN LOADEN VSS 10f
-
 .ends clover_bias

@@ -25,11 +25,4 @@ XCDF VDF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds VDF while OP 
 XMDP IFP ENB VSS VSS sky130_fd_pr__nfet_01v8     W=4  L=0.15 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 $ IF pins at VSS with EN low, not left to leakage; W 4 holds them as OP falls through the followers
 XMDN IFN ENB VSS VSS sky130_fd_pr__nfet_01v8     W=4  L=0.15 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ as MDP
 
-* ----------------------------------------------------------------------------
-* Estimated wire load, removed when the block is drawn
-* ----------------------------------------------------------------------------
-CWIFP IFP VSS 30f
-CWIFN IFN VSS 30f
-CWVBB VBB VSS 10f
-
 .ends clover_buffer

@@ -38,13 +38,4 @@ XMDP OP  HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58
 XMDS CMS HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB tail node, else the falling CM input pulls it 0.27 V below VSS when EN falls; W 4 holds it as VCMREF and IBCM collapse
 XMDN ON  HOLD   VSS VSS sky130_fd_pr__nfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ as MDP
 
-* ----------------------------------------------------------------------------
-* Estimated wire load, removed when the block is drawn
-* ----------------------------------------------------------------------------
-CWOP  OP     VSS 20f
-CWON  ON     VSS 20f
-CWCMG CMG    VSS 15f
-CWREF VCMREF VSS 10f
-CWIB  IBCM   VSS 10f
-
 .ends clover_load
