@@ -4,17 +4,18 @@
 
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+DRAWN   := clover_core
 
-.PHONY: typical test gmid startup-check tank-sensitivity layout layout-png two-tone iip3-stages crossings curves model injection
+.PHONY: typical test extract gmid startup-check tank-sensitivity layout layout-png two-tone iip3-stages crossings curves model injection
 
 # whole mixer at typical
-typical: layout
+typical: extract
 	signoff sim $(CONFIG) gain active wake --corner tt -j 3 --out build/typical
 
 # CI: unit tests, the drawn core, then each configuration signed off whole
 test:
 	python3 -m pytest -q tests
-	$(MAKE) layout
+	$(MAKE) extract
 	signoff run signoff/clover_core.toml
 	signoff run signoff/clover_mix.toml
 	signoff run signoff/crossings.toml
@@ -36,6 +37,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
 	python3 layout/clover_core.py
 
+# Magic's netlist of each drawn block, then its parallel fingers merged
+extract: layout
+	mkdir -p build/merged
+	for cell in $(DRAWN); do \
+	  signoff extract layout/extract.toml $$cell || exit 1; \
+	  python3 tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice \
+	    --schematic cells/$$cell.spice || exit 1; \
+	done
+
 # picture of the drawn core for the docs
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/gds/clover_core.gds doc/img/clover_core_layout.png
@@ -43,7 +53,7 @@ layout-png: layout
 # transistor two-tone IIP3 at two levels 6 dB apart, tones 1 MHz apart over 1 us
 # (two_tone) against CI's 5 MHz apart over 200 ns (iip3), at tt, the worst
 # corner and the worst crossing, recorded
-two-tone: layout
+two-tone: extract
 	sh tools/record_runs.sh doc/notes/two-tone-runs.md "Two-tone runs, tt and the worst corner" \
 	  $(CONFIG) two_tone iip3 --corner tt,ff_cold --at tone_mv=10,20 -j 8 --out build/two-tone
 	sh tools/record_runs.sh doc/notes/two-tone-crossing-runs.md "Two-tone runs, the worst crossing" \
@@ -55,12 +65,12 @@ iip3-stages:
 	  $(CONFIG) iip3_stages --schematic -j 5 --out build/iip3-stages
 
 # each block's shortest testbench at the crossing corners, recorded
-crossings: layout
+crossings: extract
 	sh tools/record_runs.sh doc/notes/crossings-runs.md "Crossing runs" \
 	  signoff/crossings.toml gain active latch cmfb tank startup wake -j 8 --out build/crossings
 
 # model and its agreement with the transistors at every corner, recorded
-model: layout
+model: extract
 	sh tools/record_runs.sh doc/notes/model-runs.md "Model runs, nf_dsb_db an estimate from .noise" \
 	  $(CONFIG) model agree gain -j 8 --out build/model
 

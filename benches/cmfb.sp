@@ -45,11 +45,13 @@ if iref < 0.5 * iref_design
   echo "cmfb: reference current below half its design value, no figure"
   quit 1
 end
-let vds_margin_mv = (v(cmo) - v(xdut.xload.cms) - @m.xdut.xload.xmc2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let vds_margin1_mv = (v(xdut.xload.cmd) - v(xdut.xload.cms) - @m.xdut.xload.xmc1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+* CMFB pair drain-source voltages from the load's labelled nets, since a
+* drawn load has no device to ask for its saturation voltage
+let pair_vds_mv = (v(cmo) - v(xdut.xload.cms)) * 1e3
+let pair1_vds_mv = (v(xdut.xload.cmd) - v(xdut.xload.cms)) * 1e3
 let out_cm_v = v(xdut.xload.cm)
-echo "pair_vds_margin_mv = $&vds_margin_mv"
-echo "pair1_vds_margin_mv = $&vds_margin1_mv"
+echo "pair_vds_mv = $&pair_vds_mv"
+echo "pair1_vds_mv = $&pair1_vds_mv"
 echo "out_cm_v = $&out_cm_v"
 
 * voltage injection

@@ -34,17 +34,18 @@ xinputs rfp rfn lop lon gp gn lp ln vbg vblo 0 clover_inputs
 xcore   gp gn lp ln op_core on_core p q ta tb vdd vss_core clover_core
 xtank   ta tb t 0 clover_tank
 xload   op on cmg cmg vcmref ibcm loaden hold vdd 0 clover_load
-xbuffer op on ifp ifn vbb enb vdd 0 clover_buffer
-xbias   en enb hold loaden ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
+xbuffer op on ifp ifn vbb enb vdd_buffer 0 clover_buffer
+xbias   en enb hold loaden ta_bias tb_bias vbg vblo vcmref ibcm vbb vdd 0 clover_bias
 
-* core pin currents
-VIVSS vss_core 0       dc 0
-VIOP  op       op_core dc 0
-VION  on       on_core dc 0
+* pin currents: core, M13A and M13B at TA and TB, followers at the buffer's supply
+VIVSS vss_core   0       dc 0
+VIOP  op         op_core dc 0
+VION  on         on_core dc 0
+VITA  ta_bias    ta      dc 0
+VITB  tb_bias    tb      dc 0
+VIBUF vdd        vdd_buffer dc 0
 
-.save i(vdd) i(vivss) i(viop) i(vion) v(ifp) v(ifn) v(xbias.ref_res)
-.save @m.xbias.xm13a.msky130_fd_pr__pfet_01v8[id] @m.xbias.xm13b.msky130_fd_pr__pfet_01v8[id]
-.save @m.xbuffer.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbuffer.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
+.save i(vdd) i(vivss) i(viop) i(vion) i(vita) i(vitb) i(vibuf) v(ifp) v(ifn) v(xbias.ref_res)
 
 .control
 set num_threads=1
@@ -60,12 +61,12 @@ tran 25.510204p 720n 0 25.510204p
 let supply = -i(vdd)
 let if_cm = (v(ifp) + v(ifn)) / 2
 let iref = v(xbias.ref_res) / rref
-let m13a = abs(@m.xbias.xm13a.msky130_fd_pr__pfet_01v8[id])
-let m13b = abs(@m.xbias.xm13b.msky130_fd_pr__pfet_01v8[id])
+let m13a = abs(i(vita))
+let m13b = abs(i(vitb))
 let gm_pair = i(vivss)
 let quad_op = i(viop)
 let quad_on = i(vion)
-let buffer = @m.xbuffer.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xbuffer.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
+let buffer = i(vibuf)
 linearize supply if_cm iref m13a m13b gm_pair quad_op quad_on buffer
 wrdata wake.txt supply if_cm
 
