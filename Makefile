@@ -36,6 +36,7 @@ tank-sensitivity:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
 	python3 layout/clover_core.py
+	python3 layout/clover_load.py
 
 # Magic's netlist of each drawn block, then its parallel fingers merged
 extract: layout
