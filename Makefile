@@ -35,6 +35,7 @@ tank-sensitivity:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
 	python3 layout/clover_core.py
+	python3 layout/clover_buffer.py
 
 # picture of the drawn core for the docs
 layout-png: layout
