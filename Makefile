@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-DRAWN   := clover_core
+DRAWN   := clover_core clover_load clover_buffer
 
 .PHONY: typical test extract gmid startup-check tank-sensitivity layout layout-png two-tone iip3-stages crossings curves model injection
 
@@ -32,11 +32,12 @@ startup-check:
 tank-sensitivity:
 	sh tools/tank_sensitivity.sh $(CONFIG) "$(CORNERS)" doc/notes/tank-sensitivity-runs.md
 
-# drawn core: kit units from Magic, placed and wired by gdstk
+# drawn blocks: kit units from Magic, placed and wired by gdstk
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
 	python3 layout/clover_core.py
 	python3 layout/clover_load.py
+	python3 layout/clover_buffer.py
 
 # Magic's netlist of each drawn block, then its parallel fingers merged
 extract: layout

@@ -24,13 +24,23 @@ import re
 import sys
 
 FIELD = re.compile(r"(\w+)=(\S+)")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+0-9.eE]+?)(meg|[tgkmunpf])?$", re.I)
+
+
+def number(text):
+    """A SPICE number, with its scale letter."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
 def parse(line):
     words = line.split()
     nets, model = words[1:5], words[5]
     values = dict(FIELD.findall(line))
-    return nets, model, {key: float(value) for key, value in values.items()}
+    return nets, model, {key: number(value) for key, value in values.items()}
 
 
 def is_transistor(line):
@@ -65,7 +75,7 @@ def device_key(words):
     values = dict(FIELD.findall(" ".join(lower)))
     if "fet" in lower[model] and model == 5:
         drain, gate, source, body = lower[1:5]
-        return (lower[model], round(float(values["l"]), 3), gate, body, frozenset((drain, source)))
+        return (lower[model], round(number(values["l"]), 3), gate, body, frozenset((drain, source)))
     if "__res_" in lower[model]:
         return (lower[model], frozenset(lower[1:3]))
     return None
