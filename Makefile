@@ -12,11 +12,14 @@ DRAWN   := clover_core clover_load clover_buffer
 typical: extract
 	signoff sim $(CONFIG) gain active wake --corner tt -j 3 --out build/typical
 
-# CI: unit tests, the drawn core, then each configuration signed off whole
+# CI: unit tests, the drawn blocks, then each configuration signed off whole
 test:
 	python3 -m pytest -q tests
 	$(MAKE) extract
 	signoff run signoff/clover_core.toml
+	signoff run signoff/clover_load.toml
+	signoff run signoff/clover_buffer.toml
+	signoff run signoff/clover_bias.toml
 	signoff run signoff/clover_mix.toml
 	signoff run signoff/crossings.toml
 
@@ -48,9 +51,11 @@ extract: layout
 	    --schematic cells/$$cell.spice || exit 1; \
 	done
 
-# picture of the drawn core for the docs
+# pictures of the drawn blocks for the docs
 layout-png: layout
-	$(PYTHON_EXE) tools/layout_png.py build/gds/clover_core.gds doc/img/clover_core_layout.png
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) tools/layout_png.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
+	done
 
 # transistor two-tone IIP3 at two levels 6 dB apart, tones 1 MHz apart over 1 us
 # (two_tone) against CI's 5 MHz apart over 200 ns (iip3), at tt, the worst

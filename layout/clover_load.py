@@ -48,7 +48,8 @@ LOAD_PITCH    = 9.60    # load rows
 SMALL_TO_LOAD = 9.00    # small PMOS row to the first load row
 TAP_ROW       = 1.00    # added between the middle load rows for the n-tap bar
 HOLD_TO_SENSE = 5.50
-SENSE_TO_RL   = 8.00
+SENSE_TO_HEAD = 4.50    # sense row to the lower resistor head
+HEAD_HALF     = 1.05    # half the metal-1 of a resistor head
 RL_PITCH      = 2.50
 CAP_GAP       = 2.70    # bottom plate to the axis, the OP and ON straps on its edge
 
@@ -80,7 +81,6 @@ HOLD_TRACKS  = {"OP": -2.0, "ON": -2.0, "VSS": -1.4, "CMS": -0.8, "CMD": -0.2, "
 HOLD_ABOVE   = {"IBCM": 2.8, "HOLD": 3.4}
 SENSE_TRACKS = {"CMS": 0.6, "CMD": 0.0, "CMO": -0.6}
 SENSE_ABOVE  = {"CM": 2.0, "VCMREF": 2.6}
-RL_END       = 3.5      # head centres from the resistor origin
 
 # vertical met3 straps
 STRAP_X = {"HOLD": -5.6, "VCMREF": -4.6, "CMD": -3.6, "OP": -2.6, "CM": 0.0, "CMG": 0.0,
@@ -310,6 +310,9 @@ drain     = load_unit("load_drain")
 resistor  = load_unit("load_rl")
 capacitor = load_unit("load_cc")
 
+# head centres from the resistor origin, so that RL may be drawn at any length
+RL_END = snap(extent(resistor, MET1)[1][1] - HEAD_HALF)
+
 load_pitch = pitch(load)
 ring_x = snap(len(LOAD_ROWS[0]) * load_pitch / 2 + RING_GAP)
 
@@ -319,7 +322,7 @@ ring_x = snap(len(LOAD_ROWS[0]) * load_pitch / 2 + RING_GAP)
 
 hold_y = 0.0
 sense_y = hold_y + HOLD_TO_SENSE
-rl_y = sense_y + SENSE_TO_RL
+rl_y = sense_y + SENSE_TO_HEAD + RL_END
 vss_low = hold_y - 3.0
 vss_high = rl_y + RL_END + 2.0
 nwell_low = vss_high + TAP_WIDTH + TAP_WELL
