@@ -31,10 +31,11 @@ startup-check:
 tank-sensitivity:
 	sh tools/tank_sensitivity.sh $(CONFIG) "$(CORNERS)" doc/notes/tank-sensitivity-runs.md
 
-# drawn core: kit units from Magic, placed and wired by gdstk
+# drawn core and bias: kit units from Magic, placed and wired by gdstk
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
 	python3 layout/clover_core.py
+	python3 layout/clover_bias.py
 
 # picture of the drawn core for the docs
 layout-png: layout

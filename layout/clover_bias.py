@@ -1,0 +1,638 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# clover_bias.py    bias layout placed and wired from kit units
+# ----------------------------------------------------------------------------
+
+import math
+
+import gdstk
+
+UNIT_DIR = "build/gds/units"
+OUTPUT   = "build/gds/clover_bias.gds"
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+VIA3  = (70, 44)
+MET4  = (71, 20)
+RPM   = (86, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+NPC   = (95, 20)
+LVTN  = (125, 44)
+TEXT  = 5         # label datatype on every metal
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+
+DIFF_GAP      = 0.35    # between unit diffusions in a matched row
+BODY_GAP      = 0.45    # between unit bodies in a packed row
+SPACE         = 1.00    # one blank in a row pattern
+SD_TRACK      = 0.40
+GATE_TRACK    = 0.32
+GATE_PITCH    = 0.60
+GATE_CLEAR    = 0.55    # pad edge to the first gate track
+TAP_WIDTH     = 0.50
+TAP_CLEAR     = 0.60    # row edge to a tap bar
+TAP_VIA_PITCH = 2.00
+WELL_MARGIN   = 0.40    # n-well beyond an n-tap or a row
+WELL_GAP      = 2.00    # p-tap bar to the n-well
+STRAP         = 0.40
+RES_PITCH     = 2.00
+RES_TRACK     = 0.60    # first resistor track beyond the bars
+CAP_GAP       = 1.50    # met3 to the next capacitor's capm (capm.11)
+CAP_BAR       = 1.00    # strap ends to the capacitors
+SECTION_GAP   = 2.00
+
+# ----------------------------------------------------------------------------
+# Unit arrangement
+# ----------------------------------------------------------------------------
+
+# A is XM13A, B is XM13B, D is XMPD, G is XMFG, L is XMFL, I is XMFI and F is
+# XMFB, all at 12 um fingers; f, c and k are single-finger units of XMFB,
+# XMFCA and XMFCB. X is a dummy. A and B mirror each other about the axis.
+MIRROR_ROWS = ["XGABABABADDBABABABGX",
+               "XGBABABABDDABABABAGX",
+               "XGABABABADDBABABABGX",
+               "XGBABABABDDABABABAGX",
+               "XGABABABADDBABABABGX",
+               "XGABGLGIfkXcFLLGABGX"]
+
+# unit: unit name, gate, drain, source
+MIRROR_NETS = {"A": ("unit_mirror",  "pbias", "TA",    "VDD"),
+               "B": ("unit_mirror",  "pbias", "TB",    "VDD"),
+               "D": ("unit_mirror",  "pbias", "pbias", "VDD"),
+               "G": ("unit_mirror",  "pbias", "VBG",   "VDD"),
+               "L": ("unit_mirror",  "pbias", "VBLO",  "VDD"),
+               "I": ("unit_mirror",  "pbias", "IBCM",  "VDD"),
+               "F": ("unit_mirror",  "pbias", "VBB",   "VDD"),
+               "f": ("unit_mirror1", "pbias", "VBB",   "VDD"),
+               "c": ("unit_mirror1", "pbias", "cm_a",  "VDD"),
+               "k": ("unit_mirror1", "pbias", "cm_b",  "VDD"),
+               "X": ("unit_mirror",  None,    "VDD",   "VDD")}
+
+MIRROR_TRACKS = ["VDD", "TA", "VDD", "TB", "VDD", "pbias", "VBG",
+                 "VBLO", "IBCM", "VBB", "cm_a", "cm_b"]
+
+# A is XMN1 and B is XMN2, 1:4 about the axis; N is XMND
+REFERENCE_ROW = "XNNNNNBBABBNNNNNX"
+REFERENCE_NETS = {"A": ("unit_ref", "ngate", "ngate", "VSS"),
+                  "B": ("unit_ref", "ngate", "pcore", "ref_res"),
+                  "N": ("unit_ref", "ngate", "pbias", "VSS"),
+                  "X": ("unit_ref", None,    "VSS",   "VSS")}
+REFERENCE_TRACKS = ["VSS", "ngate", "pcore", "ref_res", "pbias"]
+
+# C is XMCAS, R is XMREP
+REPLICA_ROWS = ["X" + "C" * 13 + "R" + "C" * 13 + "X",
+                "X" + "C" * 12 + "RR" + "C" * 12 + "X"]
+REPLICA_NETS = {"C": ("unit_quad", "VBLO", "VBG",   "rep_d"),
+                "R": ("unit_gm",   "VBG",  "rep_d", "VSS"),
+                "X": ("unit_quad", None,   "VSS",   "VSS")}
+REPLICA_TRACKS = ["rep_d", "VBG", "VSS"]
+
+# clamps on HOLD: A is XMPDA and T is XMPDT, mirrored about the axis
+CLAMP_ROW = "AAAAGLCBHHIMNTTTT"
+CLAMP_NETS = {"A": ("unit_nthree", "HOLD",   "TA",     "VSS"),
+              "T": ("unit_nthree", "HOLD",   "TB",     "VSS"),
+              "G": ("unit_nfour",  "HOLD",   "VBG",    "VSS"),
+              "L": ("unit_nmin",   "HOLD",   "VBLO",   "VSS"),
+              "C": ("unit_nmin",   "HOLD",   "VCMREF", "VSS"),
+              "B": ("unit_none",   "HOLD",   "VBB",    "VSS"),
+              "I": ("unit_nmin",   "HOLD",   "IBCM",   "VSS"),
+              "M": ("unit_nmin",   "HOLD",   "cm_a",   "VSS"),
+              "N": ("unit_nmin",   "HOLD",   "cm_b",   "VSS"),
+              "H": ("unit_nfour",  "LOADEN", "HOLD",   "VSS")}
+CLAMP_TRACKS = ["VSS", "TA", "TB", "HOLD", "VBG", "VBLO", "VCMREF", "VBB",
+                "IBCM", "cm_a", "cm_b"]
+
+# enable, start-up, VBLO, VBB and VCMREF devices
+LOGIC_ROW = "VSDP OOOO UU QK E W"
+LOGIC_NETS = {"V": ("unit_none",   "EN",    "enb_d",  "VSS"),
+              "S": ("unit_nthree", "ENB",   "sense",  "VSS"),
+              "D": ("unit_none",   "ENB",   "LOADEN", "VSS"),
+              "P": ("unit_none",   "ENB",   "ngate",  "VSS"),
+              "O": ("unit_lo",     "VBLO",  "VBLO",   "lo_s"),
+              "U": ("unit_buffer", "VBB",   "VBB",    "VSS"),
+              "Q": ("unit_start",  "sense", "pcore",  "ngate"),
+              "K": ("unit_sink",   "ngate", "sense",  "VSS"),
+              "E": ("unit_sink",   "cm_b",  "cm_b",   "cm_s"),
+              "W": ("unit_nlong",  "ngate", "LOADEN", "VSS")}
+LOGIC_TRACKS = ["VSS", "enb_d", "sense", "LOADEN", "ngate", "VBLO", "lo_s",
+                "VBB", "pcore", "cm_b", "cm_s"]
+
+# PMOS logic, clamps and the reference's lvt pair; M is XMCMA in its own well
+UPPER_ROW = "ISWHVUDBB  12      M"
+UPPER_NETS = {"I": ("unit_pinv",   "EN",     "enb_d",   "VDD"),
+              "S": ("unit_pstart", "enb_d",  "start_m", "VDD"),
+              "W": ("unit_pweak",  "ngate",  "sense",   "start_m"),
+              "H": ("unit_phold",  "pbias",  "LOADEN",  "VDD"),
+              "V": ("unit_phinv",  "LOADEN", "HOLD",    "VDD"),
+              "U": ("unit_pmin",   "en_s",   "pcore",   "VDD"),
+              "D": ("unit_pone",   "ENB",    "pcore",   "pcore"),
+              "B": ("unit_pclamp", "en_p",   "pbias",   "VDD"),
+              "1": ("unit_core",   "pcore",  "ngate",   "VDD"),
+              "2": ("unit_core",   "pcore",  "pcore",   "VDD"),
+              "M": ("unit_mirror", "VSS",    "VSS",     "cm_a")}
+UPPER_TRACKS = ["VDD", "enb_d", "start_m", "sense", "LOADEN", "HOLD",
+                "pcore", "pbias", "ngate", "cm_a", "VSS"]
+ISLAND = "M"
+
+# resistor: unit bars in series, first and last terminal; lengths add up to l
+RESISTORS = [("XRREF", ["res_10"],            "ref_res", "VSS"),
+             ("XRLO",  ["res_13"],            "lo_s",    "VSS"),
+             ("XRENB", ["res_15"],            "enb_d",   "ENB"),
+             ("XREN",  ["res_20"] * 2 + ["res_19"], "EN", "en_s"),
+             ("XREP",  ["res_20"] * 2 + ["res_19"], "EN", "en_p"),
+             ("XRCM",  ["res_20"] * 4,        "cm_s",    "VSS"),
+             ("XRAVA", ["res_thin_20"] * 7,   "cm_a",    "VCMREF"),
+             ("XRAVB", ["res_thin_15"] * 5,   "cm_b",    "VCMREF")]
+
+# capacitor: unit, top plate; every bottom plate is on VSS
+CAPACITORS = [("cap_ep",   "en_p"),
+              ("cap_enb",  "enb_d"),
+              ("cap_hold", "HOLD"),
+              ("cap_en",   "en_s"),
+              ("cap_len",  "LOADEN")]
+
+# met3 straps, TA and TB either side of the axis; a capacitor's net runs under it
+STRAP_X = {"TA":      -1.0, "TB":       1.0,
+           "pbias":   -2.0, "VBG":      2.0,
+           "VDD":     -3.0, "VSS":      3.0,
+           "ngate":   -4.0, "pcore":    4.0,
+           "VBLO":    -5.0, "rep_d":    5.0,
+           "IBCM":    -6.0, "VBB":      6.0,
+           "cm_a":    -7.0, "cm_b":     7.0,
+           "sense":   -8.0, "start_m":  8.0,
+           "ref_res": -9.0, "lo_s":     9.0,
+           "EN":     -10.0, "HOLD":    10.5,
+           "VCMREF": -11.0, "ENB":     12.0,
+           "enb_d":  -12.0, "cm_s":    13.0,
+           "en_p":   -18.0, "en_s":    17.0,
+           "LOADEN":  27.0}
+SUPPLY_X = {"VDD": -14.0, "VSS": 32.0}
+
+library = gdstk.Library("clover_bias")
+top = library.new_cell("clover_bias")
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, half):
+    x, y = snap(x), snap(y)
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def label(text, layer, x, y):
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
+
+
+def via1(x, y):
+    square(VIA1, x, y, 0.075)
+    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(x, y):
+    square(VIA2, x, y, 0.10)
+    square(MET3, x, y, 0.165)
+
+
+def via3(x, y):
+    square(VIA3, x, y, 0.10)
+    square(MET3, x, y, 0.20)
+    square(MET4, x, y, 0.20)
+
+
+def cuts(layer, x0, y0, x1, y1):
+    along_x = x1 - x0 >= y1 - y0
+    length = x1 - x0 if along_x else y1 - y0
+    count = int((length - 0.50) / 0.50) + 1
+    for index in range(count):
+        offset = (index - (count - 1) / 2) * 0.50
+        x = (x0 + x1) / 2 + (offset if along_x else 0)
+        y = (y0 + y1) / 2 + (0 if along_x else offset)
+        square(layer, x, y, 0.085)
+
+
+def tap_bar(x0, y0, x1, y1, implant):
+    box(TAP, x0, y0, x1, y1)
+    box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    box(LI, x0, y0, x1, y1)
+    box(MET1, x0, y0, x1, y1)
+    cuts(LICON, x0, y0, x1, y1)
+    cuts(MCON, x0, y0, x1, y1)
+
+
+# ----------------------------------------------------------------------------
+# Units and tracks
+# ----------------------------------------------------------------------------
+
+def bounds(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+class Unit:
+    def __init__(self, name):
+        cells = gdstk.read_gds(f"{UNIT_DIR}/{name}.gds")
+        self.cell = next(cell for cell in cells.cells if cell.name == name).references[0].cell
+        library.add(self.cell)
+        self.layers = {}
+        for polygon in self.cell.polygons:
+            (left, bottom), (right, upper) = polygon.bounding_box()
+            self.layers.setdefault((polygon.layer, polygon.datatype), []).append(
+                (left, bottom, right, upper))
+
+    def extent(self, layer):
+        return bounds(self.layers[layer]) if layer in self.layers else None
+
+    def body(self):
+        return bounds([shape for layer in (DIFF, POLY, LI, MET1)
+                       for shape in self.layers.get(layer, [])])
+
+
+units = {}
+
+
+def unit(name):
+    if name not in units:
+        units[name] = Unit(name)
+    return units[name]
+
+
+def place(device, x, y, mirror=False):
+    """Place a unit; return its metal-1 strips and gate pads as boxes."""
+    top.add(gdstk.Reference(device.cell, (x, y), rotation=math.pi if mirror else 0,
+                            x_reflection=mirror))
+    sign = -1 if mirror else 1
+    _, diff_low, _, diff_high = device.extent(DIFF) or device.extent(POLY)
+    strips, pads = [], []
+    for left, bottom, right, upper in device.layers[MET1]:
+        left, right = sorted((x + sign * left, x + sign * right))
+        shape = (left, y + bottom, right, y + upper)
+        middle = (bottom + upper) / 2
+        (pads if middle > diff_high or middle < diff_low else strips).append(shape)
+    return sorted(strips), sorted(pads)
+
+
+def centre(shape):
+    return snap((shape[0] + shape[2]) / 2)
+
+
+class Track:
+    def __init__(self, net, y, width):
+        self.net, self.y, self.width, self.xs = net, snap(y), width, []
+
+    def draw(self):
+        if self.xs:
+            half = self.width / 2
+            box(MET2, min(self.xs) - 0.25, self.y - half, max(self.xs) + 0.25, self.y + half)
+
+
+tracks = []
+
+
+def track(net, y, width):
+    tracks.append(Track(net, y, width))
+    return tracks[-1]
+
+
+def reach(shape, line):
+    """Run a strip, pad or head on metal 1 to its track and drop a via there."""
+    x = centre(shape)
+    low, high = min(shape[1], line.y - 0.16), max(shape[3], line.y + 0.16)
+    width = min(shape[2] - shape[0], 0.29)
+    box(MET1, x - width / 2, low, x + width / 2, high)
+    via1(x, line.y)
+    line.xs.append(x)
+
+
+def strap(net, x, low=None, high=None):
+    lines = [line for line in tracks if line.net == net]
+    for line in lines:
+        via2(x, line.y)
+        line.xs.append(x)
+    low = min(line.y for line in lines) if low is None else low
+    high = max(line.y for line in lines) if high is None else high
+    high = max(high, low + 0.6)
+    box(MET3, x - STRAP / 2, low - 0.2, x + STRAP / 2, high + 0.2)
+    return low, high
+
+
+def supply_bar(net, x0, x1, y, implant):
+    tap_bar(x0, y - TAP_WIDTH / 2, x1, y + TAP_WIDTH / 2, implant)
+    line = track(net, y, SD_TRACK)
+    count = int((x1 - x0 - 1.0) / TAP_VIA_PITCH) + 1
+    for index in range(count):
+        x = (x0 + x1) / 2 + (index - (count - 1) / 2) * TAP_VIA_PITCH
+        via1(x, y)
+        line.xs.append(snap(x))
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+class Row:
+    """Units on a common diffusion edge, wired to tracks of their own nets.
+
+    A matched row has a fixed slot pitch and is mirrored about the axis; a
+    packed row takes each unit's own width and a blank in its pattern as a
+    gap. Source and drain tracks run over the bodies (first > 0) or below
+    them, where every strip is run down to its track.
+    """
+
+    def __init__(self, pattern, nets, sd_nets, first, step, implant,
+                 matched=False, island=None):
+        self.pattern, self.nets, self.implant = pattern, nets, implant
+        self.sd_nets, self.first, self.step = sd_nets, first, step
+        self.matched, self.island = matched, island
+        self.slots = self.arrange()
+        pads = [shape for _, _, device, mirror in self.slots
+                for shape in self.shapes(device, mirror)[1]]
+        self.pad_high = max(pad[3] for pad in pads)
+        self.pad_low = min(pad[1] for pad in pads)
+        self.gates_above = self.gate_nets(lambda pad: pad[1] > 0)
+        self.gates_below = self.gate_nets(lambda pad: pad[3] < 0)
+        lows = [self.pad_low, 0.0, first - 0.25,
+                first + step * (len(sd_nets) - 1) - 0.25]
+        highs = [self.pad_high, first + 0.25, first + step * (len(sd_nets) - 1) + 0.25]
+        if self.gates_below:
+            lows.append(self.pad_low - GATE_CLEAR - GATE_PITCH * (len(self.gates_below) - 1) - 0.2)
+        if self.gates_above:
+            highs.append(self.pad_high + GATE_CLEAR + GATE_PITCH * (len(self.gates_above) - 1) + 0.2)
+        for _, _, device, _ in self.slots:
+            _, low, _, high = device.body()
+            lows.append(low - device.extent(DIFF)[1])
+            highs.append(high - device.extent(DIFF)[1])
+        self.low, self.high = min(lows), max(highs)
+
+    def arrange(self):
+        slots = []
+        if self.matched:
+            widest = max(unit(self.nets[letter][0]).extent(DIFF)[2] * 2 for letter in self.pattern)
+            pitch = snap(widest + DIFF_GAP)
+            for column, letter in enumerate(self.pattern):
+                x = snap((column - (len(self.pattern) - 1) / 2) * pitch)
+                slots.append((letter, x, unit(self.nets[letter][0]), x > 0))
+            return slots
+        x = 0.0
+        for letter in self.pattern:
+            if letter == " ":
+                x += SPACE
+                continue
+            device = unit(self.nets[letter][0])
+            left, _, right, _ = device.body()
+            slots.append((letter, x - left, device, False))
+            x += right - left + BODY_GAP
+        shift = (x - BODY_GAP) / 2
+        return [(letter, snap(position - shift), device, mirror)
+                for letter, position, device, mirror in slots]
+
+    def shapes(self, device, mirror):
+        """Strips and pads of a unit placed at the row's origin."""
+        sign = -1 if mirror else 1
+        base = device.extent(DIFF)[1]
+        strips, pads = [], []
+        for left, bottom, right, upper in device.layers[MET1]:
+            left, right = sorted((sign * left, sign * right))
+            shape = (left, bottom - base, right, upper - base)
+            middle = (bottom + upper) / 2
+            inside = device.extent(DIFF)[1] < middle < device.extent(DIFF)[3]
+            (strips if inside else pads).append(shape)
+        return sorted(strips), sorted(pads)
+
+    def gate_nets(self, side):
+        found = []
+        for letter, _, device, mirror in self.slots:
+            gate = self.nets[letter][1]
+            if gate and any(side(pad) for pad in self.shapes(device, mirror)[1]):
+                if gate not in found:
+                    found.append(gate)
+        return found
+
+    def draw(self, y):
+        lines = {}
+        for k, net in enumerate(self.sd_nets):
+            lines.setdefault(net, []).append(track(net, y + self.first + k * self.step, SD_TRACK))
+        above = {net: track(net, y + self.pad_high + GATE_CLEAR + k * GATE_PITCH, GATE_TRACK)
+                 for k, net in enumerate(self.gates_above)}
+        below = {net: track(net, y + self.pad_low - GATE_CLEAR - k * GATE_PITCH, GATE_TRACK)
+                 for k, net in enumerate(self.gates_below)}
+        implants, wells, lvt = [], [], []
+        for letter, x, device, mirror in self.slots:
+            _, gate, drain, source = self.nets[letter]
+            origin = y - device.extent(DIFF)[1]
+            strips, pads = place(device, x, origin, mirror)
+            if mirror:
+                strips = strips[::-1]
+            if gate is None:
+                merged = bounds(strips + pads)
+                box(MET1, *merged)
+                for line in lines[drain]:
+                    via1(centre(merged), line.y)
+                    line.xs.append(centre(merged))
+            else:
+                for number, strip in enumerate(strips):
+                    for line in lines[drain if number % 2 else source]:
+                        reach(strip, line)
+                for pad in pads:
+                    reach(pad, above[gate] if pad[1] > y else below[gate])
+            if letter == self.island:
+                self.draw_island(device, x, origin, strips)
+                continue
+            for layer, found in ((self.implant, implants), (NWELL, wells), (LVTN, lvt)):
+                shape = device.extent(layer)
+                if shape:
+                    left, right = sorted((x + shape[0], x + shape[2]) if not mirror
+                                         else (x - shape[0], x - shape[2]))
+                    found.append((left, origin + shape[1], right, origin + shape[3]))
+        # one implant over the row, else the units' implants are too close (nsdm.1)
+        box(self.implant, *bounds(implants))
+        if lvt:
+            box(LVTN, *bounds(lvt))
+        self.wells = bounds(wells) if wells else None
+
+    def draw_island(self, device, x, y, strips):
+        # XMCMA's body is its source, cm_a: an n-tap beside it is bridged to its outer strip
+        left, low, right, high = device.extent(DIFF)
+        tap_x = x + right + 0.60
+        tap_bar(tap_x, y + low, tap_x + TAP_WIDTH, y + high, NSDM)
+        outer = strips[-1]
+        middle = y + (low + high) / 2
+        box(MET1, outer[0], middle - 0.25, tap_x + TAP_WIDTH, middle + 0.25)
+        box(PSDM, x + device.extent(PSDM)[0], y + device.extent(PSDM)[1],
+            x + device.extent(PSDM)[2], y + device.extent(PSDM)[3])
+        well = device.extent(NWELL)
+        box(NWELL, x + well[0], y + well[1], tap_x + TAP_WIDTH + WELL_MARGIN, y + well[3])
+
+
+# ----------------------------------------------------------------------------
+# Rows, bottom to top
+# ----------------------------------------------------------------------------
+
+clamp = Row(CLAMP_ROW, CLAMP_NETS, CLAMP_TRACKS, -0.70, -0.70, NSDM)
+logic = Row(LOGIC_ROW, LOGIC_NETS, LOGIC_TRACKS, -0.70, -0.70, NSDM)
+reference = Row(REFERENCE_ROW, REFERENCE_NETS, REFERENCE_TRACKS, 0.80, 1.40, NSDM, matched=True)
+replicas = [Row(pattern, REPLICA_NETS, REPLICA_TRACKS, 0.60, 1.40, NSDM, matched=True)
+            for pattern in REPLICA_ROWS]
+mirrors = [Row(pattern, MIRROR_NETS, MIRROR_TRACKS, 0.70, 0.80, PSDM, matched=True)
+           for pattern in MIRROR_ROWS]
+upper = Row(UPPER_ROW, UPPER_NETS, UPPER_TRACKS, -0.70, -0.70, PSDM, island=ISLAND)
+
+nmos = [clamp, logic, reference] + replicas
+half = snap(max(abs(x) for row in nmos + mirrors + [upper] for _, x, _, _ in row.slots) + 3.0)
+
+# NMOS rows between p-tap bars
+y = 0.0
+supply_bar("VSS", -half, half, y, PSDM)
+for row in nmos:
+    y += TAP_WIDTH / 2 + TAP_CLEAR - row.low
+    row.draw(y)
+    y += row.high + TAP_CLEAR + TAP_WIDTH / 2
+    supply_bar("VSS", -half, half, y, PSDM)
+nmos_top = y + TAP_WIDTH / 2
+
+# PMOS rows between n-tap bars in one well; the upper row's well stops short of XMCMA's
+well_low = nmos_top + WELL_GAP
+y = well_low + WELL_MARGIN + TAP_WIDTH / 2
+supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
+for row in mirrors:
+    y += TAP_WIDTH / 2 + TAP_CLEAR - row.low
+    row.draw(y)
+    y += row.high + TAP_CLEAR + TAP_WIDTH / 2
+    supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
+box(NWELL, -half, well_low, half, y + TAP_WIDTH / 2 + WELL_MARGIN)
+upper_bar = y
+y += TAP_WIDTH / 2 + TAP_CLEAR - upper.low
+upper.draw(y)
+left, _, right, _ = upper.wells
+y += upper.high + TAP_CLEAR + TAP_WIDTH / 2
+supply_bar("VDD", left, right, y, NSDM)
+box(NWELL, left - WELL_MARGIN, upper_bar, right + WELL_MARGIN, y + TAP_WIDTH / 2 + WELL_MARGIN)
+y += TAP_WIDTH / 2 + WELL_MARGIN + SECTION_GAP
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+
+bars = [(name, index, unit(piece)) for name, pieces, _, _ in RESISTORS
+        for index, piece in enumerate(pieces)]
+tallest = max(device.extent(POLY)[3] - device.extent(POLY)[1] for _, _, device in bars)
+top_nets, bottom_nets = [], []
+for name, pieces, first, last in RESISTORS:
+    top_nets.append(first)
+    (top_nets if len(pieces) % 2 == 0 else bottom_nets).append(last)
+top_nets = list(dict.fromkeys(top_nets))
+bottom_nets = list(dict.fromkeys(bottom_nets))
+
+bottom_y = y + RES_TRACK * len(bottom_nets) + 0.3
+top_y = bottom_y + tallest
+lower = {net: track(net, bottom_y - RES_TRACK * (k + 1), GATE_TRACK)
+         for k, net in enumerate(bottom_nets)}
+higher = {net: track(net, top_y + RES_TRACK * (k + 1), GATE_TRACK)
+               for k, net in enumerate(top_nets)}
+
+heads = {}
+layers = {RPM: [], PSDM: [], NPC: []}
+for column, (name, index, device) in enumerate(bars):
+    x = snap((column - (len(bars) - 1) / 2) * RES_PITCH)
+    y_origin = top_y - device.extent(POLY)[3]
+    top.add(gdstk.Reference(device.cell, (x, y_origin)))
+    ends = sorted((x + left, y_origin + bottom, x + right, y_origin + upper)
+                  for left, bottom, right, upper in device.layers[MET1])
+    ends.sort(key=lambda shape: shape[1])
+    heads[name, index] = ends
+    for layer in layers:
+        left, bottom, right, upper = device.extent(layer)
+        layers[layer].append((x + left, y_origin + bottom, x + right, y_origin + upper))
+for layer, shapes in layers.items():
+    box(layer, *bounds(shapes))
+
+# series bars joined on metal 1, bottom and top in turn
+for name, pieces, first, last in RESISTORS:
+    reach(heads[name, 0][1], higher[first])
+    for index in range(1, len(pieces)):
+        end = 0 if index % 2 else 1
+        box(MET1, *bounds([heads[name, index - 1][end], heads[name, index][end]]))
+    final = heads[name, len(pieces) - 1]
+    if len(pieces) % 2:
+        reach(final[0], lower[last])
+    else:
+        reach(final[1], higher[last])
+y = top_y + RES_TRACK * (len(top_nets) + 1) + SECTION_GAP
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+# Both plates are wired on metal 4: the top plates down to their straps, the
+# bottom plates through the kit's side contact up to a VSS bar and round the
+# row to the VSS strap. Metal 3 near a capacitor breaks capm.11.
+bar_low = y
+cap_y = bar_low + CAP_BAR
+widths = [unit(name).extent(MET3)[2] - unit(name).extent(MET3)[0] for name, _ in CAPACITORS]
+x = -(sum(widths) + CAP_GAP * (len(widths) - 1)) / 2
+cap_x, contacts = {}, []
+for (name, net), width in zip(CAPACITORS, widths):
+    device = unit(name)
+    left, bottom, right, upper = device.extent(MET3)
+    origin = (snap(x - left), snap(cap_y - bottom))
+    top.add(gdstk.Reference(device.cell, origin))
+    plate, contact = sorted(device.layers[MET4])
+    cap_x[net] = (origin[0] + plate[0] + 0.6, origin[0] + plate[2] - 0.6, origin[1] + plate[1])
+    contacts.append((origin[0] + contact[0], origin[1] + contact[3], origin[0] + contact[2]))
+    x += width + CAP_GAP
+cap_top = cap_y + max(unit(name).extent(MET3)[3] - unit(name).extent(MET3)[1] for name, _ in CAPACITORS)
+for left, high, right in contacts:
+    box(MET4, left, high - 0.5, right, cap_top + 1.0)
+box(MET4, contacts[0][0], cap_top + 1.0, SUPPLY_X["VSS"] + 0.3, cap_top + 1.6)
+box(MET4, SUPPLY_X["VSS"] - 0.3, bar_low - 1.0, SUPPLY_X["VSS"] + 0.3, cap_top + 1.6)
+via3(SUPPLY_X["VSS"], bar_low - 0.8)
+
+# ----------------------------------------------------------------------------
+# Straps and labels
+# ----------------------------------------------------------------------------
+
+for net, x in STRAP_X.items():
+    if net in cap_x:
+        left, right, plate_low = cap_x[net]
+        assert left <= x <= right, net
+        low, high = strap(net, x, high=bar_low - 0.8)
+        via3(x, bar_low - 0.8)
+        box(MET4, x - 0.3, bar_low - 1.0, x + 0.3, plate_low + 0.5)
+    else:
+        low, high = strap(net, x)
+    label(net, MET3, x, (low + high) / 2)
+for net, x in SUPPLY_X.items():
+    strap(net, x, high=bar_low - 0.8 if net == "VSS" else None)
+
+for line in tracks:
+    assert line.net in STRAP_X, line.net
+    line.draw()
+
+library.write_gds(OUTPUT)
