@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-DRAWN   := clover_core clover_load clover_buffer
+DRAWN   := clover_core clover_load clover_buffer clover_bias
 
 .PHONY: typical test extract gmid startup-check tank-sensitivity layout layout-png two-tone iip3-stages crossings curves model injection
 
@@ -41,6 +41,7 @@ layout:
 	python3 layout/clover_core.py
 	python3 layout/clover_load.py
 	python3 layout/clover_buffer.py
+	python3 layout/clover_bias.py
 
 # Magic's netlist of each drawn block, then its parallel fingers merged
 extract: layout
