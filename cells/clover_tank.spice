@@ -9,11 +9,11 @@ XCTA TA T sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, 22 Ohm at 2.45 GHz, keeps
 XCTB TB T sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ as CTA
 
 * LT, lumped with Q = 10 at 4.9 GHz
-* CT is 1.5 of the 2.1 pF that LT resonates with at tt, so the junctions at
-* TA and TB (M13A and M13B drains, the injection pair's wells) move the peak
-* by under 3% when they change by half. LT is then 0.52 nH, a value that an
-* off-core spiral or a short bond wire reaches with a Q of 10.
-XCT T   VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF, the tank's tuning capacitance
+* LT resonates with about 2.1 pF at tt. CT holds 1.1 pF of it; the rest is
+* the junctions at TA and TB (M13A and M13B drains, the injection pair's
+* wells) and the drawn bias's TA and TB wiring, 0.2 pF a side. LT is 0.52 nH,
+* a value that an off-core spiral or a short bond wire reaches with a Q of 10.
+XCT T   VSS sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ 1.1 pF, the tank's tuning capacitance; 1.5 pF before the bias was drawn
 LT  T   LTR 0.52n
 RLT LTR VSS 1.6
 
