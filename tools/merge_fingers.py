@@ -60,7 +60,7 @@ def schematic_names(path, cell):
             inside = words[1].lower() == cell.lower()
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "Xx":
+        elif inside and words[0][0] in "Xx" and device_key(words):
             names.setdefault(device_key(words), []).append(words[0])
     return names
 
@@ -83,7 +83,8 @@ def device_key(words):
 
 def rename(line, names, used):
     words = line.split()
-    matches = names.get(device_key(words), [])
+    key = device_key(words)
+    matches = names.get(key, []) if key else []
     if len(matches) != 1:
         return line
     name = matches[0]
