@@ -66,16 +66,17 @@ tran 40p 1000n 0 40p
 
 * Power-down comes from the operating point with EN low, which holds the
 * leakage levels that a long power-down reaches. The windows of the post
-* command take the fall at HOLD release from 85 to 240 ns and the rise
+* command take the fall at HOLD release from 85 to 340 ns and the rise
 * 150 ns later after that, so the waveforms are written only when HOLD
-* releases between 90 and 235 ns.
+* releases between 90 and 335 ns. The drawn bias releases HOLD at 261 ns
+* at ss, -40 C.
 let t_trip = 0
 meas tran t_trip when v(tmr)=0.5m rise=1
 let t_trip_ns = t_trip * 1e9
 echo "t_trip_ns = $&t_trip_ns"
 let inside = 0
 if t_trip_ns > 90
-  if t_trip_ns < 235
+  if t_trip_ns < 335
     let inside = 1
   end
 end

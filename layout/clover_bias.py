@@ -517,23 +517,19 @@ for row in nmos:
     supply_bar("VSS", -half, half, y, PSDM)
 nmos_top = y + TAP_WIDTH / 2
 
-# PMOS rows between n-tap bars in one well; the upper row's well stops short of XMCMA's
+# The PMOS logic row sits next to the NMOS rows, in a well of its own that
+# stops short of XMCMA's. Above the mirror array, the start-up and reference
+# nets ran their straps over it, and 20 to 80 fF each slowed the start 2.8
+# times at ss, -40 C.
 well_low = nmos_top + WELL_GAP
-y = well_low + WELL_MARGIN + TAP_WIDTH / 2
-supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
-for row in mirrors:
-    y += TAP_WIDTH / 2 + TAP_CLEAR - row.low
-    row.draw(y)
-    y += row.high + TAP_CLEAR + TAP_WIDTH / 2
-    supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
-box(NWELL, -half, well_low, half, y + TAP_WIDTH / 2 + WELL_MARGIN)
-upper_bar = y
-y += TAP_WIDTH / 2 + TAP_CLEAR - upper.low
+lower_bar = well_low + WELL_MARGIN + TAP_WIDTH / 2
+y = lower_bar + TAP_WIDTH / 2 + TAP_CLEAR - upper.low
 upper.draw(y)
 left, _, right, _ = upper.wells
+supply_bar("VDD", left, right, lower_bar, NSDM)
 y += upper.high + TAP_CLEAR + TAP_WIDTH / 2
 supply_bar("VDD", left, right, y, NSDM)
-box(NWELL, left - WELL_MARGIN, upper_bar, right + WELL_MARGIN, y + TAP_WIDTH / 2 + WELL_MARGIN)
+box(NWELL, left - WELL_MARGIN, well_low, right + WELL_MARGIN, y + TAP_WIDTH / 2 + WELL_MARGIN)
 y += TAP_WIDTH / 2 + WELL_MARGIN + SECTION_GAP
 
 # ----------------------------------------------------------------------------
@@ -585,6 +581,23 @@ for name, pieces, first, last in RESISTORS:
     else:
         reach(final[1], higher[last])
 y = top_y + RES_TRACK * (len(top_nets) + 1) + SECTION_GAP
+
+# ----------------------------------------------------------------------------
+# Mirror array
+# ----------------------------------------------------------------------------
+
+# The array lies above the resistors, so that only its own nets and the
+# capacitors' run straps over it.
+well_low = y
+y = well_low + WELL_MARGIN + TAP_WIDTH / 2
+supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
+for row in mirrors:
+    y += TAP_WIDTH / 2 + TAP_CLEAR - row.low
+    row.draw(y)
+    y += row.high + TAP_CLEAR + TAP_WIDTH / 2
+    supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
+box(NWELL, -half, well_low, half, y + TAP_WIDTH / 2 + WELL_MARGIN)
+y += TAP_WIDTH / 2 + WELL_MARGIN + SECTION_GAP
 
 # ----------------------------------------------------------------------------
 # Capacitors

@@ -17,16 +17,18 @@ windows are listed in the following table.
 |--------|-----------|----------|
 | pd | 20 to 60 | power-down from the operating point |
 | rise | 60 to 85 | EN rise after a long power-down |
-| holdfall | 85 to 240 | EN falls as HOLD crosses mid-supply (97 to 177 ns, by corner) |
-| rerise | 240 to 600 | EN rises 150 ns after that fall and the macro wakes up |
+| holdfall | 85 to 340 | EN falls as HOLD crosses mid-supply (120 to 261 ns by corner with the bias drawn, 97 to 177 ns before) |
+| rerise | 340 to 600 | EN rises 150 ns after that fall and the macro wakes up |
 | active | 600 to 700 | EN high and settled |
 | fall | 700 to 760 | EN fall from the settled state |
 | pulse | 760 to 1000 | 40 ns EN pulse, then 200 ns of power-down |
 
 A sequencer in the testbench latches the HOLD crossing and times the
 second rise from it. The testbench writes no waveforms, and so gives no
-figure, if HOLD crosses outside 90 to 235 ns, because the fall would then
-leave its window.
+figure, if HOLD crosses outside 90 to 335 ns, because the fall would then
+leave its window. The bound was 235 ns until the drawn bias moved the
+crossing at ss_cold to 261 ns (`signoff sim` of stress at every corner,
+commit of this change).
 
 ## Failure
 
