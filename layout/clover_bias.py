@@ -168,7 +168,9 @@ CAPACITORS = [("bias_cap_ep",   "en_p"),
               ("bias_cap_en",   "en_s"),
               ("bias_cap_len",  "LOADEN")]
 
-# met3 straps, TA and TB either side of the axis; a capacitor's net runs under it
+# met3 straps, TA and TB either side of the axis; a capacitor's net runs under it.
+# EN's strap lies beside VDD's, away from enb_d, VCMREF and ref_res: its
+# edges coupled 5 fF into each and kicked VCMREF 180 mV below VSS.
 STRAP_X = {"TA":      -1.0, "TB":       1.0,
            "pbias":   -2.0, "VBG":      2.0,
            "VDD":     -3.0, "VSS":      3.0,
@@ -178,8 +180,8 @@ STRAP_X = {"TA":      -1.0, "TB":       1.0,
            "cm_a":    -7.0, "cm_b":     7.0,
            "sense":   -8.0, "start_m":  8.0,
            "ref_res": -9.0, "lo_s":     9.0,
-           "EN":     -10.0, "HOLD":    10.5,
-           "VCMREF": -11.0, "ENB":     12.0,
+           "VCMREF": -10.0, "HOLD":    10.5,
+           "EN":     -15.0, "ENB":     12.0,
            "enb_d":  -12.0, "cm_s":    13.0,
            "en_p":   -18.0, "en_s":    17.0,
            "LOADEN":  27.0}
