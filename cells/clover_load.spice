@@ -28,8 +28,8 @@ XMC7 CMD  IBCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.12
 
 * Miller compensation onto the load gates, equal on both sides so that
 * the differential IF does not reach CMG
-XCC1 CMG OP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
-XCC2 CMG ON sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as CC1
+XCC1 CMG OP sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ 0.41 pF; with the drawn wiring from OP to CMG the total is the 0.45 pF of CC at w 15 before the load was drawn
+XCC2 CMG ON sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ as CC1
 
 * power-down
 XMEN CMG LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ load gates at VDD until the bias runs, so CMG never floats; W 20 holds 4 pF of gates as OP and ON rise at HOLD release, at L 0.15 for the least gate on LOADEN

@@ -131,11 +131,14 @@ LOGIC_NETS = {"V": ("bias_none",   "EN",    "enb_d",  "VSS"),
               "K": ("bias_sink",   "ngate", "sense",  "VSS"),
               "E": ("bias_sink",   "cm_b",  "cm_b",   "cm_s"),
               "W": ("bias_nlong",  "ngate", "LOADEN", "VSS")}
-LOGIC_TRACKS = ["VSS", "enb_d", "sense", "LOADEN", "ngate", "VBLO", "lo_s",
+LOGIC_TRACKS = ["VSS", "LOADEN", "enb_d", "sense", "ngate", "VBLO", "lo_s",
                 "VBB", "pcore", "cm_b", "cm_s"]
 
-# PMOS logic, clamps and the reference's lvt pair; M is XMCMA in its own well
-UPPER_ROW = "ISWHVUDBB  12      M"
+# PMOS logic, clamps and the reference's lvt pair; M is XMCMA in its own well.
+# XMHP and XMHIP sit at the right, beside LOADEN's strap: with them in the
+# middle, LOADEN's gate track ran beside pbias's and en_s's, and their falls
+# pulled LOADEN 28 mV below VSS.
+UPPER_ROW = "ISWUDBB  12  HV      M"
 UPPER_NETS = {"I": ("bias_pinv",   "EN",     "enb_d",   "VDD"),
               "S": ("bias_pstart", "enb_d",  "start_m", "VDD"),
               "W": ("bias_pweak",  "ngate",  "sense",   "start_m"),
@@ -147,7 +150,7 @@ UPPER_NETS = {"I": ("bias_pinv",   "EN",     "enb_d",   "VDD"),
               "1": ("bias_core",   "pcore",  "ngate",   "VDD"),
               "2": ("bias_core",   "pcore",  "pcore",   "VDD"),
               "M": ("bias_mirror", "VSS",    "VSS",     "cm_a")}
-UPPER_TRACKS = ["VDD", "enb_d", "start_m", "sense", "LOADEN", "HOLD",
+UPPER_TRACKS = ["VDD", "LOADEN", "HOLD", "enb_d", "start_m", "sense",
                 "pcore", "pbias", "ngate", "cm_a", "VSS"]
 ISLAND = "M"
 

@@ -77,7 +77,7 @@ foreach {name device w l nf} $units {
 # name              device                            parameters
 set passives {
     load_rl           sky130_fd_pr__res_high_po_1p41  {w 1    l 5    wmin 1 guard 0}
-    load_cc           sky130_fd_pr__cap_mim_m3_1      {w 15   l 15}
+    load_cc           sky130_fd_pr__cap_mim_m3_1      {w 14.2 l 14.2}
 
     buffer_enable     sky130_fd_pr__cap_mim_m3_1      {w 10   l 10}
     buffer_hold       sky130_fd_pr__cap_mim_m3_1      {w 15.8 l 15.8}
