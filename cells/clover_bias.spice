@@ -18,7 +18,7 @@ XMINV1P enb_d EN  VDD VDD sky130_fd_pr__pfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.
 * A clamp released slowly sheds its channel charge through itself, not past
 * the rails, and the inverter's own kick at the EN edge stays behind XRENB.
 XRENB enb_d ENB VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5 kOhm
-XCENB enb_d VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF takes the EN edge's Miller kick, else enb_d overshoots the rails by 60 mV
+XCENB enb_d VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF takes the EN edge's Miller kick and the drawn wiring's from EN, else enb_d overshoots the rails (60 mV with none, 9 mV with 0.3 pF drawn)
 * The reference's pull-ups see EN through 2 ns of RC. Driven by the bare EN
 * edge, pcore snapped to VDD and kicked ref_res 13 mV below VSS.
 XREN  EN  en_s VSS sky130_fd_pr__res_high_po w=1 l=59 $ 20 kOhm

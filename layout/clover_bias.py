@@ -56,6 +56,7 @@ RES_PITCH     = 2.00
 RES_TRACK     = 0.60    # first resistor track beyond the bars
 CAP_GAP       = 1.50    # met3 to the next capacitor's capm (capm.11)
 CAP_BAR       = 1.00    # strap ends to the capacitors
+CHANNEL       = 8.60    # capacitors clear of the straps within 7.2 um of the axis (capm.11)
 SECTION_GAP   = 2.00
 
 # ----------------------------------------------------------------------------
@@ -164,12 +165,13 @@ RESISTORS = [("XRREF", ["bias_res_10"],            "ref_res", "VSS"),
              ("XRAVA", ["bias_res_thin_20"] * 7,   "cm_a",    "VCMREF"),
              ("XRAVB", ["bias_res_thin_15"] * 5,   "cm_b",    "VCMREF")]
 
-# capacitor: unit, top plate; every bottom plate is on VSS
-CAPACITORS = [("bias_cap_ep",   "en_p"),
-              ("bias_cap_enb",  "enb_d"),
-              ("bias_cap_hold", "HOLD"),
-              ("bias_cap_en",   "en_s"),
-              ("bias_cap_len",  "LOADEN")]
+# capacitor: unit, top plate; every bottom plate is on VSS. The two groups
+# sit either side of the channel that the mirror array's straps run up.
+CAPACITORS = [[("bias_cap_ep",   "en_p"),
+               ("bias_cap_enb",  "enb_d")],
+              [("bias_cap_hold", "HOLD"),
+               ("bias_cap_len",  "LOADEN"),
+               ("bias_cap_en",   "en_s")]]
 
 # met3 straps, TA and TB either side of the axis; a capacitor's net runs under it.
 # EN's strap lies beside VDD's, away from enb_d, VCMREF and ref_res: its
@@ -186,8 +188,8 @@ STRAP_X = {"TA":      -1.0, "TB":       1.0,
            "VCMREF": -10.0, "HOLD":    10.5,
            "EN":     -15.0, "ENB":     12.0,
            "enb_d":  -12.0, "cm_s":    13.0,
-           "en_p":   -18.0, "en_s":    17.0,
-           "LOADEN":  27.0}
+           "en_p":   -35.0, "en_s":    34.0,
+           "LOADEN":  24.0}
 SUPPLY_X = {"VDD": -14.0, "VSS": 32.0}
 
 library = gdstk.Library("clover_bias")
@@ -337,7 +339,7 @@ def reach(shape, line):
 
 
 def strap(net, x, low=None, high=None):
-    lines = [line for line in tracks if line.net == net]
+    lines = [line for line in tracks if line.net == net and (high is None or line.y <= high)]
     for line in lines:
         via2(x, line.y)
         line.xs.append(x)
@@ -588,11 +590,44 @@ for name, pieces, first, last in RESISTORS:
 y = top_y + RES_TRACK * (len(top_nets) + 1) + SECTION_GAP
 
 # ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+# Both plates are wired on metal 4: the top plates down to their straps, the
+# bottom plates through the kit's side contact up to a VSS bar and round the
+# row to the VSS strap. Metal 3 near a capacitor breaks capm.11.
+bar_low = y
+cap_y = bar_low + CAP_BAR
+cap_x, contacts, heights = {}, [], []
+for group, side in zip(CAPACITORS, (-1, 1)):
+    widths = [unit(name).extent(MET3)[2] - unit(name).extent(MET3)[0] for name, _ in group]
+    x = CHANNEL if side > 0 else -CHANNEL - sum(widths) - CAP_GAP * (len(widths) - 1)
+    for (name, net), width in zip(group, widths):
+        device = unit(name)
+        left, bottom, right, upper = device.extent(MET3)
+        origin = (snap(x - left), snap(cap_y - bottom))
+        top.add(gdstk.Reference(device.cell, origin))
+        plate, contact = sorted(device.layers[MET4])
+        cap_x[net] = (origin[0] + plate[0] + 0.6, origin[0] + plate[2] - 0.6, origin[1] + plate[1])
+        contacts.append((origin[0] + contact[0], origin[1] + contact[3], origin[0] + contact[2]))
+        heights.append(upper - bottom)
+        x += width + CAP_GAP
+cap_top = cap_y + max(heights)
+for left, high, right in contacts:
+    box(MET4, left, high - 0.5, right, cap_top + 1.0)
+vss_y = cap_top + 1.3
+box(MET4, min(contact[0] for contact in contacts), cap_top + 1.0,
+    max(contact[2] for contact in contacts), cap_top + 1.6)
+via3(STRAP_X["VSS"], vss_y)
+y = cap_top + 1.6 + SECTION_GAP
+
+# ----------------------------------------------------------------------------
 # Mirror array
 # ----------------------------------------------------------------------------
 
-# The array lies above the resistors, so that only its own nets and the
-# capacitors' run straps over it.
+# The array lies above the resistors and capacitors, so that only its own
+# nets run straps over it. The capacitors' straps crossed it at first and took
+# 5 fF each from pbias, whose fall pulled LOADEN 19 mV below VSS.
 well_low = y
 y = well_low + WELL_MARGIN + TAP_WIDTH / 2
 supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
@@ -605,34 +640,6 @@ box(NWELL, -half, well_low, half, y + TAP_WIDTH / 2 + WELL_MARGIN)
 y += TAP_WIDTH / 2 + WELL_MARGIN + SECTION_GAP
 
 # ----------------------------------------------------------------------------
-# Capacitors
-# ----------------------------------------------------------------------------
-
-# Both plates are wired on metal 4: the top plates down to their straps, the
-# bottom plates through the kit's side contact up to a VSS bar and round the
-# row to the VSS strap. Metal 3 near a capacitor breaks capm.11.
-bar_low = y
-cap_y = bar_low + CAP_BAR
-widths = [unit(name).extent(MET3)[2] - unit(name).extent(MET3)[0] for name, _ in CAPACITORS]
-x = -(sum(widths) + CAP_GAP * (len(widths) - 1)) / 2
-cap_x, contacts = {}, []
-for (name, net), width in zip(CAPACITORS, widths):
-    device = unit(name)
-    left, bottom, right, upper = device.extent(MET3)
-    origin = (snap(x - left), snap(cap_y - bottom))
-    top.add(gdstk.Reference(device.cell, origin))
-    plate, contact = sorted(device.layers[MET4])
-    cap_x[net] = (origin[0] + plate[0] + 0.6, origin[0] + plate[2] - 0.6, origin[1] + plate[1])
-    contacts.append((origin[0] + contact[0], origin[1] + contact[3], origin[0] + contact[2]))
-    x += width + CAP_GAP
-cap_top = cap_y + max(unit(name).extent(MET3)[3] - unit(name).extent(MET3)[1] for name, _ in CAPACITORS)
-for left, high, right in contacts:
-    box(MET4, left, high - 0.5, right, cap_top + 1.0)
-box(MET4, contacts[0][0], cap_top + 1.0, SUPPLY_X["VSS"] + 0.3, cap_top + 1.6)
-box(MET4, SUPPLY_X["VSS"] - 0.3, bar_low - 1.0, SUPPLY_X["VSS"] + 0.3, cap_top + 1.6)
-via3(SUPPLY_X["VSS"], bar_low - 0.8)
-
-# ----------------------------------------------------------------------------
 # Straps and labels
 # ----------------------------------------------------------------------------
 
@@ -643,11 +650,13 @@ for net, x in STRAP_X.items():
         low, high = strap(net, x, high=bar_low - 0.8)
         via3(x, bar_low - 0.8)
         box(MET4, x - 0.3, bar_low - 1.0, x + 0.3, plate_low + 0.5)
+    elif net == "VSS":
+        low, high = strap(net, x, high=vss_y)
     else:
         low, high = strap(net, x)
     label(net, MET3, x, (low + high) / 2)
 for net, x in SUPPLY_X.items():
-    strap(net, x, high=bar_low - 0.8 if net == "VSS" else None)
+    strap(net, x, high=bar_low - 0.8)
 
 for line in tracks:
     assert line.net in STRAP_X, line.net
