@@ -106,7 +106,7 @@ REPLICA_NETS = {"C": ("unit_quad", "VBLO", "VBG",   "rep_d"),
 REPLICA_TRACKS = ["rep_d", "VBG", "VSS"]
 
 # clamps on HOLD: A is XMPDA and T is XMPDT, mirrored about the axis
-CLAMP_ROW = "AAAAGLCBHHIMNTTTT"
+CLAMP_ROW = "AAAAGLCBBHHIMNTTTT"
 CLAMP_NETS = {"A": ("bias_nthree", "HOLD",   "TA",     "VSS"),
               "T": ("bias_nthree", "HOLD",   "TB",     "VSS"),
               "G": ("bias_nfour",  "HOLD",   "VBG",    "VSS"),

@@ -17,7 +17,7 @@ set units {
 
     load_load         sky130_fd_pr__pfet_01v8_lvt     8     1     2
     load_mirror       sky130_fd_pr__pfet_01v8_lvt     4     1     1
-    load_enable       sky130_fd_pr__pfet_01v8         5     0.15  4
+    load_enable       sky130_fd_pr__pfet_01v8         6     0.15  4
     load_clamp        sky130_fd_pr__pfet_01v8         0.42  0.15  1
     load_sense        sky130_fd_pr__nfet_01v8         2.5   0.5   1
     load_tail         sky130_fd_pr__nfet_01v8         3     1     2
