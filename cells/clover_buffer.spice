@@ -22,7 +22,7 @@ XMSW VDF ENB VDD VDD sky130_fd_pr__pfet_01v8     W=60 L=0.25 nf=6  ad=8.7 as=11.
 XMDF VDF ENB VSS VSS sky130_fd_pr__nfet_01v8     W=2  L=0.15 nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58 $ follower drains at VSS with EN low; weak, so VDF falls once XMSW is off and HOLD holds OP and ON again, else its fall drags a released OP 40 mV below VSS through the followers
 XCEN ENB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: filters the VDF ripple that reaches ENB through XMSW's gate, and slows ENB's edges
 XCDF VDF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds VDF while OP falls, with XMDF weak; ENB's edges reach VDF through XMSW's gate, and its ripple reaches ENB
-XMDP IFP ENB VSS VSS sky130_fd_pr__nfet_01v8     W=4  L=0.15 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 $ IF pins at VSS with EN low, not left to leakage; W 4 holds them as OP falls through the followers
-XMDN IFN ENB VSS VSS sky130_fd_pr__nfet_01v8     W=4  L=0.15 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ as MDP
+XMDP IFP ENB VSS VSS sky130_fd_pr__nfet_01v8     W=4  L=0.5  nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58 $ IF pins at VSS with EN low, not left to leakage; W 4 holds them as OP falls through the followers; L 0.5 because at L 0.15 their snap to VSS at an EN fall kicked OP and ON, still released, 10 mV below VSS through the followers
+XMDN IFN ENB VSS VSS sky130_fd_pr__nfet_01v8     W=4  L=0.5  nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ as MDP
 
 .ends clover_buffer

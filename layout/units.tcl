@@ -30,7 +30,7 @@ set units {
     buffer_sink       sky130_fd_pr__nfet_01v8         2     0.5   2
     buffer_switch     sky130_fd_pr__pfet_01v8         10    0.25  2
     buffer_drain      sky130_fd_pr__nfet_01v8         2     0.15  1
-    buffer_clamp      sky130_fd_pr__nfet_01v8         4     0.15  1
+    buffer_clamp      sky130_fd_pr__nfet_01v8         4     0.5   1
 
     bias_mirror       sky130_fd_pr__pfet_01v8         12    1     2
     bias_mirror1      sky130_fd_pr__pfet_01v8         12    1     1
