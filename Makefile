@@ -6,7 +6,7 @@ CONFIG  := signoff/clover_mix.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 DRAWN   := clover_core clover_load clover_buffer clover_bias
 
-.PHONY: typical test extract gmid startup-check tank-sensitivity layout layout-png two-tone iip3-stages crossings curves model injection
+.PHONY: typical test extract layout-compare gmid startup-check tank-sensitivity layout layout-png two-tone iip3-stages crossings curves model injection
 
 # whole mixer at typical
 typical: extract
@@ -51,6 +51,16 @@ extract: layout
 	  python3 tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice \
 	    --schematic cells/$$cell.spice || exit 1; \
 	done
+
+# the rows' testbenches on the schematics, and on Magic's netlists finger by
+# finger against the merged ones that sign-off simulates, recorded
+layout-compare: extract
+	sh tools/record_runs.sh doc/notes/schematic-runs.md "Schematic runs" \
+	  $(CONFIG) gain wake tank offset active cmfb stress --schematic -j 8 --out build/schematic
+	sh tools/record_runs.sh doc/notes/finger-runs.md "Finger-by-finger runs" \
+	  $(CONFIG) gain active tank cmfb latch wake iip3 --corner tt,ss_hot,ff_cold -D netlist=extracted -j 8 --out build/fingers
+	sh tools/record_runs.sh doc/notes/merged-runs.md "Merged runs" \
+	  $(CONFIG) gain active tank cmfb latch wake iip3 --corner tt,ss_hot,ff_cold -j 8 --out build/merged-runs
 
 # pictures of the drawn blocks for the docs
 layout-png: layout
