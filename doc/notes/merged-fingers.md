@@ -23,12 +23,14 @@ The first form folded the fingers into one device of the total width with
 `nf`, as the schematic draws it. At tt it matched the fingers, but at ss_hot
 the gain read 18.631 dB against 18.587 dB, the quad current 0.464 mA against
 0.441 mA and the latch margin 0.335 against 0.350 (`signoff sim` of gain,
-active and latch at tt and ss_hot, commit a96651b with the core extracted,
-both forms). The kit's corner shift of the threshold
+active and latch at tt and ss_hot, commit a96651b with the merging script
+not yet committed, core extracted, both forms). The kit's corner shift of the threshold
 (`delvto`) scales with each instance's own width w, so one device of w 96
 does not shift as 24 fingers of w 4 do. A single NMOS of 24 fingers at
 0.8 V gate, 0.4 V drain, ss and 105 C carried 1.007 mA as one device with
-nf 24 and 0.985 mA as 24 fingers.
+nf 24 and 0.985 mA as 24 fingers (an ngspice operating point with the kit's
+combined models and signoff's start-up file, the case that
+`tests/test_merge_fingers.py` runs).
 
 ## Fix
 
@@ -50,6 +52,14 @@ total width, which is one reason why schematic and extracted figures differ
 at the ss and ff corners. `tests/test_merge_fingers.py` holds the case
 against the kit's models.
 
-The rows' testbenches run finger by finger and merged at tt, ss_hot and
-ff_cold are recorded by `make layout-compare` (finger-by-finger runs and
-merged runs notes).
+## Comparison with every block drawn
+
+`make layout-compare` at commit 70ce576 runs gain, active, tank, cmfb, latch,
+wake and iip3 at tt, ss_hot and ff_cold on Magic's netlists finger by finger
+(`-D netlist=extracted`) and on the merged ones (finger-by-finger runs and
+merged runs notes). Every figure that the rows read is the same to the last
+printed digit in both, among them gain (19.513, 18.53 and 20.997 dB), quad
+share, M13A headroom, CMFB phase margin, latch margin, tank peak, wake-up
+(222.19, 309.51 and 191.74 ns) and transistor IIP3 (-5.1609, -5.2656 and
+-7.6855 dBm). The 21 runs took 2169.3 s of ngspice analysis finger by finger
+and 210.6 s merged, ten times less.

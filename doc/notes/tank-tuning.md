@@ -183,3 +183,25 @@ The rows below were run on commit aef1a99, whose netlist equals that of
 | Peak and ratio after, crossings | `signoff sim signoff/crossings.toml tank tankcm -j 2` | 0042092 |
 | Gain, headroom, latch | `signoff sim signoff/clover_mix.toml gain active latch --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` and `signoff sim signoff/crossings.toml gain active latch -j 2` | aef1a99 |
 | Wake-up | `signoff sim signoff/clover_mix.toml wake --corner ss_cold` and `signoff sim signoff/crossings.toml wake --corner sf_cold` | aef1a99 |
+
+## With the bias drawn
+
+The drawn bias puts 0.23 pF of wiring on each of TA and TB, mostly the
+mirror array's metal-2 tracks over its VDD sources and pbias gates. The peak
+fell to 4.485 GHz at tt (`signoff sim` of tank at tt, commit 0624e84 with
+the bias's extracted netlist in the configuration), so ss would have fallen
+under the floor. CT was shrunk to take the wiring's place, with LT kept:
+
+| CT | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|----|----|---------|--------|---------|--------|
+| 1.5 pF (w 27.2) | 4.485 GHz | not run | not run | not run | not run |
+| w 23.0 | 4.94 GHz | 4.725 GHz | 4.70 GHz | 5.19 GHz | not run |
+| w 23.8 | 4.85 GHz | 4.635 GHz | 4.61 GHz | 5.10 GHz | not run |
+| 1.1 pF (w 23.4) | 4.895 GHz | 4.68 GHz | 4.655 GHz | 5.145 GHz | 5.12 GHz |
+
+The rows of w 23.0, 23.8 and 23.4 are `signoff sim` of tank on the
+uncommitted tree before commit d2e5ad5, which holds w 23.4. CT is now about
+half the 2.1 pF that LT resonates with, so the junctions and wiring at TA and
+TB move the peak more than they did; `make tank-sensitivity` was not run
+again. With w 23.4 the CTA fault (`tank_cap_short`) moves the peak to
+5.53 GHz at ff_cold, which tank_peak now catches.
