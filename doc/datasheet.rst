@@ -123,22 +123,22 @@ Mismatch   30 fixed-seed samples at tt (offset, quad
            current), 5 after an EN rise (enable rows)
 =========  ==================================================
 
-The core (clover_core) is simulated as the netlist that Magic extracts from
-the drawn layout, with capacitance. The other blocks are schematics with
-junction areas and estimated wire loads. LT is a lumped model with a Q of 10.
+The core, the load, the IF buffer and the bias are simulated as the netlists
+that Magic extracts from their drawn layouts, with capacitance, and their
+alike fingers merged into kit devices with copies. The inputs and the tank
+are schematics with junction areas. LT is a lumped model with a Q of 10.
 
 5. Results
 ==========
 
 Every figure in this section comes from the sign-off run of ``make test`` in
-CI on a clean clone of commit 66715a1, which ended SIGNOFF PASS for
-``clover_core.toml`` and ``crossings.toml`` and SIGNOFF OPEN for
-``clover_mix.toml`` (``build/signoff/*/spec/values.csv`` of that run), except
+CI on a clean clone of commit dea8c12, which ended SIGNOFF PASS for the four
+drawn blocks' configurations and SIGNOFF OPEN for ``clover_mix.toml`` and
+``crossings.toml`` (``build/signoff/*/spec/values.csv`` of that run), except
 the power-down current away from ff_hot, which comes from ``signoff sim
-signoff/clover_mix.toml pd`` at every corner on the same commit, and the
-noise figure, which comes from the run of ``make model`` at commit 305dd2e
-(model runs note), after the noise factor was mended (section 6.3). The core
-is the extracted layout and the other blocks are schematics.
+signoff/clover_mix.toml pd`` at every corner on the same commit. The core,
+load, buffer and bias are the extracted layouts and the inputs and tank are
+schematics.
 
 The spread of the main figures over the five corners is listed in the
 following table. The rows are judged at the corners that the specification
@@ -148,59 +148,60 @@ is shown here.
 ======================  =======  =======  =======  ====  ===============
 Figure                  Minimum  Typical  Maximum  Unit  Minimum, maximum
 ======================  =======  =======  =======  ====  ===============
-Conversion gain         18.58    19.54    20.96    dB    ss_hot, ff_cold
-Active supply current   2.410    3.603    5.351    mA    ss_cold, ff_hot
-Power-down current      0.0005   0.0034   1.754    uA    ss_cold, ff_hot
-Wake-up                 157.8    189.2    329.4    ns    ff_hot, ss_cold
-Bias start-up           21.3     27.6     88.0     ns    ss_hot, ss_cold
-CMFB phase margin       71.57    74.22    77.49    deg   ff_cold, ss_cold
-Ripple, LO static       0.00003  0.00044  0.0027   mV    ff_cold, ss_hot
-M13A headroom           415.4    620.2    817.6    mV    ss_hot, ff_cold
-Tank peak               4.56     4.82     5.10     GHz   ss_hot, ff_cold
-Tail CM impedance gain  0.349    0.841    0.894    dB    ff_hot, ss_cold
-Capacitance at P        343.7    352.6    362.3    fF    ff_cold, ss_cold
-IIP3, transistors       -7.71    -4.97    -4.97    dBm   ff_cold, tt
-IIP3, model             -7.30    -4.85    -4.77    dBm   ff_cold, ff_hot
-Noise figure, model     7.37     9.02     10.78    dB    ff_cold, ss_hot
-Device stress*          1.628    1.808    1.985    V     ss_hot, ff_hot
+Conversion gain         18.53    19.51    21.00    dB    ss_hot, ff_cold
+Active supply current   2.407    3.602    5.360    mA    ss_cold, ff_hot
+Power-down current      0.0011   0.0040   1.786    uA    ss_cold, ff_hot
+Wake-up                 177.1    222.2    413.3    ns    ff_hot, ss_cold
+Bias start-up           60.5     99.9     198.2    ns    ff_hot, ss_cold
+CMFB phase margin       69.80    72.70    76.46    deg   ff_cold, ss_cold
+Ripple, LO static       0.00004  0.00044  0.0026   mV    ff_cold, ss_hot
+M13A headroom           417.6    615.5    810.1    mV    ss_hot, ff_cold
+Tank peak               4.65     4.89     5.14     GHz   ss_hot, ff_cold
+Tail CM impedance gain  0.329    1.011    1.119    dB    ff_hot, ss_cold
+Capacitance at P        345.8    353.8    360.6    fF    ff_cold, ss_cold
+IIP3, transistors       -7.69    -5.16    -5.11    dBm   ff_cold, ff_hot
+IIP3, model             -7.30    -5.02    -4.79    dBm   ff_cold, ff_hot
+Noise figure, model     7.29     9.02     10.80    dB    ff_cold, ss_hot
+Device stress*          1.641    1.815    1.988    V     ss_hot, ff_hot
 ======================  =======  =======  =======  ====  ===============
 
 The starred stress figure is the exact worst over every window of the
 ``stress`` testbench. The rows round it half up to 10 mV, the resolution of
-the 1.98 V limit, and at ff_hot it lies under the rounding step by less than
-0.05 mV. Power-down and active operation give 1.9805 V at worst (ff_cold),
-which is the supply itself with a few tenths of a millivolt of LO ripple.
+the 1.98 V limit, so device_stress reads 1.99 V at ff_cold (1.9861 V) and
+ff_hot (1.9877 V) and misses (device stress with the blocks drawn note).
+Power-down and active operation give 1.9806 V at worst, which is the supply
+itself with a few tenths of a millivolt of LO ripple.
 
 The rows of the specification are listed in the following table, each at
 its worst corner. The source column says whether a figure comes from the
-extracted core or from the model.
+extracted blocks or from the model.
 
-=======================  ============  ======  ====  =======  ===============  ======
-Row                      Limit         Worst   Unit  Corner   Source           Status
-=======================  ============  ======  ====  =======  ===============  ======
-conversion_gain_typical  at least 12   19.544  dB    tt       extracted core   met
-conversion_gain          at least 12   18.584  dB    ss_hot   extracted core   met
-wake_up                  at most 500   329.44  ns    ss_cold  extracted core   met
-powerdown_current        at most 2     1.754   uA    ff_hot   extracted core   met
-active_current           at most 4     3.602   mA    tt       extracted core   met
-no_oscillation           at most 1     0.0027  mV    ss_hot   extracted core   met
-cmfb_phase_margin        at least 55   71.57   deg   ff_cold  extracted core   met
-bias_startup             at most 500   88.03   ns    ss_cold  extracted core   met
-iip3                     at least -10  -7.30   dBm   ff_cold  model            met
-noise_figure             at most 14    10.78   dB    ss_hot   model, estimate  met
-model_agreement          at most 1     0.561   dB    ff_hot   model against    met
-                                                              extracted core
-=======================  ============  ======  ====  =======  ===============  ======
+=======================  ============  ======  ====  =======  ================  ======
+Row                      Limit         Worst   Unit  Corner   Source            Status
+=======================  ============  ======  ====  =======  ================  ======
+conversion_gain_typical  at least 12   19.513  dB    tt       extracted blocks  met
+conversion_gain          at least 12   18.53   dB    ss_hot   extracted blocks  met
+wake_up                  at most 500   413.32  ns    ss_cold  extracted blocks  met
+powerdown_current        at most 2     1.786   uA    ff_hot   extracted blocks  met
+active_current           at most 4     3.602   mA    tt       extracted blocks  met
+no_oscillation           at most 1     0.0026  mV    ss_hot   extracted blocks  met
+cmfb_phase_margin        at least 55   69.80   deg   ff_cold  extracted blocks  met
+bias_startup             at most 500   198.24  ns    ss_cold  extracted blocks  met
+iip3                     at least -10  -7.30   dBm   ff_cold  model             met
+noise_figure             at most 14    10.80   dB    ss_hot   model, estimate   met
+model_agreement          at most 1     0.734   dB    ff_hot   model against     met
+                                                              extracted blocks
+=======================  ============  ======  ====  =======  ================  ======
 
 The stretch rows, which gate nothing, are listed in the following table.
 
-====================  ==========  =====  ====  =========  ===============  ======
-Row                   Limit       Worst  Unit  Corner     Source           Status
-====================  ==========  =====  ====  =========  ===============  ======
-offset_sigma          at most 10  11.39  mV    tt, sigma  extracted core   missed
+====================  ==========  =====  ====  =========  ================  ======
+Row                   Limit       Worst  Unit  Corner     Source            Status
+====================  ==========  =====  ====  =========  ================  ======
+offset_sigma          at most 10  11.49  mV    tt, sigma  extracted blocks  missed
                                                of 30
-noise_figure_typical  at most 11  9.02   dB    tt         model, estimate  met
-====================  ==========  =====  ====  =========  ===============  ======
+noise_figure_typical  at most 11  9.02   dB    tt         model, estimate   met
+====================  ==========  =====  ====  =========  ================  ======
 
 The project's own rows, which hold the design's budgets, are listed in the
 following table.
@@ -208,21 +209,21 @@ following table.
 ====================  ============  ===========  =====  ===============  ======
 Row                   Limit         Worst        Unit   Corner           Status
 ====================  ============  ===========  =====  ===============  ======
-latch_margin          at most 0.6   0.417        ratio  ss_cold          met
-latch_settle          at most 1     0.0095       mV     ss_hot           met
-m13_headroom          at least 250  415.4        mV     ss_hot           met
-quad_share            -30 to 30     -4.0 to 3.3  %      ss_hot, ff_cold  met
-quad_current_p        at most 30    21.5         %      tt, 3 sigma      met
-quad_current_q        at most 30    21.2         %      tt, 3 sigma      met
-enable_gain           at least 12   19.17        dB     tt, 5 samples    met
-enable_balance        at most 50    3.36         mV     tt, 5 samples    met
-device_stress         at most 1.98  1.98         V      ff_hot           met
-iip3_transistor       at least -10  -7.71        dBm    ff_cold          met
-model_iip3_agreement  at most 1     0.41         dB     ff_cold          met
-tank_peak             4.41 to 5.39  4.56-5.10    GHz    ss_hot, ff_cold  met
-tank_cm_ratio         at least 0    0.349        dB     ff_hot           met
-tail_capacitance_p    at most 300   362.3        fF     ss_cold          unmet
-tail_capacitance_q    at most 300   361.9        fF     ss_cold          unmet
+latch_margin          at most 0.6   0.396        ratio  ss_cold          met
+latch_settle          at most 1     0.0094       mV     ss_hot           met
+m13_headroom          at least 250  417.6        mV     ss_hot           met
+quad_share            -30 to 30     -2.6 to 1.7  %      ff_hot, ss_cold  met
+quad_current_p        at most 30    22.8         %      tt, 3 sigma      met
+quad_current_q        at most 30    21.8         %      tt, 3 sigma      met
+enable_gain           at least 12   19.44        dB     tt, 5 samples    met
+enable_balance        at most 50    5.48         mV     tt, 5 samples    met
+device_stress         at most 1.98  1.99         V      ff_cold          unmet
+iip3_transistor       at least -10  -7.69        dBm    ff_cold          met
+model_iip3_agreement  at most 1     0.39         dB     ff_cold          met
+tank_peak             4.41 to 5.39  4.65-5.14    GHz    ss_hot, ff_cold  met
+tank_cm_ratio         at least 0    0.329        dB     ff_hot           met
+tail_capacitance_p    at most 300   360.6        fF     ss_cold          unmet
+tail_capacitance_q    at most 300   360.2        fF     ss_cold          unmet
 ====================  ============  ===========  =====  ===============  ======
 
 At the seven crossing corners (``signoff/crossings.toml``, same run) the
@@ -231,16 +232,22 @@ worst figures are listed in the following table.
 ==========================  ============  ==========  =====  ===============================
 Row                         Limit         Worst       Unit   Corner
 ==========================  ============  ==========  =====  ===============================
-crossing_gain               at least 12   17.77       dB     ff, 1.62 V, 105 C, low R and C
-crossing_wake_up            at most 500   294.3       ns     sf, 1.62 V, -40 C
-crossing_m13_headroom       at least 250  300.0       mV     ss, 1.62 V, 105 C, low R and C
-crossing_latch_margin       at most 0.6   0.357       ratio  fs, 1.62 V, -40 C
-crossing_cmfb_phase_margin  at least 55   72.96       deg    fs, 1.62 V, -40 C
-crossing_tank_peak          4.41 to 5.39  4.675-5.025 GHz    ff high R and C; ff, 1.62 V
-crossing_tank_cm_ratio      at least 0    0.398       dB     ff, 1.62 V, 105 C, low R and C
-crossing_device_stress      at most 1.98  1.98        V      ff, 1.98 V, -40 C, high R and C
-crossing_iip3               at least -10  -7.80       dBm    ss, 1.62 V, 105 C, low R and C
+crossing_gain               at least 12   17.77       dB     fs, 1.62 V, 105 C
+crossing_wake_up            at most 500   365.5       ns     sf, 1.62 V, -40 C
+crossing_m13_headroom       at least 250  299.6       mV     ss, 1.62 V, 105 C, low R and C
+crossing_latch_margin       at most 0.6   0.384       ratio  sf, 1.62 V, -40 C
+crossing_cmfb_phase_margin  at least 55   71.27       deg    ff, 1.62 V, 105 C, low R and C
+crossing_tank_peak          4.41 to 5.39  4.78-5.06   GHz    ff, 1.62 V, 105 C, low R and C
+                                                             at the top
+crossing_tank_cm_ratio      at least 0    0.456       dB     ff, 1.62 V, 105 C, low R and C
+crossing_device_stress      at most 1.98  1.99        V      ff, 1.98 V, -40 C, high R and C
+                                                             (unmet)
+crossing_iip3               at least -10  -8.04       dBm    ss, 1.62 V, 105 C, low R and C
 ==========================  ============  ==========  =====  ===============================
+
+Sections 6 to 8 describe runs made before the load, buffer and bias were
+drawn, with the core alone extracted, and they name their runs. The model's
+rows in the tables above are from the run of this section.
 
 6. Model
 ========
@@ -461,10 +468,6 @@ IF output spectrum of the two-tone testbench, 20 mV per tone.
 Shares of the added output noise in the model's estimate at tt, source
 referred to 290 K.
 
-.. image:: img/clover_core_layout.png
-
-The drawn core, 30.7 um by 46.6 um.
-
 8. Injection
 ============
 
@@ -501,17 +504,66 @@ stage falls from +1.1 to -2.3 dBm.
 9. Layout
 =========
 
-The core is drawn by ``layout/clover_core.py`` from unit devices that the
-kit's generator writes in Magic. M1 and M2 are interdigitated ABBA with
-dummies, the quad is common-centroid so that the devices on each LO phase
-share a centroid. MP1 and MP2 are each split into two 6-finger units, which
-are cross-coupled over two rows so that the two devices share a centroid.
-Each unit sits in an n-well on its own source, and the dummy at each row end
-is tied to the source and well of the unit beside it, so TA and TB carry one
-dummy per row each. The core is DRC clean in KLayout and Magic, matches its
-schematic in netgen (8 devices, 12 ports), covers 1432 um2 and adds 227 fF
-of wiring capacitance (extracted layout, ``signoff run
-signoff/clover_core.toml -j 2`` at commit a18eb12).
+The core, the load, the IF buffer and the bias are drawn, each by a short
+gdstk script in ``layout/`` that places, mirrors and wires unit devices that
+the kit's generator writes in Magic (``layout/units.tcl``), and labels every
+port and every net that a testbench probes on metal. The inputs and the tank
+are not drawn yet. Each drawn block is DRC clean in KLayout and Magic and
+matches its schematic in netgen, in its own configuration
+(``signoff/<block>.toml``). The drawn blocks are listed in the following
+table, with the wiring capacitance that Magic extracts (sign-off run of
+``make test`` in CI at commit dea8c12).
+
+=============  ====================  ========  ==========  ============================
+Block          Size                  Area      Wiring      Matching
+=============  ====================  ========  ==========  ============================
+clover_core    30.7 um x 46.6 um     1432 um2  227 fF      M1, M2 ABBA with dummies;
+                                                           quad common-centroid; MP1,
+                                                           MP2 two units each,
+                                                           cross-coupled
+clover_load    41.7 um x 73.9 um     3086 um2  556 fF      ML1, ML2 common-centroid in
+                                                           four rows with dummies; RL
+                                                           halves and CMFB pair with
+                                                           dummies; CC1, CC2 mirrored
+clover_buffer  44.0 um x 78.2 um     3440 um2  406 fF      followers ABBA in four
+                                                           isolated p-wells on their
+                                                           sources; sinks interdigitated
+                                                           with dummies
+clover_bias    83.1 um x 245.5 um    20393 um2 2376 fF     XMN1 : XMN2 common-centroid;
+                                                           M13A, M13B and XMPD in one
+                                                           array of six rows with
+                                                           dummies; VBG replica beside it
+=============  ====================  ========  ==========  ============================
+
+Magic's netlist of each block, with its wiring capacitance, replaces the
+schematic in every transistor row. Alike fingers in it are merged into kit
+devices with copies, which gives the same figures as finger by finger to
+the last printed digit at tt, ss_hot and ff_cold for ten times less ngspice
+time (merged fingers note). The bias is a first cut: its rows stack in one
+column, 245 um tall, and its 2.4 pF of wiring is mostly the mirror array's
+tracks. Four design changes came from the drawn wiring: CT from 1.5 to
+1.1 pF for the 0.23 pF at each of TA and TB (tank tuning note), the bias's
+rows and capacitors rearranged so that no start-up or control net crosses
+the mirror array (bias start-up and device stress notes), CC1 and CC2 at
+14.2 um to take the 46 fF of drawn wiring from OP and ON to CMG into their
+total, and XCENB, XMPDB, XMEN and the IF pin clamps resized for the EN
+edges (device stress note).
+
+.. image:: img/clover_core_layout.png
+
+The drawn core.
+
+.. image:: img/clover_load_layout.png
+
+The drawn load.
+
+.. image:: img/clover_buffer_layout.png
+
+The drawn IF buffer.
+
+.. image:: img/clover_bias_layout.png
+
+The drawn bias.
 
 10. Open items
 ==============
@@ -522,12 +574,17 @@ following table.
 ======================  ===================================================
 Item                    State
 ======================  ===================================================
-tail_capacitance_p, _q  362.3 and 361.9 fF at ss_cold against 300 fF. Three
+device_stress,          1.99 V at ff against 1.98 V with the blocks drawn:
+crossing_device_stress  EN edges kick ON, CMG, enb_d and ENB 5 to 8 mV past
+                        a rail through the drawn wiring. Seven recorded
+                        attempts took 2.16 V to 1.99 V (device stress
+                        note).
+tail_capacitance_p, _q  360.6 and 360.2 fF at ss_cold against 300 fF. Three
                         attempts to shrink the pair and quad cost M13
                         headroom at the ss crossing with low resistors
                         (tail capacitance note). Gain holds.
-offset_sigma (stretch)  11.39 mV against 10 mV. It gates nothing.
+offset_sigma (stretch)  11.49 mV against 10 mV. It gates nothing.
 wide-pair fault         The pair drawn with 8 um fingers is caught by
                         neither no_oscillation nor latch_margin (worst
-                        ratio 0.57). Two listed misses.
+                        ratio 0.56). Two listed misses.
 ======================  ===================================================

@@ -234,8 +234,11 @@ table.
        follower drains at VSS by ENB, follower drains switched off.
      - ``stress`` testbench, device_stress_powerdown, device_stress_active
        and device_stress, at every corner and crossing
-     - met: 1.98 V in power-down, active operation and every EN edge at
-       every corner and crossing, CI at 5c39c0d (rows 21 and 22)
+     - unmet since the load, buffer and bias were drawn: power-down and
+       active operation hold at 1.98 V, the EN edges read 1.99 V at ff
+       (1.9877 V at ff_hot, CI at dea8c12); pending (device stress with the
+       blocks drawn note). Met at 1.98 V with the core alone drawn, CI at
+       5c39c0d (rows 21 and 22)
    * - 15
      - The tank was tuned against M13's drain junction with a drain strip per
        finger; shared diffusion moves the peak to 5.71 GHz at tt.
@@ -244,8 +247,10 @@ table.
        capacitor from T to VSS, LT at 0.52 nH.
      - tank_peak, tank_cm_ratio at every corner and crossing, ``make
        tank-sensitivity``
-     - met: 4.57 to 5.11 GHz at the corners, 4.485 to 5.20 GHz with the M13
-       junctions at half and one and a half times (tank notes)
+     - met: 4.65 to 5.14 GHz at the corners with the bias drawn and CT at
+       1.1 pF (CI at dea8c12, tank tuning note); 4.485 to 5.20 GHz with the
+       M13 junctions at half and one and a half times before the bias was
+       drawn (tank sensitivity runs note), not run since
    * - 16
      - The DSB noise figure refers the source to the corner's temperature,
        not 290 K.
@@ -333,8 +338,10 @@ following table.
        buffer and bias, XMSTART5 is W 3, the TA, TB and VBG clamps are
        wider and XMPUB holds pbias until the reference has started.
      - ``stress``, device_stress at every corner and crossing
-     - met: 1.98 V at every corner and crossing, under the 10 mV rounding
-       step by less than 0.05 mV at ff_hot (power-down stress note)
+     - unmet with the load, buffer and bias drawn: 1.99 V at ff_cold, ff_hot
+       and the ff crossing with high R and C (CI at dea8c12, device stress
+       with the blocks drawn note); met at 1.98 V with the core alone drawn
+       (power-down stress note)
    * - 22
      - After a 40 ns EN pulse, P, Q and start_m are left to leakage.
      - minor
@@ -359,8 +366,9 @@ following table.
      - pbias slews at 200 uA (XMND and XMPD doubled), and the CMFB tail runs
        at 30 uA.
      - wake_up and crossing_wake_up
-     - met: 323 ns at ss_cold, 284 ns at worst over the crossings
-       (wake-up margin note)
+     - met: 413 ns at ss_cold and 365 ns at worst over the crossings with
+       the bias drawn (CI at dea8c12, bias start-up note); 323 ns and 284 ns
+       before (wake-up margin note)
    * - 25
      - CI spends 11416 s of ngspice analysis, 3.17 h against the 3 h budget,
        and 5333 s on a slower machine.
@@ -370,8 +378,10 @@ following table.
        the static two-tone. No row, corner, crossing, sample or fault was
        removed.
      - the CI log's CPU time per run, per configuration and in total
-     - met: 5188.5 s of ngspice analysis, 21 min 53 s on 8 cores (CPU
-       time note)
+     - met: 2419.2 s of ngspice analysis, 10 min 31 s on 8 cores, with the
+       core, load, buffer and bias extracted and their fingers merged (CI at
+       dea8c12; CPU time and merged fingers notes); 5188.5 s and 21 min 53 s
+       at 5c39c0d with the core alone drawn
 
 6. Notes on the runs
 ====================
@@ -394,4 +404,5 @@ pair has no DC loop, and the doubled width raises gm_p by only about a third
 at the pair's overdrive, so the LO-static ripple stays in the microvolts. It
 was caught by latch_margin at ss_cold only while the latch testbench held LN
 at 0 V at balance. With the gate drive mended the ratio with the fault is at
-most 0.57, so both entries are listed as pending misses.
+most 0.57 (0.565 with the four blocks drawn, CI at dea8c12), so both entries
+are listed as pending misses.

@@ -38,13 +38,19 @@ The blocks are SPICE subcircuits in `cells/`, one a file:
 `clover_core`, `clover_inputs`, `clover_tank`, `clover_load`,
 `clover_buffer` and `clover_bias`, with `clover_mix` (the macro) and
 `clover_mix_open` (the CMFB loop brought out as CMO and CMG) above them.
-The core is drawn by one gdstk script (`layout/clover_core.py`) from unit
-devices that the kit's generator writes in Magic: M1 and M2 interdigitated
-ABBA with dummies, the quad common-centroid, and MP1 and MP2 each split into
-two units, cross-coupled over two rows with a dummy at each row end and each
-unit in an n-well on its own source. Its extracted netlist
-replaces the schematic in every transistor row. The other blocks stay
-schematic.
+The core, the load, the IF buffer and the bias are drawn, each by one gdstk
+script in `layout/` from unit devices that the kit's generator writes in
+Magic. The core has M1 and M2 interdigitated ABBA with dummies, the quad
+common-centroid, and MP1 and MP2 each split into two units, cross-coupled
+over two rows with a dummy at each row end and each unit in an n-well on its
+own source. The load has ML1 and ML2 common-centroid under the mirrored
+Miller capacitors and the RL halves and CMFB pair with dummies, the buffer
+has each follower in isolated p-wells on its own source, ABBA, and the bias
+has M13A, M13B and the mirror diode XMPD interdigitated in one PMOS array.
+`make extract` writes Magic's netlist of each drawn block, with wiring
+capacitance, and merges alike fingers into kit devices with copies (merged
+fingers note). Those netlists replace the schematics in every transistor
+row. The inputs and the tank stay schematic.
 
 ## 2. Pins
 
@@ -62,18 +68,18 @@ The macro's pins are listed in the following table.
 ## 3. Results
 
 The figures below are from the sign-off run of `make test` in CI on a clean
-clone of commit 66715a1 (`build/signoff/*/spec/table.md` of that run). It
-ended SIGNOFF PASS for `clover_core.toml` and `crossings.toml` and SIGNOFF
-OPEN for `clover_mix.toml`, in 14 min 21 s on 8 cores with 3836.8 s of
-ngspice analysis. The two noise rows come instead from the run of `make model`
-at commit 305dd2e (model runs note), after the noise factor was mended to
-take the input termination at 290 K in the total as well (noise reference
-note); the other model rows of that run are the same as in CI. In every transistor row the core is the netlist that Magic
-extracted from the drawn layout, with capacitance, and the other blocks are
-schematics with junction areas and estimated wire loads. The model rows come
-from `model/clover_model.py`, whose block runs use the same netlists at the
-same corner, and the noise figure is an estimate from `.noise`, because
-ngspice has no periodic noise analysis. Each figure is the worst of the five
+clone of commit dea8c12 (`build/signoff/*/spec/table.md` of that run). It
+ended SIGNOFF PASS for `clover_core.toml`, `clover_load.toml`,
+`clover_buffer.toml` and `clover_bias.toml` and SIGNOFF OPEN for
+`clover_mix.toml` and `crossings.toml`, in 10 min 31 s on 8 cores with
+2419.2 s of ngspice analysis. In every transistor row the core, the load,
+the IF buffer and the bias are the netlists that Magic extracts from their
+drawn layouts, with capacitance, and their alike fingers merged (merged
+fingers note). The inputs and the tank are schematics, so signoff labels
+the rows "on the schematic". The model rows come from
+`model/clover_model.py`, whose block runs use the same netlists at the same
+corner, and the noise figure is an estimate from `.noise`, because ngspice
+has no periodic noise analysis. Each figure is the worst of the five
 corners unless the row names one corner. The datasheet (`doc/datasheet.rst`)
 gives every figure with its spread, the model's terms, the typical curves
 and the injection comparison. Open items are listed in `signoff/pending`.
@@ -82,71 +88,101 @@ The rows of `signoff/clover_mix.toml` are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where | Source and status |
 |-----|-------|-------|------|-------|-------------------|
-| conversion_gain_typical | at least 12 | 19.544 | dB | tt | extracted core, met |
-| conversion_gain | at least 12 | 18.584 | dB | ss_hot | extracted core, met |
-| wake_up | at most 500 | 329.44 | ns | ss_cold | extracted core, met |
-| powerdown_current | at most 2 | 1.754 | uA | ff_hot | extracted core, met |
-| active_current | at most 4 | 3.602 | mA | tt | extracted core, met |
-| no_oscillation | at most 1 | 0.0027 | mV | ss_hot | extracted core, met |
-| cmfb_phase_margin | at least 55 | 71.57 | deg | ff_cold | extracted core, met |
-| bias_startup | at most 500 | 88.03 | ns | ss_cold | extracted core, met |
+| conversion_gain_typical | at least 12 | 19.513 | dB | tt | extracted blocks, met |
+| conversion_gain | at least 12 | 18.53 | dB | ss_hot | extracted blocks, met |
+| wake_up | at most 500 | 413.32 | ns | ss_cold | extracted blocks, met |
+| powerdown_current | at most 2 | 1.786 | uA | ff_hot | extracted blocks, met |
+| active_current | at most 4 | 3.602 | mA | tt | extracted blocks, met |
+| no_oscillation | at most 1 | 0.0026 | mV | ss_hot | extracted blocks, met |
+| cmfb_phase_margin | at least 55 | 69.80 | deg | ff_cold | extracted blocks, met |
+| bias_startup | at most 500 | 198.24 | ns | ss_cold | extracted blocks, met |
 | iip3 | at least -10 | -7.30 | dBm | ff_cold | model, met |
-| noise_figure | at most 14 | 10.78 | dB | ss_hot | model, estimate from .noise, source at 290 K, met; `make model` at 305dd2e |
-| model_agreement | at most 1 | 0.561 | dB | ff_hot | model against the extracted core, met |
-| offset_sigma (stretch) | at most 10 | 11.39 | mV | tt, sigma of 30 samples | extracted core, missed (stretch) |
-| noise_figure_typical (stretch) | at most 11 | 9.02 | dB | tt | model, estimate from .noise, source at 290 K, met (stretch); `make model` at 305dd2e |
-| latch_margin (project) | at most 0.6 | 0.417 | - | ss_cold | extracted core, met |
-| latch_settle (project) | at most 1 | 0.0095 | mV | ss_hot | extracted core, met |
-| m13_headroom (project) | at least 250 | 415.4 | mV | ss_hot | extracted core, met |
-| quad_share (project) | -30 to 30 | -4.0 to 3.3 | % | ss_hot, ff_cold | extracted core, met |
-| quad_current_p (project) | at most 30 | 21.5 | % | tt, 3 sigma of 30 samples | extracted core, met |
-| quad_current_q (project) | at most 30 | 21.2 | % | tt, 3 sigma of 30 samples | extracted core, met |
-| enable_gain (project) | at least 12 | 19.17 | dB | tt sample 4 | extracted core, met |
-| enable_balance (project) | at most 50 | 3.36 | mV | tt sample 1 | extracted core, met |
-| device_stress_powerdown (project) | at most 1.98 | 1.98 | V | ff_cold | extracted core, met |
-| device_stress_active (project) | at most 1.98 | 1.98 | V | ff_cold | extracted core, met |
-| device_stress (project) | at most 1.98 | 1.98 | V | ff_hot, under the rounding step by less than 0.05 mV | extracted core, met |
-| iip3_transistor (project) | at least -10 | -7.71 | dBm | ff_cold | extracted core, two-tone in agree, met |
-| model_iip3_agreement (project) | at most 1 | 0.41 | dB | ff_cold | model against the extracted core, met |
-| tank_peak (project) | 4.41 to 5.39 | 4.56 to 5.10 | GHz | ss_hot, ff_cold | extracted core, met |
-| tank_cm_ratio (project) | at least 0 | 0.349 | dB | ff_hot | extracted core, met |
-| tail_capacitance_p (project) | at most 300 | 362.3 | fF | ss_cold | extracted core, unmet, pending |
-| tail_capacitance_q (project) | at most 300 | 361.9 | fF | ss_cold | extracted core, unmet, pending |
+| noise_figure | at most 14 | 10.80 | dB | ss_hot | model, estimate from .noise, source at 290 K, met |
+| model_agreement | at most 1 | 0.734 | dB | ff_hot | model against the extracted blocks, met |
+| offset_sigma (stretch) | at most 10 | 11.49 | mV | tt, sigma of 30 samples | extracted blocks, missed (stretch) |
+| noise_figure_typical (stretch) | at most 11 | 9.02 | dB | tt | model, estimate from .noise, source at 290 K, met (stretch) |
+| latch_margin (project) | at most 0.6 | 0.396 | - | ss_cold | extracted blocks, met |
+| latch_settle (project) | at most 1 | 0.0094 | mV | ss_hot | extracted blocks, met |
+| m13_headroom (project) | at least 250 | 417.6 | mV | ss_hot | extracted blocks, met |
+| quad_share (project) | -30 to 30 | -2.6 to 1.7 | % | ff_hot, ss_cold | extracted blocks, met |
+| quad_current_p (project) | at most 30 | 22.8 | % | tt, 3 sigma of 30 samples | extracted blocks, met |
+| quad_current_q (project) | at most 30 | 21.8 | % | tt, 3 sigma of 30 samples | extracted blocks, met |
+| enable_gain (project) | at least 12 | 19.44 | dB | tt sample 3 | extracted blocks, met |
+| enable_balance (project) | at most 50 | 5.48 | mV | tt sample 1 | extracted blocks, met |
+| device_stress_powerdown (project) | at most 1.98 | 1.98 | V | ff_cold | extracted blocks, met |
+| device_stress_active (project) | at most 1.98 | 1.98 | V | ff_cold | extracted blocks, met |
+| device_stress (project) | at most 1.98 | 1.99 | V | ff_cold, ff_hot (1.9877 V exactly) | extracted blocks, unmet, pending |
+| iip3_transistor (project) | at least -10 | -7.69 | dBm | ff_cold | extracted blocks, two-tone in agree, met |
+| model_iip3_agreement (project) | at most 1 | 0.39 | dB | ff_cold | model against the extracted blocks, met |
+| tank_peak (project) | 4.41 to 5.39 | 4.65 to 5.14 | GHz | ss_hot, ff_cold | extracted blocks, met |
+| tank_cm_ratio (project) | at least 0 | 0.329 | dB | ff_hot | extracted blocks, met |
+| tail_capacitance_p (project) | at most 300 | 360.6 | fF | ss_cold | extracted blocks, unmet, pending |
+| tail_capacitance_q (project) | at most 300 | 360.2 | fF | ss_cold | extracted blocks, unmet, pending |
 | tail_wiring_balance (project) | at most 2 | 0.18 | % | every corner | extracted core, met |
 
-The drawn core alone (`signoff/clover_core.toml`, kind analog) is DRC clean in
-KLayout and Magic, matches its schematic in netgen (8 devices, 12 ports),
-covers 30.7 um by 46.6 um (1432 um2) and adds 227 fF of wiring capacitance.
-Its one locked row, core_conversion_gain, is 18.58 dB at worst (ss_hot) in
-the same run, which ended SIGNOFF PASS for it.
-The rows of `signoff/crossings.toml`, at seven crossing corners with the core
-extracted, are listed in the following table.
+Each drawn block also has a configuration of its own, which lists it alone
+(the other blocks schematic), holds it to DRC in KLayout and Magic and to LVS
+in netgen, and runs one locked row on it extracted. The drawn blocks are
+listed in the following table (same run).
+
+| Block | Area | Wiring capacitance | Row | Worst |
+|-------|------|--------------------|-----|-------|
+| clover_core | 30.7 um x 46.6 um, 1432 um2 | 227 fF | core_conversion_gain, at least 12 dB | 18.65 dB, ss_hot |
+| clover_load | 41.7 um x 73.9 um, 3086 um2 | 556 fF | load_cmfb_phase_margin, at least 55 deg | 69.39 deg, ff_cold |
+| clover_buffer | 44.0 um x 78.2 um, 3440 um2 | 406 fF | buffer_conversion_gain, at least 12 dB | 20.10 dB, ss_hot |
+| clover_bias | 83.1 um x 245.5 um, 20393 um2 | 2376 fF | bias_wake_up, at most 500 ns | 398.50 ns, ss_cold |
+
+The rows that the drawing moved most are listed in the following table,
+worst of the five corners: all blocks schematic (`make layout-compare` at
+commit 70ce576, schematic runs note, without estimated wire loads), the core
+alone extracted with estimated wire loads on the other blocks (CI at commit
+207c19e), and the core, load, buffer and bias extracted (CI at dea8c12).
+The schematic's tank is retuned for the drawn bias, so it peaks high there.
+
+| Row | Schematic | Core extracted | Four blocks extracted |
+|-----|-----------|----------------|-----------------------|
+| conversion_gain, ss_hot | 20.12 dB | 18.58 dB | 18.53 dB |
+| wake_up, ss_cold | 319.97 ns | 329.44 ns | 413.32 ns |
+| tank_peak | 5.14 to 5.77 GHz (missed) | 4.56 to 5.10 GHz | 4.65 to 5.14 GHz |
+| offset_sigma, tt | 5.99 mV | 11.39 mV | 11.49 mV |
+| quad_current_p and _q, tt | 16.6 and 19.6% | 21.5 and 21.2% | 22.8 and 21.8% |
+| cmfb_phase_margin, ff_cold | 69.87 deg | 71.57 deg | 69.80 deg |
+| device_stress, exact | 1.9941 V (missed) | 1.9850 V, under the rounding step | 1.9877 V (missed) |
+
+The drawn bias's 0.23 pF at each of TA and TB took CT from 1.5 to 1.1 pF
+(tank tuning note). Its start-up and reference nets carry 20 to 65 fF of
+wiring, which slows the reference start 2.3 times at ss_cold (bias start-up
+note), and its EN edges push device_stress 5 to 8 mV past 1.98 V at ff
+(device stress note).
+
+The rows of `signoff/crossings.toml`, at seven crossing corners with the
+same blocks extracted, are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where |
 |-----|-------|-------|------|-------|
-| crossing_gain | at least 12 | 17.77 | dB | ff, 1.62 V, 105 C, low R and C |
-| crossing_wake_up | at most 500 | 294.3 | ns | sf, 1.62 V, -40 C |
-| crossing_m13_headroom | at least 250 | 300.0 | mV | ss, 1.62 V, 105 C, low R and C |
-| crossing_latch_margin | at most 0.6 | 0.357 | - | fs, 1.62 V, -40 C |
-| crossing_cmfb_phase_margin | at least 55 | 72.96 | deg | fs, 1.62 V, -40 C |
-| crossing_tank_peak | 4.41 to 5.39 | 4.675 to 5.025 | GHz | ff, 1.98 V, -40 C, high R and C; ff, 1.62 V, 105 C, low R and C |
-| crossing_tank_cm_ratio | at least 0 | 0.398 | dB | ff, 1.62 V, 105 C, low R and C |
-| crossing_device_stress (and its power-down and active rows) | at most 1.98 | 1.98 | V | ff, 1.98 V, -40 C, high R and C |
-| crossing_iip3 | at least -10 | -7.80 | dBm | ss, 1.62 V, 105 C, low R and C |
+| crossing_gain | at least 12 | 17.77 | dB | fs, 1.62 V, 105 C |
+| crossing_wake_up | at most 500 | 365.5 | ns | sf, 1.62 V, -40 C |
+| crossing_m13_headroom | at least 250 | 299.6 | mV | ss, 1.62 V, 105 C, low R and C |
+| crossing_latch_margin | at most 0.6 | 0.384 | - | sf, 1.62 V, -40 C |
+| crossing_cmfb_phase_margin | at least 55 | 71.27 | deg | ff, 1.62 V, 105 C |
+| crossing_tank_peak | 4.41 to 5.39 | 4.78 to 5.06 | GHz | ff, 1.62 V, 105 C at the top |
+| crossing_tank_cm_ratio | at least 0 | 0.456 | dB | ff, 1.62 V, 105 C |
+| crossing_device_stress (power-down and active rows 1.98) | at most 1.98 | 1.99 | V | ff, 1.98 V, -40 C, high R and C, unmet, pending |
+| crossing_iip3 | at least -10 | -8.04 | dBm | ss, 1.62 V, 105 C, low R and C |
 
 The transistor IIP3 runs at every corner (in `agree`) and every crossing,
 with tones at 2.460 and 2.465 GHz, 10 mV differential peak each, read over
-200 ns. In the run above it is -7.71 dBm at worst of the corners (ff_cold)
-and -7.80 dBm of the crossings (ss, 1.62 V, 105 C, low R and C), and the
-model's IIP3 lies within 0.41 dB of it at every corner. The model's quad
-stage is a two-tone with the LO running into a linear copy of the load
-(datasheet, section 6.2; IIP3 at the tail note). `make two-tone` (commit
-75bcbd5, core extracted, two-tone runs notes) finds the 1 MHz-spaced two-tone over
-1 us 0.25 to 0.33 dB above the short one at tt, ff_cold and ss_rlow_hot, and
-the products growing 2.9:1 to 3.0:1 at tones 6 dB larger. The noise figure
+200 ns, and the model's IIP3 lies within 0.39 dB of it at every corner. The
+model's quad stage is a two-tone with the LO running into a linear copy of
+the load (datasheet, section 6.2; IIP3 at the tail note). The noise figure
 refers the source to 290 K.
 
+The drawn core, load, IF buffer and bias are shown below.
+
 ![clover_core layout](doc/img/clover_core_layout.png)
+![clover_load layout](doc/img/clover_load_layout.png)
+![clover_buffer layout](doc/img/clover_buffer_layout.png)
+![clover_bias layout](doc/img/clover_bias_layout.png)
 
 ## 4. Use
 
@@ -154,10 +190,14 @@ The make targets are listed in the following table.
 
 | Command            | Action                                                                 |
 |--------------------|------------------------------------------------------------------------|
-| `make`             | draws the core, then runs the whole mixer at typical (gain, active, wake) |
-| `make test`        | the CI run: pytest, the drawn core, then `signoff run` on each configuration |
-| `make layout`      | writes `build/gds/clover_core.gds` from the kit's unit devices and `layout/clover_core.py` |
-| `make layout-png`  | redraws `doc/img/clover_core_layout.png` from the GDS                  |
+| Command            | Action                                                                 |
+|--------------------|------------------------------------------------------------------------|
+| `make`             | draws and extracts the blocks, then runs the whole mixer at typical (gain, active, wake) |
+| `make test`        | the CI run: pytest, the drawn blocks, then `signoff run` on each configuration |
+| `make layout`      | writes `build/gds/` for the core, load, buffer and bias from the kit's unit devices and the scripts in `layout/` |
+| `make extract`     | Magic's netlist of each drawn block in `build/extracted/`, its alike fingers merged in `build/merged/` |
+| `make layout-png`  | redraws the layout pictures in `doc/img/` from the GDS                 |
+| `make layout-compare` | the rows' testbenches on the schematics at every corner, and on Magic's netlists finger by finger against the merged ones at tt, ss_hot and ff_cold, recorded in `doc/notes/schematic-runs.md`, `finger-runs.md` and `merged-runs.md` |
 | `make two-tone`    | transistor IIP3 with tones 1 MHz and 5 MHz apart, at two levels, at tt, ff_cold and ss_rlow_hot, recorded in `doc/notes/two-tone-runs.md` and `doc/notes/two-tone-crossing-runs.md` |
 | `make iip3-stages` | each stage's tone over third-order product at every corner, schematic core, recorded in `doc/notes/iip3-stages-runs.md` |
 | `make crossings`   | each block's shortest testbench at the crossings, recorded in `doc/notes/crossings-runs.md` |
@@ -184,10 +224,10 @@ The repository is organised as follows.
 | Path              | Contents                                                       |
 |-------------------|----------------------------------------------------------------|
 | `cells/`          | block subcircuits                                              |
-| `layout/`         | unit devices from the kit's generator in Magic, and the core's gdstk script |
+| `layout/`         | unit devices from the kit's generator in Magic, one gdstk script for each drawn block, and the block list that `make extract` hands to `signoff extract` |
 | `benches/`        | ngspice testbenches, one a row, and the injection-off variant in `benches/variants/` |
 | `model/`          | `clover_model.py`, the model of gain, IIP3 and DSB noise estimate, and the agree testbench |
-| `tools/`          | `fft.py` (coherent tone amplitude), `two_tone.py` (IIP3), `gmid.py` (gm/ID tables), `curves.py` (datasheet plots), run records, layout picture |
+| `tools/`          | `fft.py` (coherent tone amplitude), `two_tone.py` (IIP3), `merge_fingers.py` (extracted fingers as kit devices with copies), `gmid.py` (gm/ID tables), `curves.py` (datasheet plots), run records, layout picture |
 | `tests/`          | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/`        | sign-off configurations (`clover_mix`, `clover_core`, `crossings`), locked limits, pending list |
+| `signoff/`        | sign-off configurations (`clover_mix`, `crossings`, and `clover_core`, `clover_load`, `clover_buffer`, `clover_bias` for the drawn blocks), locked limits, pending list |
 | `doc/`            | datasheet, design review table, design notes and plots         |

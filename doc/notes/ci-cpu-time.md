@@ -294,3 +294,26 @@ with `signoff sim ... iip3` on a copy of commit b16e8c9: -4.83, -7.96 and
 -7.76 dBm at tt, ff_cold and ss_rlow_hot against -4.97, -7.71 and -7.80 dBm
 at 10 ps, up to 0.26 dB apart, for 16 s of analysis against about 30 s, and
 its RF tone read 0.6% low. The 10 ps step was kept.
+
+## With the load, buffer and bias drawn
+
+Magic extracts every finger of a drawn device as a device of its own, and
+the four drawn blocks hold about 740 fingers against 75 devices in their
+schematics. The merged netlists of `make extract` (merged fingers note)
+keep the figures of the finger-by-finger netlists to the last printed digit
+and cost a tenth of their ngspice time: 210.6 s against 2169.3 s for gain,
+active, tank, cmfb, latch, wake and iip3 at tt, ss_hot and ff_cold
+(`make layout-compare` at commit 70ce576). The core was merged too, which it
+had not been.
+
+CI on a clean clone of commit dea8c12 (8 cores, empty HOME) ended SIGNOFF
+PASS for the core, load, buffer and bias configurations and SIGNOFF OPEN
+for `clover_mix.toml` and `crossings.toml`. `make test` took 10 min 31 s of
+wall time, and the log sums 2419.2 s of ngspice analysis over 244 logs
+(clover_core 58.9, clover_load 1.6, clover_buffer 69.3, clover_bias 131.1,
+clover_mix 1490.1, crossings 668.3), 22% of the 3 h budget. That is about
+20 minutes of analysis on a 2-core machine at this machine's speed, an
+estimate; no 2-core machine was used. By testbench in clover_mix: agree
+252.5 s, faults 243.5 s, offset 212.1 s, model 157.6 s, enable 137.1 s, wake
+123.9 s, stress 117.9 s and gain 91.4 s. No row, corner, crossing, sample or
+fault was removed, and no step or window changed.
