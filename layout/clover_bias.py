@@ -136,7 +136,7 @@ LOGIC_TRACKS = ["VSS", "LOADEN", "enb_d", "sense", "ngate", "VBLO", "lo_s",
                 "VBB", "pcore", "cm_b", "cm_s"]
 
 # PMOS logic, clamps and the reference's lvt pair; M is XMCMA in its own well.
-# XMHP and XMHIP sit at the right, beside LOADEN's strap: with them in the
+# XMHP and XMHIP sit at the right, nearer LOADEN's strap: with them in the
 # middle, LOADEN's gate track ran beside pbias's and en_s's, and their falls
 # pulled LOADEN 28 mV below VSS.
 UPPER_ROW = "ISWUDBB  12  HV      M"
@@ -594,8 +594,9 @@ y = top_y + RES_TRACK * (len(top_nets) + 1) + SECTION_GAP
 # ----------------------------------------------------------------------------
 
 # Both plates are wired on metal 4: the top plates down to their straps, the
-# bottom plates through the kit's side contact up to a VSS bar and round the
-# row to the VSS strap. Metal 3 near a capacitor breaks capm.11.
+# bottom plates through the kit's side contact up to a VSS bar over the row,
+# which drops to the VSS strap in the channel. Metal 3 near a capacitor breaks
+# capm.11.
 bar_low = y
 cap_y = bar_low + CAP_BAR
 cap_x, contacts, heights = {}, [], []

@@ -44,14 +44,19 @@ the load and the buffer first both wrote a `unit_enable.gds` of their own.
 ## Wiring that moved the figures
 
 Each block's wiring went into the rows through the extracted netlists, and
-four places needed the circuit or the layout changed (tank tuning with the
-drawn bias, bias start-up and device stress with the blocks drawn notes):
+four places needed the circuit or the layout changed (tank tuning, bias
+start-up with the bias drawn, and device stress with the blocks drawn notes,
+which name their runs). The capacitances below are Magic's extraction of the
+drawn blocks, merged by `make extract`.
 
-- TA and TB carry 0.23 pF of wiring each, mostly the mirror array's tracks,
-  which lowered the tank peak to 4.485 GHz at tt. CT went from 1.5 to 1.1 pF.
+- TA and TB carry 0.23 pF of wiring each (commit d2e5ad5), mostly the mirror
+  array's tracks, which lowered the tank peak to 4.485 GHz at tt (`signoff
+  sim` of tank, extracted blocks, tank tuning note). CT went from 1.5 to
+  1.1 pF.
 - The start-up and reference nets first ran straps over the mirror array,
   which slowed the bias start 2.8 times at ss_cold.
 - Straps of the capacitors' nets crossed the mirror array and took 5 fF
   each from pbias.
-- CC1 and CC2 shrink to 14.2 um, so that with 46 fF of drawn wiring from
-  OP and ON to CMG their total stays that of CC at 15 um.
+- CC1 and CC2 shrink to 14.2 um, so that with the drawn wiring from OP and
+  ON to CMG (48.6 fF with CC at 15 um at commit 92b08ee, 46.4 fF at 14.2 um
+  at commit b0a9136) their total stays that of CC at 15 um.
