@@ -3,55 +3,29 @@
 # clover_bias.py    bias layout placed and wired from kit units
 # ----------------------------------------------------------------------------
 
-import math
-
 import gdstk
 
-UNIT_DIR = "build/gds/units"
-OUTPUT   = "build/gds/clover_bias.gds"
+from drawing import (DIFF, DIFF_GAP, LI, LVTN, MET1, MET3, MET4, NPC, NSDM, NWELL,
+                     POLY, PSDM, RPM, TAP_WIDTH, begin, box, centre, label,
+                     load_unit, place, riser, snap, tap_bar, to_strip, track,
+                     tracks, via1, via3)
 
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-POLY  = (66, 20)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA1  = (68, 44)
-MET2  = (69, 20)
-VIA2  = (69, 44)
-MET3  = (70, 20)
-VIA3  = (70, 44)
-MET4  = (71, 20)
-RPM   = (86, 20)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
-NPC   = (95, 20)
-LVTN  = (125, 44)
-TEXT  = 5         # label datatype on every metal
+OUTPUT = "build/gds/clover_bias.gds"
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 
-DIFF_GAP      = 0.35    # between unit diffusions in a matched row
 BODY_GAP      = 0.45    # between unit bodies in a packed row
 SPACE         = 1.00    # one blank in a row pattern
 SD_TRACK      = 0.40
 GATE_TRACK    = 0.32
 GATE_PITCH    = 0.60
 GATE_CLEAR    = 0.55    # pad edge to the first gate track
-TAP_WIDTH     = 0.50
 TAP_CLEAR     = 0.60    # row edge to a tap bar
 TAP_VIA_PITCH = 2.00
 WELL_MARGIN   = 0.40    # n-well beyond an n-tap or a row
 WELL_GAP      = 2.00    # p-tap bar to the n-well
-STRAP         = 0.40
 RES_PITCH     = 2.00
 RES_TRACK     = 0.60    # first resistor track beyond the bars
 CAP_GAP       = 1.50    # met3 to the next capacitor's capm (capm.11)
@@ -192,66 +166,7 @@ STRAP_X = {"TA":      -1.0, "TB":       1.0,
            "LOADEN":  24.0}
 SUPPLY_X = {"VDD": -14.0, "VSS": 32.0}
 
-library = gdstk.Library("clover_bias")
-top = library.new_cell("clover_bias")
-
-
-# ----------------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------------
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, half):
-    x, y = snap(x), snap(y)
-    box(layer, x - half, y - half, x + half, y + half)
-
-
-def label(text, layer, x, y):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
-
-
-def via1(x, y):
-    square(VIA1, x, y, 0.075)
-    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-
-def via2(x, y):
-    square(VIA2, x, y, 0.10)
-    square(MET3, x, y, 0.165)
-
-
-def via3(x, y):
-    square(VIA3, x, y, 0.10)
-    square(MET3, x, y, 0.20)
-    square(MET4, x, y, 0.20)
-
-
-def cuts(layer, x0, y0, x1, y1):
-    along_x = x1 - x0 >= y1 - y0
-    length = x1 - x0 if along_x else y1 - y0
-    count = int((length - 0.50) / 0.50) + 1
-    for index in range(count):
-        offset = (index - (count - 1) / 2) * 0.50
-        x = (x0 + x1) / 2 + (offset if along_x else 0)
-        y = (y0 + y1) / 2 + (0 if along_x else offset)
-        square(layer, x, y, 0.085)
-
-
-def tap_bar(x0, y0, x1, y1, implant):
-    box(TAP, x0, y0, x1, y1)
-    box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    box(LI, x0, y0, x1, y1)
-    box(MET1, x0, y0, x1, y1)
-    cuts(LICON, x0, y0, x1, y1)
-    cuts(MCON, x0, y0, x1, y1)
+library, top = begin("clover_bias")
 
 
 # ----------------------------------------------------------------------------
@@ -265,9 +180,7 @@ def bounds(boxes):
 
 class Unit:
     def __init__(self, name):
-        cells = gdstk.read_gds(f"{UNIT_DIR}/{name}.gds")
-        self.cell = next(cell for cell in cells.cells if cell.name == name).references[0].cell
-        library.add(self.cell)
+        self.cell = load_unit(name)
         self.layers = {}
         for polygon in self.cell.polygons:
             (left, bottom), (right, upper) = polygon.bounding_box()
@@ -291,43 +204,6 @@ def unit(name):
     return units[name]
 
 
-def place(device, x, y, mirror=False):
-    """Place a unit; return its metal-1 strips and gate pads as boxes."""
-    top.add(gdstk.Reference(device.cell, (x, y), rotation=math.pi if mirror else 0,
-                            x_reflection=mirror))
-    sign = -1 if mirror else 1
-    _, diff_low, _, diff_high = device.extent(DIFF) or device.extent(POLY)
-    strips, pads = [], []
-    for left, bottom, right, upper in device.layers[MET1]:
-        left, right = sorted((x + sign * left, x + sign * right))
-        shape = (left, y + bottom, right, y + upper)
-        middle = (bottom + upper) / 2
-        (pads if middle > diff_high or middle < diff_low else strips).append(shape)
-    return sorted(strips), sorted(pads)
-
-
-def centre(shape):
-    return snap((shape[0] + shape[2]) / 2)
-
-
-class Track:
-    def __init__(self, net, y, width):
-        self.net, self.y, self.width, self.xs = net, snap(y), width, []
-
-    def draw(self):
-        if self.xs:
-            half = self.width / 2
-            box(MET2, min(self.xs) - 0.25, self.y - half, max(self.xs) + 0.25, self.y + half)
-
-
-tracks = []
-
-
-def track(net, y, width):
-    tracks.append(Track(net, y, width))
-    return tracks[-1]
-
-
 def reach(shape, line):
     """Run a strip, pad or head on metal 1 to its track and drop a via there."""
     x = centre(shape)
@@ -340,14 +216,9 @@ def reach(shape, line):
 
 def strap(net, x, low=None, high=None):
     lines = [line for line in tracks if line.net == net and (high is None or line.y <= high)]
-    for line in lines:
-        via2(x, line.y)
-        line.xs.append(x)
     low = min(line.y for line in lines) if low is None else low
     high = max(line.y for line in lines) if high is None else high
-    high = max(high, low + 0.6)
-    box(MET3, x - STRAP / 2, low - 0.2, x + STRAP / 2, high + 0.2)
-    return low, high
+    return riser(lines, x, low, max(high, low + 0.6))
 
 
 def supply_bar(net, x0, x1, y, implant):
@@ -454,15 +325,14 @@ class Row:
         for letter, x, device, mirror in self.slots:
             _, gate, drain, source = self.nets[letter]
             origin = y - device.extent(DIFF)[1]
-            strips, pads = place(device, x, origin, mirror)
+            strips, pads = place(device.cell, x, origin, mirror)
             if mirror:
                 strips = strips[::-1]
             if gate is None:
                 merged = bounds(strips + pads)
                 box(MET1, *merged)
                 for line in lines[drain]:
-                    via1(centre(merged), line.y)
-                    line.xs.append(centre(merged))
+                    to_strip(merged, line)
             else:
                 for number, strip in enumerate(strips):
                     for line in lines[drain if number % 2 else source]:

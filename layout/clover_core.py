@@ -5,45 +5,25 @@
 
 import math
 
-import gdstk
+from drawing import (DIFF, MET1, MET2, MET3, NSDM, NWELL, PSDM, STRAP, TAP_WIDTH,
+                     begin, box, centre, dummy, extent, label, load_unit, pitch,
+                     place, riser, ring, snap, tap_bar, to_pad, to_ring, to_strip,
+                     track, tracks, via1)
 
-UNIT_DIR = "build/gds/units"
-OUTPUT   = "build/gds/clover_core.gds"
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA1  = (68, 44)
-MET2  = (69, 20)
-VIA2  = (69, 44)
-MET3  = (70, 20)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
-TEXT  = 5         # label datatype on every metal
+OUTPUT = "build/gds/clover_core.gds"
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 
-DIFF_GAP      = 0.35    # between unit diffusions
 ROW_PITCH     = 5.60    # rows of one block
 BLOCK_PITCH   = 7.10    # transconductor to quad, four gate tracks between
 GATE_START    = 2.55    # first gate track from a row centre
 GATE_PITCH    = 0.60
 GATE_TRACK    = 0.32
 SD_TRACK      = 0.40
-STRAP         = 0.40
 LANE_START    = 0.80    # transconductor row edge to the inner lane
 LANE_PITCH    = 1.00
-TAP_WIDTH     = 0.50
 RING_GAP      = 0.70    # outer lane or gate track to the tap ring
 TAP_WELL      = 0.60    # p-tap to n-well
 WELL_MARGIN   = 0.25    # n-well beyond an n-tap
@@ -78,176 +58,16 @@ PAIR_NETS = {"A": ("TA", "P", "Q"), "B": ("TB", "Q", "P")}
 TRANSCONDUCTOR_TRACKS = {"Q": -1.2, "VSS": 0.0, "P": 1.2}
 QUAD_TRACKS           = {"OP": -1.5, "P": -0.5, "Q": 0.5, "ON": 1.5}
 
-library = gdstk.Library("clover_core")
-top = library.new_cell("clover_core")
+library, top = begin("clover_core")
 
 
 # ----------------------------------------------------------------------------
-# Drawing
+# Gate channels and straps
 # ----------------------------------------------------------------------------
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, half):
-    x, y = snap(x), snap(y)
-    box(layer, x - half, y - half, x + half, y + half)
-
-
-def label(text, layer, x, y):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
-
-
-def via1(x, y):
-    square(VIA1, x, y, 0.075)
-    box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-
-def via2(x, y):
-    square(VIA2, x, y, 0.10)
-    square(MET3, x, y, 0.165)
-
-
-def cuts(layer, x0, y0, x1, y1):
-    along_x = x1 - x0 >= y1 - y0
-    length = x1 - x0 if along_x else y1 - y0
-    count = int((length - 0.50) / 0.50) + 1
-    for index in range(count):
-        offset = (index - (count - 1) / 2) * 0.50
-        x = (x0 + x1) / 2 + (offset if along_x else 0)
-        y = (y0 + y1) / 2 + (0 if along_x else offset)
-        square(layer, x, y, 0.085)
-
-
-def tap_bar(x0, y0, x1, y1, implant):
-    box(TAP, x0, y0, x1, y1)
-    box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    box(LI, x0, y0, x1, y1)
-    box(MET1, x0, y0, x1, y1)
-    cuts(LICON, x0, y0, x1, y1)
-    cuts(MCON, x0, y0, x1, y1)
-
-
-def ring(x0, y0, x1, y1, implant):
-    width = TAP_WIDTH
-    tap_bar(x0 - width, y0 - width, x0, y1 + width, implant)
-    tap_bar(x1, y0 - width, x1 + width, y1 + width, implant)
-    tap_bar(x0, y0 - width, x1, y0, implant)
-    tap_bar(x0, y1, x1, y1 + width, implant)
-
-
-# ----------------------------------------------------------------------------
-# Units and tracks
-# ----------------------------------------------------------------------------
-
-def extent(device, layer):
-    boxes = [shape.bounding_box() for shape in device.polygons
-             if (shape.layer, shape.datatype) == layer]
-    return ((min(low[0] for low, _ in boxes), min(low[1] for low, _ in boxes)),
-            (max(high[0] for _, high in boxes), max(high[1] for _, high in boxes)))
-
-
-def pitch(device):
-    (left, _), (right, _) = extent(device, DIFF)
-    return snap(right - left + DIFF_GAP)
-
-
-def load_unit(name):
-    units = gdstk.read_gds(f"{UNIT_DIR}/{name}.gds")
-    device = next(cell for cell in units.cells if cell.name == name).references[0].cell
-    library.add(device)
-    return device
-
-
-def place(device, x, y, mirror=False):
-    """Place a unit; return its metal-1 strips and gate pads as boxes."""
-    top.add(gdstk.Reference(device, (x, y), rotation=math.pi if mirror else 0,
-                            x_reflection=mirror))
-    sign = -1 if mirror else 1
-    strips, pads = [], []
-    for polygon in device.polygons:
-        if (polygon.layer, polygon.datatype) != MET1:
-            continue
-        (left, bottom), (right, upper) = polygon.bounding_box()
-        left, right = sorted((x + sign * left, x + sign * right))
-        shape = (left, y + bottom, right, y + upper)
-        (strips if upper - bottom > 1 else pads).append(shape)
-    return sorted(strips), sorted(pads)
-
-
-def centre(shape):
-    return snap((shape[0] + shape[2]) / 2)
-
-
-class Track:
-    def __init__(self, net, y, width):
-        self.net, self.y, self.width, self.xs = net, snap(y), width, []
-
-    def draw(self):
-        if self.xs:
-            half = self.width / 2
-            box(MET2, min(self.xs) - 0.25, self.y - half, max(self.xs) + 0.25, self.y + half)
-
-
-tracks = []
-
-
-def track(net, y, width):
-    tracks.append(Track(net, y, width))
-    return tracks[-1]
-
-
-def to_strip(strip, line):
-    x = centre(strip)
-    via1(x, line.y)
-    line.xs.append(x)
-
-
-def to_ring(x, line):
-    via1(x, line.y)
-    line.xs.append(x)
-
-
-def to_pad(pad, line):
-    x = centre(pad)
-    box(MET1, pad[0], min(pad[1], line.y - 0.16), pad[2], max(pad[3], line.y + 0.16))
-    via1(x, line.y)
-    line.xs.append(x)
-
 
 def strap(net, x, span=None):
-    ys = [line.y for line in tracks if line.net == net]
-    for line in tracks:
-        if line.net == net:
-            via2(x, line.y)
-            line.xs.append(x)
-    low, high = span or (min(ys), max(ys))
-    box(MET3, x - STRAP / 2, low - 0.2, x + STRAP / 2, high + 0.2)
+    low, high = riser([line for line in tracks if line.net == net], x, *(span or ()))
     label(net, MET3, x, (low + high) / 2)
-    return low, high
-
-
-def riser(lines, x):
-    for line in lines:
-        via2(x, line.y)
-        line.xs.append(x)
-    low, high = sorted(line.y for line in lines)
-    box(MET3, x - STRAP / 2, low - 0.2, x + STRAP / 2, high + 0.2)
-
-
-def dummy(strips, pads, ring_side, y):
-    edges = strips + pads
-    left = min(shape[0] for shape in edges)
-    right = max(shape[2] for shape in edges)
-    box(MET1, left, min(shape[1] for shape in edges), right, max(shape[3] for shape in edges))
-    # A bridge as tall as the dummy makes wide metal with the ring (met1.3a in Magic).
-    box(MET1, min(left, ring_side), y - 0.25, max(right, ring_side), y + 0.25)
 
 
 def channel(gates, y, step):

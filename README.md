@@ -224,7 +224,7 @@ The repository is organised as follows.
 | Path              | Contents                                                       |
 |-------------------|----------------------------------------------------------------|
 | `cells/`          | block subcircuits                                              |
-| `layout/`         | unit devices from the kit's generator in Magic, one gdstk script for each drawn block, and the block list that `make extract` hands to `signoff extract` |
+| `layout/`         | unit devices from the kit's generator in Magic, one gdstk script for each drawn block, `drawing.py` (the layers, vias, taps, tracks and labels that the scripts share), and the block list that `make extract` hands to `signoff extract` |
 | `benches/`        | ngspice testbenches, one a row, and the injection-off variant in `benches/variants/` |
 | `model/`          | `clover_model.py`, the model of gain, IIP3 and DSB noise estimate, and the agree testbench |
 | `tools/`          | `fft.py` (coherent tone amplitude), `two_tone.py` (IIP3), `merge_fingers.py` (extracted fingers as kit devices with copies), `gmid.py` (gm/ID tables), `curves.py` (datasheet plots), run records, layout picture |
