@@ -47,16 +47,16 @@ RIF ifp ifn 10k
 xinputs rfp rfn lop lon gp gn lp ln vbg vblo 0 clover_inputs
 xcore   gp gn lp ln op on p q ta tb vdd 0 clover_core
 xtank   ta tb t 0 clover_tank
-xload   op on cmg cmg vcmref ibcm loaden hold vdd 0 clover_load
+xload   op on cmg cmg vcmref ibcm loaden hold enb vdd 0 clover_load
 xbuffer op on ifp ifn vbb enb vdd 0 clover_buffer
 xbias   en enb hold loaden ta tb vbg vblo vcmref ibcm vbb vdd 0 clover_bias
 
 .save v(vdd) v(en) v(enb) v(hold) v(loaden) v(gp) v(gn) v(lp) v(ln) v(op) v(on) v(p) v(q) v(ta) v(tb)
 .save v(cmg) v(vcmref) v(ibcm) v(ifp) v(ifn) v(vbb) v(vbg) v(vblo)
-.save v(xload.cm) v(xload.cmd) v(xload.cms) v(xbuffer.vdf)
+.save v(xload.cm) v(xload.cmd) v(xload.cms) v(xload.vddl) v(xload.enl) v(xbuffer.vdf)
 .save v(xbias.enb_d) v(xbias.en_s) v(xbias.en_p) v(xbias.ngate) v(xbias.pcore) v(xbias.ref_res) v(xbias.sense)
 .save v(xbias.start_m) v(xbias.pbias) v(xbias.rep_d) v(xbias.lo_s) v(xbias.cm_a)
-.save v(xbias.cm_b) v(xbias.cm_s) v(tmr)
+.save v(xbias.cm_b) v(xbias.cm_s) v(xbias.holdt) v(xload.holdl) v(xload.hl_s) v(xbias.ht_s) v(tmr)
 
 .control
 set num_threads=1
@@ -81,7 +81,7 @@ if t_trip_ns > 90
   end
 end
 if inside > 0
-  wrdata stress.txt v(vdd) v(en) v(enb) v(hold) v(loaden) v(gp) v(gn) v(lp) v(ln) v(op) v(on) v(p) v(q) v(ta) v(tb) v(cmg) v(vcmref) v(ibcm) v(ifp) v(ifn) v(vbb) v(vbg) v(vblo) v(xload.cm) v(xload.cmd) v(xload.cms) v(xbuffer.vdf) v(xbias.enb_d) v(xbias.en_s) v(xbias.en_p) v(xbias.ngate) v(xbias.pcore) v(xbias.ref_res) v(xbias.sense) v(xbias.start_m) v(xbias.pbias) v(xbias.rep_d) v(xbias.lo_s) v(xbias.cm_a) v(xbias.cm_b) v(xbias.cm_s)
+  wrdata stress.txt v(vdd) v(en) v(enb) v(hold) v(loaden) v(gp) v(gn) v(lp) v(ln) v(op) v(on) v(p) v(q) v(ta) v(tb) v(cmg) v(vcmref) v(ibcm) v(ifp) v(ifn) v(vbb) v(vbg) v(vblo) v(xload.cm) v(xload.cmd) v(xload.cms) v(xload.vddl) v(xload.enl) v(xbuffer.vdf) v(xbias.enb_d) v(xbias.en_s) v(xbias.en_p) v(xbias.ngate) v(xbias.pcore) v(xbias.ref_res) v(xbias.sense) v(xbias.start_m) v(xbias.pbias) v(xbias.rep_d) v(xbias.lo_s) v(xbias.cm_a) v(xbias.cm_b) v(xbias.cm_s) v(xbias.holdt) v(xload.holdl) v(xload.hl_s) v(xbias.ht_s)
 else
   echo "stress: HOLD released at $&t_trip_ns ns, outside the windows"
 end

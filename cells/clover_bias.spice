@@ -101,8 +101,9 @@ XMBB VBB VBB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4
 * form and draw part of their charge from the drains. Left floating, the
 * outputs dipped up to 80 mV below VSS, and CMG rose 70 mV above VDD, which
 * is over 1.98 V across a device at 1.98 V. LOADEN rises once pbias carries
-* 4% of its running current. Until then HOLD keeps the mirror outputs,
-* TA, TB, OP and ON at VSS and LOADEN keeps the load gates at VDD.
+* 4% of its running current. Until then HOLD keeps the mirror outputs at
+* VSS, HOLDT and the load's own HOLDL keep TA, TB, OP and ON there about
+* 20 ns longer, and LOADEN keeps the load gates at VDD.
 XMHP  LOADEN pbias  VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.3 uA from the running mirror
 XMHN  LOADEN ngate  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.13 uA from the reference, so the trip tracks it over corners; a higher trip held the loads 70 ns longer at ss -40 C
 XMHD  LOADEN ENB    VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LOADEN low with EN low, before the reference runs
@@ -121,11 +122,18 @@ XMPDG VBG    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.1
 XMPDL VBLO   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp; narrow, so VBLO falls no faster than VBG, whose fall reaches VBLO through XMCAS and took it 22 mV below VSS
 XMPDC VCMREF HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp; narrow, because a fast VCMREF fall pulls CMS below VSS through XMC2
 XMPDB VBB    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ clamp; W 2 holds VBB as the IF pins fall through the sinks at the EN fall, where W 1 let it dip 7 mV below VSS with the blocks drawn
-XMPDI IBCM   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDC, through XMC5
+XMPDI IBCM   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDC, through XMC5; L 0.5, because at L 0.15 IBCM fell in 0.5 ns at ff, -40 C and rang 8 mV below VSS once XMC5 had grown to W 9
 XMPDMA cm_a  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, else the forming mirror channel pulls cm_a 9 mV below VSS while pbias slews
 XMPDMB cm_b  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDMA
-XMPDA TA     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ clamp; pbias falling at 200 uA pulls TA through M13A's gate-drain capacitance, 11 mV below VSS at ff_hot with W 2
-XCHD  HOLD   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, as XMHIN
-XMPDT TB     HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ as XMPDA
+* TA and TB are released over about 20 ns after HOLD falls, once M1 and M2
+* are biased. Released with HOLD, M13A and M13B outran M1 and M2, the excess
+* flowed back through the quad into OP and ON, and their rise kicked CMG
+* 8 mV above VDD through CC1 and CC2 at ff, 105 C.
+XMHTP HOLDT  LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamps TA and TB again at once when LOADEN falls
+XMHTN HOLDT  LOADEN ht_s  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so a falling LOADEN kicks HOLDT little
+XRHT  ht_s   VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 110 kOhm at ss, 20 ns with XCHT
+XCHT  HOLDT  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+XMPDA TA     HOLDT VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ clamp; pbias falling at 200 uA pulls TA through M13A's gate-drain capacitance, 11 mV below VSS at ff_hot with W 2
+XMPDT TB     HOLDT VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ as XMPDA
 
 .ends clover_bias

@@ -7,8 +7,8 @@
 * RF coupling
 XCRP RFP GP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF against 0.1 pF of M1 gate, -0.4 dB
 XCRN RFN GN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ as CRP
-XRGP GP VBG VSS sky130_fd_pr__res_high_po w=1 l=29.6 $ 10 kOhm, corner 8 MHz with 2 pF
-XRGN GN VBG VSS sky130_fd_pr__res_high_po w=1 l=29.6 $ as RGP
+XRGP GP VBG VSS sky130_fd_pr__res_high_po w=1 l=14.8 $ 5 kOhm, corner 16 MHz with 2 pF; 10 kOhm settled M1's gate 60 ns later at wake-up
+XRGN GN VBG VSS sky130_fd_pr__res_high_po w=1 l=14.8 $ as RGP
 
 * LO coupling
 XCLP LOP LP sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 0.27 V of 0.30 V reaches the quad gates

@@ -7,7 +7,7 @@
 xinputs RFP RFN LOP LON GP GN LP LN VBG VBLO VSS clover_inputs
 xcore   GP GN LP LN OP ON P Q TA TB VDD VSS clover_core
 xtank   TA TB T VSS clover_tank
-xload   OP ON CMG CMG VCMREF IBCM LOADEN HOLD VDD VSS clover_load
+xload   OP ON CMG CMG VCMREF IBCM LOADEN HOLD ENB VDD VSS clover_load
 xbuffer OP ON IFP IFN VBB ENB VDD VSS clover_buffer
 xbias   EN ENB HOLD LOADEN TA TB VBG VBLO VCMREF IBCM VBB VDD VSS clover_bias
 

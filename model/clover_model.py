@@ -403,7 +403,7 @@ LOADED = """
 * load, buffer and IF load
 VIOP op op_core dc 0
 VION on on_core dc 0
-xload   op on cmg cmg vcmref ibcm loaden hold vdd 0 clover_load
+xload   op on cmg cmg vcmref ibcm loaden hold enb vdd 0 clover_load
 xbuffer op on ifp ifn vbb enb vdd 0 clover_buffer
 CIF ifp ifn 1p
 RIF ifp ifn 10k
