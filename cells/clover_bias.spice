@@ -125,6 +125,8 @@ XMPDB VBB    HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.5
 XMPDI IBCM   HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDC, through XMC5; L 0.5, because at L 0.15 IBCM fell in 0.5 ns at ff, -40 C and rang 8 mV below VSS once XMC5 had grown to W 9
 XMPDMA cm_a  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, else the forming mirror channel pulls cm_a 9 mV below VSS while pbias slews
 XMPDMB cm_b  HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPDMA
+XCHD  HOLD   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, as XMHIN
+
 * TA and TB are released over about 20 ns after HOLD falls, once M1 and M2
 * are biased. Released with HOLD, M13A and M13B outran M1 and M2, the excess
 * flowed back through the quad into OP and ON, and their rise kicked CMG
