@@ -135,3 +135,64 @@ def test_empty_window_fails(run_tool, cases, tmp_path):
                       "--deck", cases / "stress_deck.sp", "--block", "stress_block",
                       "--window", "gone:20e-9:30e-9")
     assert_fails(result, "fewer than two points")
+
+
+# ----------------------------------------------------------------------------
+# Windows from the deck
+# ----------------------------------------------------------------------------
+
+NAMES = "all,late"
+
+
+def run_windows(run_tool, cases, wave, windows, *extra):
+    return run_tool("stress.py", wave, "--netlist", cases / "stress_cells.spice",
+                    "--deck", cases / "stress_deck.sp", "--block", "stress_block",
+                    "--windows", windows, *extra)
+
+
+def test_windows_file_reads_as_flags(run_tool, cases, tmp_path):
+    wave = waves(tmp_path, {"vdd": 1.8, "a": spike(1.9, 2), "b": 0.0, "xblock.mid": 1.8})
+    from_file = run_windows(run_tool, cases, wave, cases / "stress_windows.txt", "--names", NAMES)
+    assert from_file.returncode == 0, from_file.stderr
+    assert from_file.stdout == run(run_tool, cases, wave).stdout
+    values = figures(from_file.stdout)
+    assert values["stress_all_mv"] == 1900.0
+    assert values["stress_late_mv"] == 1800.0
+
+
+def test_windows_missing_file_fails(run_tool, cases, tmp_path):
+    wave = waves(tmp_path, {"vdd": 1.8, "a": 0.0, "b": 0.0, "xblock.mid": 0.0})
+    result = run_windows(run_tool, cases, wave, tmp_path / "absent.txt", "--names", NAMES)
+    assert_fails(result, "cannot read")
+
+
+def test_windows_missing_window_fails(run_tool, cases, tmp_path):
+    wave = waves(tmp_path, {"vdd": 1.8, "a": 0.0, "b": 0.0, "xblock.mid": 0.0})
+    result = run_windows(run_tool, cases, wave, cases / "stress_windows_missing.txt", "--names", NAMES)
+    assert_fails(result, "no window late")
+
+
+def test_windows_garbled_time_fails(run_tool, cases, tmp_path):
+    wave = waves(tmp_path, {"vdd": 1.8, "a": 0.0, "b": 0.0, "xblock.mid": 0.0})
+    result = run_windows(run_tool, cases, wave, cases / "stress_windows_garbled.txt", "--names", NAMES)
+    assert_fails(result, "line 2: unparsed time")
+
+
+def test_windows_short_line_fails(run_tool, cases, tmp_path):
+    wave = waves(tmp_path, {"vdd": 1.8, "a": 0.0, "b": 0.0, "xblock.mid": 0.0})
+    windows = tmp_path / "short.txt"
+    windows.write_text("all 0 10e-9\nlate 5e-9\n")
+    result = run_windows(run_tool, cases, wave, windows, "--names", NAMES)
+    assert_fails(result, "line 2: not NAME START STOP")
+
+
+def test_windows_outside_waves_fails(run_tool, cases, tmp_path):
+    wave = waves(tmp_path, {"vdd": 1.8, "a": 0.0, "b": 0.0, "xblock.mid": 0.0})
+    result = run_windows(run_tool, cases, wave, cases / "stress_windows_outside.txt", "--names", NAMES)
+    assert_fails(result, "window late, 5e-09 to 1.2e-08 s, lies outside the waveforms")
+    assert "stress_all_v" not in result.stdout
+
+
+def test_windows_without_names_fails(run_tool, cases, tmp_path):
+    wave = waves(tmp_path, {"vdd": 1.8, "a": 0.0, "b": 0.0, "xblock.mid": 0.0})
+    assert_fails(run_windows(run_tool, cases, wave, cases / "stress_windows.txt"), "--names")

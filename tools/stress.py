@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -188,6 +189,13 @@ def to_limit_step(volts):
     return math.floor(volts * 100 + 0.5) / 100
 
 
+# ----------------------------------------------------------------------------
+# Windows
+# ----------------------------------------------------------------------------
+
+WINDOW_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
 def window(text):
     try:
         name, start, stop = text.split(":")
@@ -196,15 +204,73 @@ def window(text):
         raise argparse.ArgumentTypeError(f"window {text!r} is not NAME:START:STOP") from error
 
 
+def read_windows(path, names):
+    """Windows NAME START STOP, one a line in seconds, as the deck measured them."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise StressError(f"cannot read {path}: {error}") from error
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        where = f"{path}, line {number}"
+        if len(fields) != 3 or not WINDOW_NAME.match(fields[0]):
+            raise StressError(f"{where}: not NAME START STOP: {line!r}")
+        name = fields[0]
+        try:
+            start, stop = float(fields[1]), float(fields[2])
+        except ValueError as error:
+            raise StressError(f"{where}: unparsed time: {line!r}") from error
+        if not (math.isfinite(start) and math.isfinite(stop)) or start >= stop:
+            raise StressError(f"{where}: window {name} does not end after it starts")
+        if name in found:
+            raise StressError(f"{where}: window {name} is given twice")
+        if name not in names:
+            raise StressError(f"{where}: window {name} is not among {', '.join(names)}")
+        found[name] = (start, stop)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StressError(f"{path}: no window {', '.join(missing)}")
+    return [(name, *found[name]) for name in names]
+
+
+def check_windows(time, windows):
+    """Every window holds waveform points and lies inside the run."""
+    seen = set()
+    for name, start, stop in windows:
+        if name in seen:
+            raise StressError(f"window {name} is given twice")
+        seen.add(name)
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise StressError(f"window {name}, {start:g} to {stop:g} s, holds fewer than two points")
+        if start < time[0] or stop > time[-1]:
+            raise StressError(f"window {name}, {start:g} to {stop:g} s, lies outside the waveforms, "
+                              f"{time[0]:g} to {time[-1]:g} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Largest voltage across device terminals.")
     parser.add_argument("waves", help="wrdata file of node voltages")
     parser.add_argument("--netlist", required=True, help="netlist holding the block subcircuits")
     parser.add_argument("--deck", required=True, help="deck that places the blocks")
     parser.add_argument("--block", action="append", required=True, help="subcircuit to check")
-    parser.add_argument("--window", action="append", type=window, required=True,
+    parser.add_argument("--window", action="append", type=window, default=[],
                         help="NAME:START:STOP in seconds")
+    parser.add_argument("--windows", help="file of NAME START STOP lines in seconds, written by the deck")
+    parser.add_argument("--names", help="windows that the --windows file must hold, with commas between them")
     args = parser.parse_args(argv)
+    if (args.windows is None) != (args.names is None):
+        parser.error("--windows and --names go together")
+    if args.windows is None and not args.window:
+        parser.error("no window: give --window or --windows with --names")
+    names = [] if args.names is None else [name.strip() for name in args.names.split(",")]
+    for name in names + [name for name, _, _ in args.window]:
+        if not WINDOW_NAME.match(name):
+            parser.error(f"window name {name!r} is not a name")
 
     try:
         with open(args.netlist) as handle:
@@ -217,9 +283,13 @@ def main(argv=None):
 
     try:
         parts = devices(netlist, deck, [block.lower() for block in args.block])
+        windows = list(args.window)
+        if args.windows is not None:
+            windows += read_windows(args.windows, names)
         time, waves = read_waves(args.waves)
+        check_windows(time, windows)
         overall = 0.0
-        for name, start, stop in args.window:
+        for name, start, stop in windows:
             volts, device, model, first, second, net_a, net_b, at = worst_in_window(
                 time, waves, parts, start, stop)
             overall = max(overall, volts)
