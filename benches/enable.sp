@@ -42,13 +42,25 @@ set wr_singlescale
 set wr_vecnames
 let rref = 3.625k
 let iref_design = 20u
-tran 10p 400n 0 10p
 
-* bias check, no figure from a dead reference
-meas tran vref avg v(xdut.xbias.ref_res) from=300n to=400n
+* 28 points per LO period
+tran 14.577259p 510n 0 14.577259p
+
+* Every measure starts at a value no node reaches, because ngspice keeps
+* the old value of a measure that fails.
+let unset = 1e30
+let vref = unset
+let dpq_avg = unset
+
+* bias check over the gain window, 400 to 500 ns after EN
+meas tran vref avg v(xdut.xbias.ref_res) from=410n to=510n
+if vref >= unset
+  echo "enable: reference measure failed, no figure"
+  quit 1
+end
 let iref = vref / rref
 if iref < 0.5 * iref_design
-  echo "gain: reference current $&iref below half its design value, no figure"
+  echo "enable: reference current $&iref below half its design value, no figure"
   quit 1
 end
 
@@ -56,12 +68,16 @@ let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata gain.txt vif vrf
 
-* P - Q after the EN rise, 49 LO periods
+* P - Q at the end of the gain window, 49 LO periods
 let dpq = v(xdut.p) - v(xdut.q)
-meas tran dpq_avg avg dpq from=380n to=400n
+meas tran dpq_avg avg dpq from=490n to=510n
+if dpq_avg >= unset
+  echo "enable: P - Q measure failed, no figure"
+  quit 1
+end
 let dpq_mv = abs(dpq_avg) * 1e3
 echo "dpq_mv = $&dpq_mv"
-echo "sim_time_ns = 400"
+echo "sim_time_ns = 510"
 rusage time
 .endc
 .end
