@@ -12,10 +12,11 @@ DRAWN   := clover_core clover_load clover_buffer clover_bias
 typical: extract
 	signoff sim $(CONFIG) gain active wake --corner tt -j 3 --out build/typical
 
-# CI: unit tests, the drawn blocks, then each configuration signed off whole
+# CI: the drawn blocks, unit tests (the well areas read build/gds), then each
+# configuration signed off whole
 test:
-	python3 -m pytest -q tests
 	$(MAKE) extract
+	python3 -m pytest -q tests
 	signoff run signoff/clover_core.toml
 	signoff run signoff/clover_load.toml
 	signoff run signoff/clover_buffer.toml

@@ -193,7 +193,7 @@ The make targets are listed in the following table.
 | Command            | Action                                                                 |
 |--------------------|------------------------------------------------------------------------|
 | `make`             | draws and extracts the blocks, then runs the whole mixer at typical (gain, active, wake) |
-| `make test`        | the CI run: pytest, the drawn blocks, then `signoff run` on each configuration |
+| `make test`        | the CI run: the drawn blocks, pytest, then `signoff run` on each configuration |
 | `make layout`      | writes `build/gds/` for the core, load, buffer and bias from the kit's unit devices and the scripts in `layout/` |
 | `make extract`     | Magic's netlist of each drawn block in `build/extracted/`, its alike fingers merged in `build/merged/` |
 | `make layout-png`  | redraws the layout pictures in `doc/img/` from the GDS                 |
@@ -227,7 +227,7 @@ The repository is organised as follows.
 | `layout/`         | unit devices from the kit's generator in Magic, one gdstk script for each drawn block, `drawing.py` (the layers, vias, taps, tracks and labels that the scripts share), and the block list that `make extract` hands to `signoff extract` |
 | `benches/`        | ngspice testbenches, one a row, and the injection-off variant in `benches/variants/` |
 | `model/`          | `clover_model.py`, the model of gain, IIP3 and DSB noise estimate, and the agree testbench |
-| `tools/`          | `fft.py` (coherent tone amplitude), `two_tone.py` (IIP3), `merge_fingers.py` (extracted fingers as kit devices with copies), `gmid.py` (gm/ID tables), `curves.py` (datasheet plots), run records, layout picture |
+| `tools/`          | `fft.py` (coherent tone amplitude), `two_tone.py` (IIP3), `merge_fingers.py` (extracted fingers as kit devices with copies), `stress.py` (device terminal voltages), `well_area.py` (drawn well areas), `gmid.py` (gm/ID tables), `curves.py` (datasheet plots), run records, layout picture |
 | `tests/`          | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`        | sign-off configurations (`clover_mix`, `crossings`, and `clover_core`, `clover_load`, `clover_buffer`, `clover_bias` for the drawn blocks), locked limits, pending list |
 | `doc/`            | datasheet, design review table, design notes and plots         |
