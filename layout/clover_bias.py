@@ -3,12 +3,14 @@
 # clover_bias.py    bias layout placed and wired from kit units
 # ----------------------------------------------------------------------------
 
+import math
+
 import gdstk
 
-from drawing import (DIFF, DIFF_GAP, LI, LVTN, MET1, MET3, MET4, NPC, NSDM, NWELL,
-                     POLY, PSDM, RPM, TAP_WIDTH, begin, box, centre, label,
+from drawing import (DIFF, DIFF_GAP, LI, LVTN, MET1, MET2, MET3, MET4, NPC, NSDM,
+                     NWELL, POLY, PSDM, RPM, TAP_WIDTH, begin, box, centre, label,
                      load_unit, place, riser, snap, tap_bar, to_strip, track,
-                     tracks, via1, via3)
+                     tracks, via1, via2, via3)
 
 OUTPUT = "build/gds/clover_bias.gds"
 
@@ -32,6 +34,11 @@ CAP_GAP       = 1.50    # met3 to the next capacitor's capm (capm.11)
 CAP_BAR       = 1.00    # strap ends to the capacitors
 CHANNEL       = 8.60    # capacitors clear of the straps within 7.2 um of the axis (capm.11)
 SECTION_GAP   = 2.00
+INVERTER_X    = 12.90   # XMHTP, right of HOLD's strap
+INVERTER_GAP  = 1.50    # XMHTP to XMHTN, XMHTN clear of XMHTP's well
+INVERTER_VDD  = 28.00   # XMHTP's VDD strap, right of the replicas' tracks
+XRHT_X        = 16.20   # first XRHT bar
+XRHT_PITCH    = 1.00
 
 # ----------------------------------------------------------------------------
 # Unit arrangement
@@ -79,15 +86,15 @@ REPLICA_NETS = {"C": ("unit_quad", "VBLO", "VBG",   "rep_d"),
                 "X": ("unit_quad", None,   "VSS",   "VSS")}
 REPLICA_TRACKS = ["rep_d", "VBG", "VSS"]
 
-# clamps on HOLD: A is XMPDA and T is XMPDT, mirrored about the axis
+# clamps: A is XMPDA and T is XMPDT on HOLDT at the row ends, the rest on HOLD
 CLAMP_ROW = "AAAAGLCBBHHIMNTTTT"
-CLAMP_NETS = {"A": ("bias_nthree", "HOLD",   "TA",     "VSS"),
-              "T": ("bias_nthree", "HOLD",   "TB",     "VSS"),
+CLAMP_NETS = {"A": ("bias_nthree", "HOLDT",  "TA",     "VSS"),
+              "T": ("bias_nthree", "HOLDT",  "TB",     "VSS"),
               "G": ("bias_nfour",  "HOLD",   "VBG",    "VSS"),
               "L": ("bias_nmin",   "HOLD",   "VBLO",   "VSS"),
               "C": ("bias_nmin",   "HOLD",   "VCMREF", "VSS"),
               "B": ("bias_none",   "HOLD",   "VBB",    "VSS"),
-              "I": ("bias_nmin",   "HOLD",   "IBCM",   "VSS"),
+              "I": ("bias_nslow",  "HOLD",   "IBCM",   "VSS"),
               "M": ("bias_nmin",   "HOLD",   "cm_a",   "VSS"),
               "N": ("bias_nmin",   "HOLD",   "cm_b",   "VSS"),
               "H": ("bias_nfour",  "LOADEN", "HOLD",   "VSS")}
@@ -139,6 +146,9 @@ RESISTORS = [("XRREF", ["bias_res_10"],            "ref_res", "VSS"),
              ("XRAVA", ["bias_res_thin_20"] * 7,   "cm_a",    "VCMREF"),
              ("XRAVB", ["bias_res_thin_15"] * 5,   "cm_b",    "VCMREF")]
 
+# XRHT beside XMHTN, under the clamps' gate tracks
+XRHT_BARS = ["bias_res_slim_10"] * 10
+
 # capacitor: unit, top plate; every bottom plate is on VSS. The two groups
 # sit either side of the channel that the mirror array's straps run up.
 CAPACITORS = [[("bias_cap_ep",   "en_p"),
@@ -163,6 +173,7 @@ STRAP_X = {"TA":      -1.0, "TB":       1.0,
            "EN":     -15.0, "ENB":     12.0,
            "enb_d":  -12.0, "cm_s":    13.0,
            "en_p":   -35.0, "en_s":    34.0,
+           "HOLDT":  -12.5, "ht_s":    15.4,
            "LOADEN":  24.0}
 SUPPLY_X = {"VDD": -14.0, "VSS": 32.0}
 
@@ -229,6 +240,7 @@ def supply_bar(net, x0, x1, y, implant):
         x = (x0 + x1) / 2 + (index - (count - 1) / 2) * TAP_VIA_PITCH
         via1(x, y)
         line.xs.append(snap(x))
+    return line
 
 
 # ----------------------------------------------------------------------------
@@ -314,6 +326,7 @@ class Row:
         return found
 
     def draw(self, y):
+        self.y = y
         lines = {}
         for k, net in enumerate(self.sd_nets):
             lines.setdefault(net, []).append(track(net, y + self.first + k * self.step, SD_TRACK))
@@ -321,6 +334,7 @@ class Row:
                  for k, net in enumerate(self.gates_above)}
         below = {net: track(net, y + self.pad_low - GATE_CLEAR - k * GATE_PITCH, GATE_TRACK)
                  for k, net in enumerate(self.gates_below)}
+        self.above = above
         implants, wells, lvt = [], [], []
         for letter, x, device, mirror in self.slots:
             _, gate, drain, source = self.nets[letter]
@@ -386,13 +400,97 @@ half = snap(max(abs(x) for row in nmos + mirrors + [upper] for _, x, _, _ in row
 
 # NMOS rows between p-tap bars
 y = 0.0
-supply_bar("VSS", -half, half, y, PSDM)
+floor = supply_bar("VSS", -half, half, y, PSDM)
 for row in nmos:
     y += TAP_WIDTH / 2 + TAP_CLEAR - row.low
     row.draw(y)
     y += row.high + TAP_CLEAR + TAP_WIDTH / 2
     supply_bar("VSS", -half, half, y, PSDM)
 nmos_top = y + TAP_WIDTH / 2
+
+# ----------------------------------------------------------------------------
+# HOLDT inverter
+# ----------------------------------------------------------------------------
+
+# XMHTP and XMHTN sit right of the TB clamps under LOADEN's gate track, XRHT
+# beside them, and XCHT left of the TA clamps. HOLDT then runs on the clamps'
+# own gate track, and LOADEN needs no track of its own.
+holdt, loaden = clamp.above["HOLDT"], clamp.above["LOADEN"]
+band_low = floor.y + TAP_WIDTH / 2
+band_high = clamp.y + clamp.high + TAP_CLEAR
+diff_top = clamp.y + clamp.pad_high - 0.45     # pads level with the clamps'
+
+# pull-up and pull-down, drains joined under the pads
+pull_up, pull_down = unit("bias_pone"), unit("bias_nmin")
+up_x, down_x = INVERTER_X, INVERTER_X + INVERTER_GAP
+up_origin = diff_top - pull_up.extent(DIFF)[3]
+up_strips, up_pads = place(pull_up.cell, up_x, up_origin)
+down_strips, down_pads = place(pull_down.cell, down_x, diff_top - pull_down.extent(DIFF)[3])
+for pad in up_pads + down_pads:
+    reach(pad, loaden)
+
+joint_y = snap(diff_top - 0.21)
+middle = snap((up_x + down_x) / 2)
+box(MET1, up_strips[1][0], joint_y - 0.19, down_strips[0][2], joint_y + 0.19)
+via1(middle, joint_y)
+box(MET2, middle - 0.16, joint_y - 0.16, middle + 0.16, holdt.y)
+holdt.xs.append(middle)
+
+ht_s = track("ht_s", joint_y, SD_TRACK)
+to_strip(down_strips[1], ht_s)
+
+# XMHTP's well and tap, VDD on metal 2 below the devices
+diff_low = diff_top - (pull_up.extent(DIFF)[3] - pull_up.extent(DIFF)[1])
+tap_right = up_x + pull_up.extent(DIFF)[0] - 0.45
+tap_left = tap_right - TAP_WIDTH
+tap_middle = snap((tap_left + tap_right) / 2)
+tap_bar(tap_left, diff_low, tap_right, diff_top, NSDM)
+box(MET1, tap_left, diff_low + 0.2, up_strips[0][2], diff_top - 0.2)
+well = pull_up.extent(NWELL)
+box(NWELL, tap_left - WELL_MARGIN, diff_low - WELL_MARGIN, up_x + well[2], up_origin + well[3])
+
+supply_y = snap(diff_low - 1.2)
+box(MET1, tap_left, supply_y - 0.16, tap_right, diff_low)
+via1(tap_middle, supply_y)
+box(MET2, tap_middle - 0.25, supply_y - SD_TRACK / 2, INVERTER_VDD + 0.25, supply_y + SD_TRACK / 2)
+via2(INVERTER_VDD, supply_y)
+
+# XRHT, an even count of bars so that both ends are at the top
+bars, implants = [], {RPM: [], PSDM: [], NPC: []}
+centre_y = snap((band_low + band_high) / 2)
+for index, piece in enumerate(XRHT_BARS):
+    device = unit(piece)
+    x = XRHT_X + index * XRHT_PITCH
+    top.add(gdstk.Reference(device.cell, (x, centre_y)))
+    bars.append(sorted(((x + x0, centre_y + y0, x + x1, centre_y + y1)
+                        for x0, y0, x1, y1 in device.layers[MET1]),
+                       key=lambda shape: shape[1]))
+    for layer, found in implants.items():
+        x0, y0, x1, y1 = device.extent(layer)
+        found.append((x + x0, centre_y + y0, x + x1, centre_y + y1))
+for layer, found in implants.items():
+    box(layer, *bounds(found))
+reach(bars[0][1], ht_s)
+for index in range(1, len(bars)):
+    end = 0 if index % 2 else 1
+    box(MET1, *bounds([bars[index - 1][end], bars[index][end]]))
+last = bars[-1][1]
+box(MET1, last[0], last[1], last[2], band_high + TAP_WIDTH / 2)
+
+# XCHT mirrored, its bottom plate's contact away from the clamps
+cap = unit("bias_cap_hold")
+plate, contact = sorted(cap.layers[MET4])
+holdt_x = STRAP_X["HOLDT"]
+cap_x = snap(holdt_x + 0.5 + plate[0])
+cap_y = snap((floor.y + holdt.y) / 2)
+top.add(gdstk.Reference(cap.cell, (cap_x, cap_y), rotation=math.pi, x_reflection=True))
+via3(holdt_x, holdt.y)
+box(MET4, holdt_x - 0.3, cap_y + plate[3] - 0.5, holdt_x + 0.3, holdt.y + 0.2)
+contact_x = snap(cap_x - (contact[0] + contact[2]) / 2)
+box(MET4, cap_x - contact[2], floor.y - 0.2, cap_x - contact[0], cap_y + contact[1] + 0.5)
+via3(contact_x, floor.y)
+via2(contact_x, floor.y)
+box(MET3, contact_x - 0.2, floor.y - 0.4, contact_x + 0.2, floor.y + 0.4)    # met3.6
 
 # The PMOS logic row sits next to the NMOS rows, in a well of its own that
 # stops short of XMCMA's. Above the mirror array, the start-up and reference
@@ -403,7 +501,11 @@ lower_bar = well_low + WELL_MARGIN + TAP_WIDTH / 2
 y = lower_bar + TAP_WIDTH / 2 + TAP_CLEAR - upper.low
 upper.draw(y)
 left, _, right, _ = upper.wells
-supply_bar("VDD", left, right, lower_bar, NSDM)
+lower_vdd = supply_bar("VDD", left, right, lower_bar, NSDM)
+
+# XMHTP's VDD strap, down the block's right side past the NMOS rows
+riser([lower_vdd], INVERTER_VDD, low=supply_y)
+
 y += upper.high + TAP_CLEAR + TAP_WIDTH / 2
 supply_bar("VDD", left, right, y, NSDM)
 box(NWELL, left - WELL_MARGIN, well_low, right + WELL_MARGIN, y + TAP_WIDTH / 2 + WELL_MARGIN)

@@ -52,6 +52,7 @@ set units {
     bias_start        sky130_fd_pr__nfet_01v8         4     0.5   1
     bias_sink         sky130_fd_pr__nfet_01v8         2     1     1
     bias_nlong        sky130_fd_pr__nfet_01v8         0.42  8     1
+    bias_nslow        sky130_fd_pr__nfet_01v8         0.42  0.5   1
     bias_buffer       sky130_fd_pr__nfet_01v8         2     0.5   1
 }
 
@@ -69,8 +70,8 @@ foreach {name device w l nf} $units {
 # ----------------------------------------------------------------------------
 
 # The kit draws res_high_po only at its listed widths, so a generator is given
-# limits that take the width to draw (1 um and 0.5 um). Magic extracts the body
-# as the plain res_high_po.
+# limits that take the width to draw (1 um and 0.5 um). XRHT's 0.35 um is the
+# 0p35 generator's own width. Magic extracts the body as the plain res_high_po.
 # The generator stops at 30 um a side, so the buffer's 31.6 um hold capacitor
 # is four 15.8 um units in parallel, the same area.
 
@@ -89,6 +90,7 @@ set passives {
     bias_res_20       sky130_fd_pr__res_high_po_0p69  {w 1    l 20   wmin 1   wmax 1   guard 0}
     bias_res_thin_15  sky130_fd_pr__res_high_po_0p69  {w 0.5  l 15   wmin 0.5 wmax 0.5 guard 0}
     bias_res_thin_20  sky130_fd_pr__res_high_po_0p69  {w 0.5  l 20   wmin 0.5 wmax 0.5 guard 0}
+    bias_res_slim_10  sky130_fd_pr__res_high_po_0p35  {w 0.35 l 10   guard 0}
     bias_cap_enb      sky130_fd_pr__cap_mim_m3_1      {w 17   l 17}
     bias_cap_en       sky130_fd_pr__cap_mim_m3_1      {w 7    l 7}
     bias_cap_ep       sky130_fd_pr__cap_mim_m3_1      {w 14   l 14}
