@@ -7,10 +7,10 @@ import math
 
 import gdstk
 
-from drawing import (LVTN, MET1, MET3, MET4, NSDM, NWELL, PSDM, STRAP, TAP_WIDTH,
-                     begin, box, dummy, extent, label, load_unit, pitch, place,
-                     riser, ring, snap, tap_bar, to_pad, to_ring, track, tracks,
-                     via1, via3)
+from drawing import (CAPM, DIFF, LVTN, MET1, MET3, MET4, NPC, NSDM, NWELL, PSDM,
+                     RPM, STRAP, TAP_WIDTH, begin, box, dummy, extent, label,
+                     load_unit, pitch, place, riser, ring, snap, tap_bar, to_pad,
+                     to_ring, track, tracks, via1, via2, via3)
 
 OUTPUT = "build/gds/clover_load.gds"
 
@@ -20,17 +20,34 @@ OUTPUT = "build/gds/clover_load.gds"
 
 SD_TRACK      = 0.40
 GATE_TRACK    = 0.32
+POWER_TRACK   = 0.80    # source and drain tracks of the power switch
 RING_GAP      = 0.80    # load row end to the rings
 TAP_WELL      = 0.60    # p-tap to n-well
 WELL_MARGIN   = 0.25    # n-well beyond an n-tap
 LOAD_PITCH    = 9.60    # load rows
 SMALL_TO_LOAD = 9.00    # small PMOS row to the first load row
 TAP_ROW       = 1.00    # added between the middle load rows for the n-tap bar
-HOLD_TO_SENSE = 5.50
+HOLD_TO_SENSE = 6.10
 SENSE_TO_HEAD = 4.50    # sense row to the lower resistor head
 HEAD_HALF     = 1.05    # half the metal-1 of a resistor head
 RL_PITCH      = 2.50
 CAP_GAP       = 2.70    # bottom plate to the axis, the OP and ON straps on its edge
+RES_CLEAR     = 0.70    # resistor implant to a tap
+RELEASE_X     = 9.00    # XMHLN
+RELEASE_UP_X  = 8.50    # XMHLP in the small row
+RHL_X         = 10.40   # first XRHL bar
+RHL_PITCH     = 1.20
+RHL_Y         = 11.85   # XRHL bar centres above the hold row
+CHL_X         = 9.00    # XCHL capm left edge
+SWITCH_CLEAR  = 0.90    # n-tap bar over the load array to the first ENL track
+SWITCH_GATE   = 6.00    # ENL tracks from the XMPWR row centre
+SWITCH_LINK   = 11.55   # met1 from the lower ENL track to the upper one
+SHEET_HALF    = 4.20    # VDDL sheet over XMPWR
+BUS_X         = (19.20, 20.60)    # VDDL buses on either side
+VSS_LINK      = (-20.45, -19.45)  # met4 VSS strap to the top section
+RENL_PITCH    = 2.00
+PWD_X         = 16.50   # XMPWD
+CAP_CLEAR     = 1.40    # VDDL sheet to the XCPWR capm (capm.11)
 
 # ----------------------------------------------------------------------------
 # Unit arrangement
@@ -40,7 +57,7 @@ CAP_GAP       = 2.70    # bottom plate to the axis, the OP and ON straps on its 
 # B swapped, which puts OP and ON units mirror to each other. The middle rows
 # are swapped too, which centres both devices in y.
 LOAD_ROWS = ["DABBAABBAABD", "DBAABBAABBAD", "DBAABBAABBAD", "DABBAABBAABD"]
-LOAD_NETS = {"A": ("VDD", "OP", "VDD"), "B": ("VDD", "ON", "VDD")}
+LOAD_NETS = {"A": ("VDDL", "OP", "VDDL"), "B": ("VDDL", "ON", "VDDL")}
 
 # A is MC1 and B is MC2, each two fingers of 2.5 um
 SENSE_ROW  = "DABBAD"
@@ -49,21 +66,32 @@ SENSE_NETS = {"A": ("CMD", "CM"), "B": ("CMO", "VCMREF")}
 # A is RL1 and B is RL2, the centre tap at the bottom ends
 RL_ROW = "DABD"
 
+# XRHL and XRENL bars in series
+RHL_BARS  = 8
+RENL_BARS = 10
+
 # S/D and gate track offsets from a row's unit origin
-LOAD_TRACKS  = [{"VDD": (-2.8, 2.0), "OP": -1.2, "ON": 0.4},
-                {"VDD": (-2.8, 2.0), "ON": -1.2, "OP": 0.4}]
-LOAD_GATE    = 4.8
-SMALL_TRACKS = {"VDD": -1.9, "CMG": -1.3, "CMO": -0.7, "CMD": -0.1}
-SMALL_ABOVE  = {"CMD": 3.4, "LOADEN": 4.0}
-SMALL_BELOW  = {"LOADEN": -3.5}
-HOLD_TRACKS  = {"OP": -2.0, "ON": -2.0, "VSS": -1.4, "CMS": -0.8, "CMD": -0.2, "IBCM": -0.2}
-HOLD_ABOVE   = {"IBCM": 2.8, "HOLD": 3.4}
-SENSE_TRACKS = {"CMS": 0.6, "CMD": 0.0, "CMO": -0.6}
-SENSE_ABOVE  = {"CM": 2.0, "VCMREF": 2.6}
+LOAD_TRACKS    = [{"VDDL": (-2.8, 2.0), "OP": -1.2, "ON": 0.4},
+                  {"VDDL": (-2.8, 2.0), "ON": -1.2, "OP": 0.4}]
+LOAD_GATE      = 4.8
+SMALL_TRACKS   = {"VDD": -1.9, "CMG": -1.3, "CMO": -0.7, "CMD": -0.1, "HOLDL": -2.7}
+SMALL_ABOVE    = {"CMD": 3.4, "LOADEN": 4.0}
+SMALL_BELOW    = {"LOADEN": -3.5}
+HOLD_TRACKS    = {"OP": -2.0, "ON": -2.0, "VSS": -1.4, "CMS": -0.8, "CMD": -0.2, "IBCM": -0.2}
+HOLD_ABOVE     = {"HOLDL": 2.8, "IBCM": 3.4, "HOLD": 4.0}   # HOLDL lowest, furthest from CMO
+SENSE_TRACKS   = {"CMS": 0.6, "CMD": 0.0, "CMO": -0.6}
+SENSE_ABOVE    = {"CM": 2.0, "VCMREF": 2.6}
+RELEASE_TRACKS = {"HOLDL": -0.9, "hl_s": -1.5}
+RELEASE_ABOVE  = {"LOADEN": 0.9}
+SWITCH_TRACKS  = {"VDD": (-3.6, 3.6), "VDDL": (-1.2, 1.2)}
+PWD_TRACKS     = {"VDDL": -1.2, "VSS": 0.8}
+PWD_ABOVE      = {"ENL": 2.7}
 
 # vertical met3 straps
 STRAP_X = {"HOLD": -5.6, "VCMREF": -4.6, "CMD": -3.6, "OP": -2.6, "CM": 0.0, "CMG": 0.0,
-           "CMS": 1.0, "ON": 2.6, "CMO": 3.6, "IBCM": 4.6, "LOADEN": 5.6}
+           "CMS": 1.0, "ON": 2.6, "CMO": 3.6, "IBCM": 4.6, "LOADEN": 5.6,
+           "HOLDL": 7.4, "hl_s": 9.6, "ENB": -12.0, "ENL": 12.0}
+RELEASE_GATE_X = 8.2    # LOADEN from the small row down to XMHLN, clear of CMO
 
 library, top = begin("clover_load")
 straps = []
@@ -73,9 +101,9 @@ straps = []
 # Rows and straps
 # ----------------------------------------------------------------------------
 
-def strap(net):
+def strap(net, lines=None):
     x = STRAP_X[net]
-    lines = [line for line in tracks if line.net == net]
+    lines = lines or [line for line in tracks if line.net == net]
     low = min(line.y for line in lines)
     high = max([line.y for line in lines] + [low + 0.4])
     riser(lines, x, low, high)
@@ -83,9 +111,9 @@ def strap(net):
     straps.append((net, x, low - 0.2, high + 0.2))
 
 
-def row(y, units, offsets, above, below=None):
+def row(y, units, offsets, above, below=None, width=SD_TRACK):
     """Place (device, x, strip nets, gate) units on one row; None nets make a dummy."""
-    lines = {net: [track(net, y + offset, SD_TRACK) for offset in
+    lines = {net: [track(net, y + offset, width) for offset in
                    (where if isinstance(where, tuple) else (where,))]
              for net, where in offsets.items()}
     upper = {net: track(net, y + offset, GATE_TRACK) for net, offset in above.items()}
@@ -109,7 +137,43 @@ def row(y, units, offsets, above, below=None):
         if shapes:
             box(layer, min(x + low[0] for x, (low, _) in shapes), y + min(low[1] for _, (low, _) in shapes),
                 max(x + high[0] for x, (_, high) in shapes), y + max(high[1] for _, (_, high) in shapes))
-    return lines
+    return lines, upper, lower
+
+
+def to_bus(line):
+    # two via2 on each VDDL track at either bus
+    for side in (-1, 1):
+        for x in (BUS_X[0] + 0.4, BUS_X[1] - 0.4):
+            via2(side * x, line.y)
+            line.xs.append(side * x)
+
+
+def bars(device, xs, y, terminals=0):
+    """Resistor bars at xs in series, first and last terminal at the bottom
+    heads (terminals 0) or the top ones (terminals 1).
+
+    Returns each bar's heads, bottom first, as met1 boxes.
+    """
+    heads = []
+    layers = {RPM: [], PSDM: [], NPC: []}
+    for x in xs:
+        top.add(gdstk.Reference(device, (x, y)))
+        ends = sorted((shape.bounding_box() for shape in device.polygons
+                       if (shape.layer, shape.datatype) == MET1), key=lambda end: end[0][1])
+        heads.append([(x + low[0], y + low[1], x + high[0], y + high[1]) for low, high in ends])
+        for layer, found in layers.items():
+            (left, bottom), (right, upper) = extent(device, layer)
+            found.append((x + left, y + bottom, x + right, y + upper))
+    # one implant and one rpm over the bars
+    for layer, found in layers.items():
+        box(layer, min(shape[0] for shape in found), min(shape[1] for shape in found),
+            max(shape[2] for shape in found), max(shape[3] for shape in found))
+    # series bars joined on metal 1, top and bottom in turn
+    for index in range(1, len(xs)):
+        end = 1 - terminals if index % 2 else terminals
+        first, second = heads[index - 1][end], heads[index][end]
+        box(MET1, first[0], first[1], second[2], second[3])
+    return heads
 
 
 # ----------------------------------------------------------------------------
@@ -126,8 +190,15 @@ ref       = load_unit("load_ref")
 bleed     = load_unit("load_bleed")
 hold      = load_unit("load_hold")
 drain     = load_unit("load_drain")
+switch    = load_unit("load_switch")
+release_p = load_unit("load_release_p")
+release_n = load_unit("load_release_n")
 resistor  = load_unit("load_rl")
+renl      = load_unit("load_renl")
+rhl       = load_unit("load_rhl")
 capacitor = load_unit("load_cc")
+cpwr      = load_unit("load_cpwr")
+chl       = load_unit("load_chl")
 
 # head centres from the resistor origin, so that RL may be drawn at any length
 RL_END = snap(extent(resistor, MET1)[1][1] - HEAD_HALF)
@@ -142,25 +213,32 @@ ring_x = snap(len(LOAD_ROWS[0]) * load_pitch / 2 + RING_GAP)
 hold_y = 0.0
 sense_y = hold_y + HOLD_TO_SENSE
 rl_y = sense_y + SENSE_TO_HEAD + RL_END
+rhl_y = hold_y + RHL_Y
+rhl_head = extent(rhl, MET1)[1][1]
+release_y = snap(rhl_y + rhl_head - 1.0 - RELEASE_TRACKS["hl_s"])
 vss_low = hold_y - 3.0
-vss_high = rl_y + RL_END + 2.0
+vss_high = snap(release_y + RELEASE_ABOVE["LOADEN"] + GATE_TRACK / 2 + 0.7)
 nwell_low = vss_high + TAP_WIDTH + TAP_WELL
 vdd_low = nwell_low + WELL_MARGIN + TAP_WIDTH
 small_y = vdd_low + 4.3
 load_ys = [small_y + SMALL_TO_LOAD + k * LOAD_PITCH + (TAP_ROW if 2 * k >= len(LOAD_ROWS) else 0)
            for k in range(len(LOAD_ROWS))]
 bar_y = load_ys[len(LOAD_ROWS) // 2 - 1] + LOAD_GATE + 0.7
-vdd_high = load_ys[-1] + LOAD_GATE + 0.8
+load_top = load_ys[-1] + LOAD_GATE + 0.8
+switch_y = snap(load_top + TAP_WIDTH + SWITCH_CLEAR + SWITCH_GATE)
+vdd_high = snap(switch_y + SWITCH_GATE + GATE_TRACK / 2 + 0.7)
 nwell_high = vdd_high + TAP_WIDTH + WELL_MARGIN
+psub_low = nwell_high + TAP_WELL + TAP_WIDTH
 
 # hold switches and CMFB bias, MDP and MDN mirrored about the axis
-row(hold_y, [(hold,  -9.0, ("VSS", "OP"), "HOLD"),
-             (bleed, -6.0, ("CMD", "VSS"), "IBCM"),
-             (tail,  -2.5, ("VSS", "CMS", "VSS"), "IBCM"),
-             (drain,  1.5, ("CMS", "VSS"), "HOLD"),
-             (ref,    5.0, ("IBCM", "VSS"), "IBCM"),
-             (hold,   9.0, ("ON", "VSS"), "HOLD")],
-    HOLD_TRACKS, HOLD_ABOVE)
+hold_lines, _, _ = row(hold_y, [(hold,  -9.0, ("VSS", "OP"), "HOLDL"),
+                                (bleed, -6.0, ("CMD", "VSS"), "IBCM"),
+                                (tail,  -2.5, ("VSS", "CMS", "VSS"), "IBCM"),
+                                (drain,  1.5, ("CMS", "VSS"), "HOLD"),
+                                (ref,    5.0, ("IBCM", "VSS"), "IBCM"),
+                                (hold,   9.0, ("ON", "VSS"), "HOLDL")],
+                       HOLD_TRACKS, HOLD_ABOVE)
+hold_vss = hold_lines["VSS"][0]
 
 # CMFB input pair, sources outside on the left half and mirrored on the right
 sense_pitch = pitch(sense)
@@ -191,26 +269,62 @@ box(MET1, -RL_PITCH / 2, rl_y - RL_END - 0.25, RL_PITCH / 2, rl_y - RL_END + 0.2
 via1(0, rl_y - RL_END)
 rl_tracks["CM"].xs.append(0)
 
-# enable switches and CMFB mirror
+# ----------------------------------------------------------------------------
+# HOLDL delay
+# ----------------------------------------------------------------------------
+
+# XRHL runs under the ties of the RL and sense dummies, its heads between
+# them; hl_s and the VSS end are at the top.
+rhl_xs = [snap(RHL_X + k * RHL_PITCH) for k in range(RHL_BARS)]
+rhl_heads = bars(rhl, rhl_xs, rhl_y, terminals=1)
+last = rhl_heads[-1][1]
+box(MET1, last[0], last[1], last[2], vss_high)
+
+lines, release_gate, _ = row(release_y, [(release_n, RELEASE_X, ("HOLDL", "hl_s"), "LOADEN")],
+                             RELEASE_TRACKS, RELEASE_ABOVE)
+release_gate = release_gate["LOADEN"]
+to_pad(rhl_heads[0][1], lines["hl_s"][0])
+
+# XCHL over the bars, its top plate to the HOLDL strap on met4 and its bottom
+# plate down to the hold row's VSS track on met3
+chl_y = snap(rhl_y - 2.0)
+chl_x = snap(CHL_X - extent(chl, CAPM)[0][0])
+top.add(gdstk.Reference(chl, (chl_x, chl_y)))
+holdl_x = STRAP_X["HOLDL"]
+via3(holdl_x, chl_y)
+box(MET4, holdl_x - 0.2, chl_y - 0.3, chl_x + extent(chl, MET4)[0][0] + 0.4, chl_y + 0.3)
+plate = extent(chl, MET3)
+tab_x = snap(chl_x + plate[1][0] - 0.75)
+box(MET3, tab_x - 0.3, hold_vss.y - 0.2, tab_x + 0.3, chl_y + plate[0][1] + 0.5)
+via2(tab_x, hold_vss.y)
+hold_vss.xs.append(tab_x)
+
+# ----------------------------------------------------------------------------
+# Small PMOS row and load array
+# ----------------------------------------------------------------------------
+
+# enable switches, CMFB mirror and XMHLP
 mirror_x = pitch(mirror) / 2
-lines = row(small_y, [(enable, -6.0, ("VDD", "CMG", "VDD", "CMG", "VDD"), "LOADEN"),
-                     (mirror, -mirror_x, ("VDD", "CMD"), "CMD"),
-                     (mirror,  mirror_x, ("CMO", "VDD"), "CMD"),
-                     (clamp,   6.0, ("CMD", "VDD"), "LOADEN")],
-            SMALL_TRACKS, SMALL_ABOVE, SMALL_BELOW)
+lines, _, small_gate = row(small_y, [(enable, -6.0, ("VDD", "CMG", "VDD", "CMG", "VDD"), "LOADEN"),
+                                     (mirror, -mirror_x, ("VDD", "CMD"), "CMD"),
+                                     (mirror,  mirror_x, ("CMO", "VDD"), "CMD"),
+                                     (clamp,   6.0, ("CMD", "VDD"), "LOADEN"),
+                                     (release_p, RELEASE_UP_X, ("VDD", "HOLDL"), "LOADEN")],
+                           SMALL_TRACKS, SMALL_ABOVE, SMALL_BELOW)
 for side in (-1, 1):
     to_ring(side * (ring_x + TAP_WIDTH / 2), lines["VDD"][0])
 
-# load array
+# load array, sources on the VDDL buses
+vddl_low = None
 for index, (y, pattern) in enumerate(zip(load_ys, LOAD_ROWS)):
     units = []
     for column, unit in enumerate(pattern):
         x = (column - (len(pattern) - 1) / 2) * load_pitch
         units.append((load, x, None, None) if unit == "D" else (load, x, LOAD_NETS[unit], "CMG"))
-    lines = row(y, units, LOAD_TRACKS[index % 2], {"CMG": LOAD_GATE})
-    for side in (-1, 1):
-        for line in lines["VDD"]:
-            to_ring(side * (ring_x + TAP_WIDTH / 2), line)
+    lines, _, _ = row(y, units, LOAD_TRACKS[index % 2], {"CMG": LOAD_GATE})
+    for line in lines["VDDL"]:
+        to_bus(line)
+        vddl_low = line.y if vddl_low is None else min(vddl_low, line.y)
 
 # ----------------------------------------------------------------------------
 # Miller capacitors
@@ -232,14 +346,104 @@ via3(0, cap_y)
 box(MET4, -join, cap_y - 0.5, join, cap_y + 0.5)
 
 # ----------------------------------------------------------------------------
+# Power switch
+# ----------------------------------------------------------------------------
+
+# XMPWR in the load well under a VDDL sheet that joins both buses, ENL above
+# and below it
+tap_bar(-ring_x, load_top, ring_x, load_top + TAP_WIDTH, NSDM)
+# A VDD track on the n-tap bar shields the top CMG gate track from ENL.
+shield = track("VDD", load_top + TAP_WIDTH / 2, SD_TRACK)
+for k in range(13):
+    via1(-12.0 + 2.0 * k, shield.y)
+    shield.xs.append(-12.0 + 2.0 * k)
+lines, upper, lower = row(switch_y, [(switch, 0.0, ("VDD", "VDDL") * 20 + ("VDD",), "ENL")],
+                          SWITCH_TRACKS, {"ENL": SWITCH_GATE}, {"ENL": -SWITCH_GATE}, POWER_TRACK)
+for line in lines["VDD"]:
+    for side in (-1, 1):
+        for offset in (-0.2, 0.2):
+            via1(side * (ring_x + TAP_WIDTH / 2), line.y + offset)
+        line.xs.append(side * (ring_x + TAP_WIDTH / 2))
+for line in lines["VDDL"]:
+    # via2 beside each via1, not on it
+    for x in sorted(set(line.xs)):
+        via2(x + 0.27, line.y)
+    to_bus(line)
+box(MET3, -BUS_X[1], switch_y - SHEET_HALF, BUS_X[1], switch_y + SHEET_HALF)
+for left, right in ((-BUS_X[1], -BUS_X[0]), BUS_X):
+    box(MET3, left, vddl_low - 0.4, right, switch_y)
+label("VDDL", MET3, -(BUS_X[0] + BUS_X[1]) / 2, switch_y)
+
+# The VDDL sheet leaves no room for a met3 riser, so the lower ENL track joins
+# the upper one on met1 beyond the row end.
+enl_lower, enl_upper = lower["ENL"], upper["ENL"]
+for line in (enl_lower, enl_upper):
+    via1(SWITCH_LINK, line.y)
+    line.xs.append(SWITCH_LINK)
+box(MET1, SWITCH_LINK - 0.13, enl_lower.y - 0.16, SWITCH_LINK + 0.13, enl_upper.y + 0.16)
+
+# ----------------------------------------------------------------------------
+# Power-down section
+# ----------------------------------------------------------------------------
+
+# XRENL from ENB to ENL and XMPWD on p-substrate above the well
+renl_rpm = extent(renl, RPM)
+renl_y = snap(psub_low + RES_CLEAR - renl_rpm[0][1])
+renl_xs = [snap((k - (RENL_BARS - 1) / 2) * RENL_PITCH) for k in range(RENL_BARS)]
+renl_heads = bars(renl, renl_xs, renl_y)
+psub_high = snap(renl_y + renl_rpm[1][1] + RES_CLEAR)
+head_y = snap((renl_heads[0][0][1] + renl_heads[0][0][3]) / 2)
+to_pad(renl_heads[0][0], track("ENB", head_y, GATE_TRACK))
+to_pad(renl_heads[-1][0], track("ENL", head_y, GATE_TRACK))
+
+pwd_y = snap(psub_low + 0.5 - extent(drain, DIFF)[0][1])
+lines, _, _ = row(pwd_y, [(drain, PWD_X, ("VDDL", "VSS"), "ENL")], PWD_TRACKS, PWD_ABOVE)
+to_ring(ring_x + TAP_WIDTH / 2, lines["VSS"][0])
+for x in (BUS_X[0] + 0.4, BUS_X[1] - 0.4):
+    via2(x, lines["VDDL"][0].y)
+    lines["VDDL"][0].xs.append(x)
+box(MET3, BUS_X[0], switch_y, BUS_X[1], lines["VDDL"][0].y + 0.4)
+
+ring(-ring_x, psub_low, ring_x, psub_high, PSDM)
+
+# XCPWR over XRENL, mirrored so that its bottom plate contact faces the VSS
+# strap. The top plate drops to the VDDL sheet on met4.
+(capm_left, capm_low), (capm_right, _) = extent(cpwr, CAPM)
+cpwr_x = snap((capm_left + capm_right) / 2)
+cpwr_y = snap(switch_y + SHEET_HALF + CAP_CLEAR - capm_low)
+top.add(gdstk.Reference(cpwr, (cpwr_x, cpwr_y), rotation=math.pi, x_reflection=True))
+plate_low = cpwr_y + max((shape.bounding_box() for shape in cpwr.polygons
+                          if (shape.layer, shape.datatype) == MET4),
+                         key=lambda found: found[1][0] - found[0][0])[0][1]
+box(MET4, -6.0, switch_y + SHEET_HALF - 0.8, 6.0, plate_low + 0.5)
+for k in range(16):
+    via3(-6.0 + 0.4 + k * 0.75, switch_y + SHEET_HALF - 0.4)
+contact = cpwr_x - extent(cpwr, MET4)[1][0]
+
+# VSS on met4 from the hold row's VSS track to the power-down section's ring
+# and the XCPWR bottom plate
+vss_x = (VSS_LINK[0] + VSS_LINK[1]) / 2
+vss_top = track("VSS", psub_low - TAP_WIDTH / 2, SD_TRACK)
+via1(vss_x, vss_top.y)
+for line in (hold_vss, vss_top):
+    via2(vss_x, line.y)
+    via3(vss_x, line.y)
+    box(MET3, vss_x - 0.3, line.y - 0.3, vss_x + 0.3, line.y + 0.3)
+    line.xs.append(vss_x)
+box(MET4, VSS_LINK[0], hold_vss.y - 0.5, VSS_LINK[1], vss_top.y + 0.25)
+box(MET4, VSS_LINK[0], vss_top.y - 0.25, contact + 0.48, vss_top.y + 0.25)
+
+# ----------------------------------------------------------------------------
 # Straps, guard rings and supplies
 # ----------------------------------------------------------------------------
 
 for net in STRAP_X:
-    strap(net)
+    strap(net, [line for line in tracks if line.net == net and line not in (enl_lower, release_gate)])
+low, high = riser([release_gate, small_gate["LOADEN"]], RELEASE_GATE_X)
+straps.append(("LOADEN", RELEASE_GATE_X, low - 0.2, high + 0.2))
 
 for line in tracks:
-    if line.net == "VSS":
+    if line.net == "VSS" and line.y < vss_high:
         for side in (-1, 1):
             to_ring(side * (ring_x + TAP_WIDTH / 2), line)
 for line in tracks:

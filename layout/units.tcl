@@ -20,11 +20,14 @@ set units {
     load_enable       sky130_fd_pr__pfet_01v8         6     0.15  4
     load_clamp        sky130_fd_pr__pfet_01v8         0.42  0.15  1
     load_sense        sky130_fd_pr__nfet_01v8         2.5   0.5   1
-    load_tail         sky130_fd_pr__nfet_01v8         3     1     2
+    load_tail         sky130_fd_pr__nfet_01v8         4.5   1     2
     load_ref          sky130_fd_pr__nfet_01v8         4     1     1
     load_bleed        sky130_fd_pr__nfet_01v8         0.42  1     1
     load_hold         sky130_fd_pr__nfet_01v8         2     0.15  1
     load_drain        sky130_fd_pr__nfet_01v8         4     0.15  1
+    load_switch       sky130_fd_pr__pfet_01v8         10    0.25  40
+    load_release_p    sky130_fd_pr__pfet_01v8         1     0.15  1
+    load_release_n    sky130_fd_pr__nfet_01v8         0.42  0.15  1
 
     buffer_follower   sky130_fd_pr__nfet_01v8_lvt     5     0.15  2
     buffer_sink       sky130_fd_pr__nfet_01v8         2     0.5   2
@@ -78,6 +81,10 @@ foreach {name device w l nf} $units {
 set passives {
     load_rl           sky130_fd_pr__res_high_po_1p41  {w 1    l 5    wmin 1 guard 0}
     load_cc           sky130_fd_pr__cap_mim_m3_1      {w 14.2 l 14.2}
+    load_renl         sky130_fd_pr__res_high_po_1p41  {w 1    l 5.9  wmin 1 guard 0}
+    load_rhl          sky130_fd_pr__res_high_po_0p35  {w 0.35 l 12.5 guard 0}
+    load_cpwr         sky130_fd_pr__cap_mim_m3_1      {w 16   l 16}
+    load_chl          sky130_fd_pr__cap_mim_m3_1      {w 10   l 10}
 
     buffer_enable     sky130_fd_pr__cap_mim_m3_1      {w 10   l 10}
     buffer_hold       sky130_fd_pr__cap_mim_m3_1      {w 15.8 l 15.8}
