@@ -18,7 +18,7 @@ XMINV1P enb_d EN  VDD VDD sky130_fd_pr__pfet_01v8 W=2  L=0.15 nf=1 ad=0.58 as=0.
 * A clamp released slowly sheds its channel charge through itself, not past
 * the rails, and the inverter's own kick at the EN edge stays behind XRENB.
 XRENB enb_d ENB VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5 kOhm
-XCENB enb_d VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF takes the EN edge's Miller kick and the drawn wiring's from EN, else enb_d overshoots the rails (60 mV with none, 9 mV with 0.3 pF drawn)
+XCENB enb_d VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF takes the EN edge's Miller kick and the drawn wiring's from EN, else enb_d overshoots the rails (60 mV with none, 9 mV with 0.3 pF drawn)
 * The reference's pull-ups see EN through 2 ns of RC. Driven by the bare EN
 * edge, pcore snapped to VDD and kicked ref_res 13 mV below VSS.
 XREN  EN  en_s VSS sky130_fd_pr__res_high_po w=1 l=59 $ 20 kOhm
@@ -28,7 +28,7 @@ XCEN  en_s VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 * capacitance, and ngate rising through XMND's gate-drain capacitance
 * lifted it 5 mV above VDD at ff, 105 C.
 XREP  EN  en_p VSS sky130_fd_pr__res_high_po w=1 l=59 $ 20 kOhm
-XCEP  en_p VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+XCEP  en_p VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, so that XMPUB holds pbias while ngate rises through XMND's gate-drain capacitance; with 0.4 pF it released pbias then and pbias rose 5 mV above VDD at ff, 105 C
 
 * ----------------------------------------------------------------------------
 * Beta-multiplier reference
@@ -135,6 +135,7 @@ XMHTP HOLDT  LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0
 XMHTN HOLDT  LOADEN ht_s  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so a falling LOADEN kicks HOLDT little
 XRHT  ht_s   VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 110 kOhm at ss, 20 ns with XCHT
 XCHT  HOLDT  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+XCHTS ht_s   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF takes XMHTN's channel charge as LOADEN falls, else ht_s dipped 20 mV below VSS
 XMPDA TA     HOLDT VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ clamp; pbias falling at 200 uA pulls TA through M13A's gate-drain capacitance, 11 mV below VSS at ff_hot with W 2
 XMPDT TB     HOLDT VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ as XMPDA
 

@@ -383,7 +383,104 @@ following table.
        dea8c12; CPU time and merged fingers notes); 5188.5 s and 21 min 53 s
        at 5c39c0d with the core alone drawn
 
-6. Notes on the runs
+6. Review of the drawn load, buffer and bias
+============================================
+
+The landing with the load, buffer and bias drawn was run again outside the
+project with later EN edges, longer windows and mismatch samples. Status is
+from the sign-off run of ``make test`` in CI named in each row.
+
+The findings of the review of the drawn blocks are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 26
+     - The stress testbench's active window and last EN fall sit inside the
+       second wake-up at the 1.62 V corners: at ss_cold OP is at 34 to
+       47 mV and the IF common mode at 19.8 mV through the "active" window.
+     - minor
+     - The active window, the last EN fall and the pulse are timed from the
+       second HOLD release, 400 ns after it, and the testbench prints the IF
+       common mode over the active window (stress timing note).
+     - ``stress`` at every corner and crossing, ``ifcm_active_mv``
+     - STATUS26
+   * - 27
+     - Conversion after an EN rise is checked at tt alone, over 290 to
+       390 ns after EN, which ends before wake-up at ss_cold (-7.8 to
+       16.5 dB over the samples).
+     - minor
+     - ``enable`` reads gain over 400 to 500 ns after EN and P - Q over its
+       last 20 ns, with 5 samples at tt and nominal at every corner and
+       crossing (enable window note).
+     - enable_gain, enable_balance and their corner and crossing rows
+     - STATUS27
+   * - 28
+     - Drawing the bias took wake-up from 323 to 413 ns at ss_cold.
+     - moderate
+     - The start-up devices were found not to be the cause. RF gate-bias
+       resistors at 5 kOhm and the CMFB tail at 45 uA shorten the two
+       slowest steps (power states note).
+     - wake_up, crossing_wake_up, bias_startup
+     - STATUS28
+
+7. Review of the I/Q plan
+=========================
+
+The I/Q macro of the architecture, section 12, was reviewed before any I/Q
+design work. Its findings belong to the I/Q macro and stay open until it is
+built.
+
+The findings of the review of the I/Q plan are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 29
+     - Two loads double the power-down leakage: 3.48 uA at ff_hot against
+       2 uA with the loads as they were.
+     - serious
+     - The I/Q macro is built on the loads with their power switch, which
+       cut the single mixer's power-down current to tens of nA.
+     - iq_powerdown_current at ff_hot and the ff crossings
+     - open, the I/Q macro is not built
+   * - 30
+     - A tank at 4 fLO cannot be built with this LT.
+     - moderate
+     - The 2 fLO tank is kept or T left open, by a recorded comparison.
+     - the I/Q tank row and the comparison
+     - open, the I/Q macro is not built
+   * - 31
+     - The current budget is low: 4.17 mA at tt with the sinks at 0.3 mA.
+     - minor
+     - About 4.0 mA with the sinks at 0.2 mA per side.
+     - iq_active_current, each branch printed
+     - open, the I/Q macro is not built
+   * - 32
+     - The image-rejection budget put the quads' mismatch in phase rather
+       than in gain.
+     - minor
+     - Attribution rewritten in the architecture, section 12.3.
+     - iq_image_rejection with gain and phase imbalance per sample
+     - open, the I/Q macro is not built
+
+8. Notes on the runs
 ====================
 
 The shared-source copy of case S1 was run once outside CI, on commit e0e0cf9,

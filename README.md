@@ -190,8 +190,6 @@ The make targets are listed in the following table.
 
 | Command            | Action                                                                 |
 |--------------------|------------------------------------------------------------------------|
-| Command            | Action                                                                 |
-|--------------------|------------------------------------------------------------------------|
 | `make`             | draws and extracts the blocks, then runs the whole mixer at typical (gain, active, wake) |
 | `make test`        | the CI run: the drawn blocks, pytest, then `signoff run` on each configuration |
 | `make layout`      | writes `build/gds/` for the core, load, buffer and bias from the kit's unit devices and the scripts in `layout/` |
