@@ -47,7 +47,7 @@ XCC2 CMG ON sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ as CC1
 * power-down
 XMEN CMG LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ load gates at VDD until the bias runs, so CMG never floats; W 24 (20 before the blocks were drawn) holds 4 pF of gates as OP and ON rise at HOLD release, at L 0.15 for the least gate on LOADEN
 XMED CMD LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ CMD at VDD until the bias runs; left to XMC3 it rose 9 mV above VDD at HOLD release
-XMDP OP  HOLDL   VSS VSS sky130_fd_pr__nfet_01v8 W=6  L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ OP at VSS against 0.65 uA of load leakage (ff, 105 C), so the quad gates never see VDD plus the LO peak; W 2 slows the fall of OP at the EN fall, which couples into VDF and IFP through the followers
+XMDP OP  HOLDL   VSS VSS sky130_fd_pr__nfet_01v8 W=6  L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ OP at VSS with EN low, so the quad gates never see VDD plus the LO peak; W 6 holds OP as VDDL falls 1.8 V in 4 ns after an EN fall, through 40 fF of drawn wiring, where W 2 let it dip 7 mV below VSS at ff, 105 C
 XMDS CMS HOLD    VSS VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CMFB tail node, else the falling CM input pulls it 0.27 V below VSS when EN falls; W 4 holds it as VCMREF and IBCM collapse
 XMDN ON  HOLDL   VSS VSS sky130_fd_pr__nfet_01v8 W=6  L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as MDP
 
