@@ -13,22 +13,27 @@ of the deck, and prints the largest voltage between any two terminals in
 each window of one EN sequence, with the LO running throughout. The
 windows are listed in the following table.
 
-| Window | Time (ns) | Stimulus |
-|--------|-----------|----------|
-| pd | 20 to 60 | power-down from the operating point |
-| rise | 60 to 85 | EN rise after a long power-down |
-| holdfall | 85 to 340 | EN falls as HOLD crosses mid-supply (120 to 261 ns by corner with the bias drawn, 97 to 177 ns before) |
-| rerise | 340 to 600 | EN rises 150 ns after that fall and the macro wakes up |
-| active | 600 to 700 | EN high and settled |
-| fall | 700 to 760 | EN fall from the settled state |
-| pulse | 760 to 1000 | 40 ns EN pulse, then 200 ns of power-down |
+| Window | Time | Stimulus |
+|--------|------|----------|
+| pd | 20 to 60 ns | power-down from the operating point |
+| rise | 60 to 85 ns | EN rise after a long power-down |
+| holdfall | 85 ns to t1 + 100 ns | EN falls as HOLD crosses mid-supply at t1 |
+| rerise | t1 + 100 ns to tf - 100 ns | EN rises 150 ns after that fall and the macro wakes up |
+| active | tf - 100 ns to tf | EN high and settled |
+| fall | tf to tf + 60 ns | EN fall from the settled state, tf = t2 + 400 ns |
+| pulse | tf + 60 ns to tf + 300 ns | 40 ns EN pulse, then 200 ns of power-down |
 
-A sequencer in the testbench latches the HOLD crossing and times the
-second rise from it. The testbench writes no waveforms, and so gives no
-figure, if HOLD crosses outside 90 to 335 ns, because the fall would then
-leave its window. The bound was 235 ns until the drawn bias moved the
-crossing at ss_cold to 261 ns (`signoff sim` of stress at every corner,
-commit of this change).
+Here t1 is the first HOLD release and t2 the second. Until the stress
+timing note, the active window, the last fall and the pulse were at fixed
+times (600 to 700 ns, 700 ns and 760 ns), which at ss_cold fell inside the
+second wake-up. The tables of attempts below keep the figures of the runs
+as they were made, with the fixed windows.
+
+A sequencer in the testbench latches each HOLD crossing and times the
+edges from it, and the testbench gives no figure when a release does not
+come within its bounds (stress timing note). Before that note, the bound on
+the first release was 90 to 335 ns, and 235 ns until the drawn bias moved
+the crossing at ss_cold to 261 ns.
 
 ## Failure
 
