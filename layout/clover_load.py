@@ -231,11 +231,17 @@ nwell_high = vdd_high + TAP_WIDTH + WELL_MARGIN
 psub_low = nwell_high + TAP_WELL + TAP_WIDTH
 
 # hold switches and CMFB bias, MDP and MDN mirrored about the axis
+# MDP and MDN are each drawn as two 3 um units with their drains side by side.
+# At L 0.15 the kit staggers the gate contacts of an nf 2 unit, and its lower
+# contact would block the strips that drop to the OP and VSS tracks.
+hold_pitch = pitch(hold)
 hold_lines, _, _ = row(hold_y, [(hold,  -9.0, ("VSS", "OP"), "HOLDL"),
+                                (hold,  -9.0 + hold_pitch, ("OP", "VSS"), "HOLDL"),
                                 (bleed, -6.0, ("CMD", "VSS"), "IBCM"),
                                 (tail,  -2.5, ("VSS", "CMS", "VSS"), "IBCM"),
                                 (drain,  1.5, ("CMS", "VSS"), "HOLD"),
                                 (ref,    5.0, ("IBCM", "VSS"), "IBCM"),
+                                (hold,   9.0 - hold_pitch, ("VSS", "ON"), "HOLDL"),
                                 (hold,   9.0, ("ON", "VSS"), "HOLDL")],
                        HOLD_TRACKS, HOLD_ABOVE)
 hold_vss = hold_lines["VSS"][0]

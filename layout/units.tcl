@@ -23,7 +23,7 @@ set units {
     load_tail         sky130_fd_pr__nfet_01v8         4.5   1     2
     load_ref          sky130_fd_pr__nfet_01v8         4     1     1
     load_bleed        sky130_fd_pr__nfet_01v8         0.42  1     1
-    load_hold         sky130_fd_pr__nfet_01v8         2     0.15  1
+    load_hold         sky130_fd_pr__nfet_01v8         3     0.15  1
     load_drain        sky130_fd_pr__nfet_01v8         4     0.15  1
     load_switch       sky130_fd_pr__pfet_01v8         10    0.25  40
     load_release_p    sky130_fd_pr__pfet_01v8         1     0.15  1
