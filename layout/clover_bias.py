@@ -7,8 +7,8 @@ import math
 
 import gdstk
 
-from drawing import (DIFF, DIFF_GAP, LI, LVTN, MET1, MET2, MET3, MET4, NPC, NSDM,
-                     NWELL, POLY, PSDM, RPM, TAP_WIDTH, begin, box, centre, label,
+from drawing import (CAPM, DIFF, DIFF_GAP, LI, LVTN, MET1, MET2, MET3, MET4, NPC,
+                     NSDM, NWELL, POLY, PSDM, RPM, TAP_WIDTH, begin, box, centre, label,
                      load_unit, place, riser, snap, tap_bar, to_strip, track,
                      tracks, via1, via2, via3)
 
@@ -172,7 +172,7 @@ STRAP_X = {"TA":      -1.0, "TB":       1.0,
            "VCMREF": -10.0, "HOLD":    10.5,
            "EN":     -15.0, "ENB":     12.0,
            "enb_d":  -12.0, "cm_s":    13.0,
-           "en_p":   -35.0, "en_s":    34.0,
+           "en_p":   -36.5, "en_s":    34.0,
            "HOLDT":  -12.5, "ht_s":    15.4,
            "LOADEN":  24.0}
 SUPPLY_X = {"VDD": -14.0, "VSS": 32.0}
@@ -413,8 +413,8 @@ nmos_top = y + TAP_WIDTH / 2
 # ----------------------------------------------------------------------------
 
 # XMHTP and XMHTN sit right of the TB clamps under LOADEN's gate track, XRHT
-# beside them, and XCHT left of the TA clamps. HOLDT then runs on the clamps'
-# own gate track, and LOADEN needs no track of its own.
+# beside them with XCHTS over it, and XCHT left of the TA clamps. HOLDT then
+# runs on the clamps' own gate track, and LOADEN needs no track of its own.
 holdt, loaden = clamp.above["HOLDT"], clamp.above["LOADEN"]
 band_low = floor.y + TAP_WIDTH / 2
 band_high = clamp.y + clamp.high + TAP_CLEAR
@@ -491,6 +491,24 @@ box(MET4, cap_x - contact[2], floor.y - 0.2, cap_x - contact[0], cap_y + contact
 via3(contact_x, floor.y)
 via2(contact_x, floor.y)
 box(MET3, contact_x - 0.2, floor.y - 0.4, contact_x + 0.2, floor.y + 0.4)    # met3.6
+
+# XCHTS over XRHT's first bars, its capm CAP_GAP below ht_s's strap
+# (capm.11). The bottom plate takes VSS by a via2 from the clamps' source
+# track, which runs under it beside the contact.
+cap = unit("bias_cap_ht_s")
+plate, contact = sorted(cap.layers[MET4])
+capm = cap.extent(CAPM)
+ht_x = STRAP_X["ht_s"]
+cap_x = snap(ht_x - 0.5 - plate[0])
+cap_y = snap(ht_s.y - 0.2 - CAP_GAP - capm[3])
+top.add(gdstk.Reference(cap.cell, (cap_x, cap_y)))
+via3(ht_x, ht_s.y)
+box(MET4, ht_x - 0.3, cap_y + plate[3] - 0.5, ht_x + 0.3, ht_s.y + 0.2)
+ground = next(line for line in tracks if line.net == "VSS"
+              and cap_y + contact[1] + 0.3 < line.y < cap_y + contact[3] - 0.3)
+ground_x = snap(cap_x + (capm[2] + contact[0]) / 2)
+via2(ground_x, ground.y)
+ground.xs.append(ground_x)
 
 # The PMOS logic row sits next to the NMOS rows, in a well of its own that
 # stops short of XMCMA's. Above the mirror array, the start-up and reference

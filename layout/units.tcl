@@ -98,11 +98,12 @@ set passives {
     bias_res_thin_15  sky130_fd_pr__res_high_po_0p69  {w 0.5  l 15   wmin 0.5 wmax 0.5 guard 0}
     bias_res_thin_20  sky130_fd_pr__res_high_po_0p69  {w 0.5  l 20   wmin 0.5 wmax 0.5 guard 0}
     bias_res_slim_10  sky130_fd_pr__res_high_po_0p35  {w 0.35 l 10   guard 0}
-    bias_cap_enb      sky130_fd_pr__cap_mim_m3_1      {w 17   l 17}
+    bias_cap_enb      sky130_fd_pr__cap_mim_m3_1      {w 22   l 22}
     bias_cap_en       sky130_fd_pr__cap_mim_m3_1      {w 7    l 7}
-    bias_cap_ep       sky130_fd_pr__cap_mim_m3_1      {w 14   l 14}
+    bias_cap_ep       sky130_fd_pr__cap_mim_m3_1      {w 18   l 18}
     bias_cap_len      sky130_fd_pr__cap_mim_m3_1      {w 4.06 l 4.06}
     bias_cap_hold     sky130_fd_pr__cap_mim_m3_1      {w 10   l 10}
+    bias_cap_ht_s     sky130_fd_pr__cap_mim_m3_1      {w 5    l 5}
 }
 
 foreach {name device parameters} $passives {
