@@ -79,13 +79,14 @@ run at commit 5c39c0d (core extracted), averaged over 49 LO periods.
 Node        Level with EN low           Held by
 ==========  ==========================  =====================================
 IFP, IFN    0 V (below 0.1 mV)          NMOS pull-downs in the buffer
-OP, ON      0 V (0.30 mV at ff_hot)     NMOS pull-downs on HOLD
+OP, ON      0 V (0.30 mV at ff_hot)     NMOS pull-downs on HOLDL
 P, Q        0 V (0.30 mV at ss_hot)     the quad to OP and ON
-TA, TB      0 V                         NMOS clamps on HOLD
+TA, TB      0 V                         NMOS clamps on HOLDT
 T           0 V                         LT, outside the macro
 quad gates  0 V with the LO, -0.28 V    VBLO clamp, LO coupled through 1 pF
             to 0.28 V
 load gates  VDD                         XMEN on LOADEN
+VDDL        0 V                         XMPWD on ENL, XMPWR off
 ==========  ==========================  =====================================
 
 Nothing holds a node at a level that takes a device past 1.98 V in
