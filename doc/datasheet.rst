@@ -22,7 +22,9 @@ current but has no DC loop and cannot latch at DC. LT resonates near twice
 the LO with the capacitance at the pair's sources and raises the tail
 impedance at 2 fLO. A PMOS active load with a single-stage CMFB amplifier,
 NMOS source followers and a constant-gm bias with start-up and power-down
-complete the macro. The macro has no logic.
+complete the macro. With EN low a power switch (XMPWR) cuts the load's
+640 um of low-threshold PMOS from VDD, which would otherwise leak with the
+whole supply across them. The macro has no logic.
 
 The bias makes the transconductor's gm track 1/R of its own res_high_po
 resistor, and RL is the same resistor type, so gm RL and the gain hold over

@@ -9,8 +9,9 @@ injection device has its own current source (M13A, M13B) and is coupled to
 the tail inductor LT through its own MIM capacitor, so the pair gives a
 negative conductance for the RF signal but has no DC loop. A PMOS active
 load with a single-stage CMFB amplifier, a source-follower IF buffer and a
-constant-gm bias with start-up and power-down complete the macro. It has no
-logic. The IF is 10 MHz, with RF at 2.46 GHz and LO at 2.45 GHz.
+constant-gm bias with start-up and power-down complete the macro. With EN
+low a power switch cuts the load from VDD, so the macro draws tens of
+nanoamperes. It has no logic. The IF is 10 MHz, with RF at 2.46 GHz and LO at 2.45 GHz.
 
 ## 1. Block diagram
 

@@ -75,6 +75,26 @@ CMFB amplifier starts to slew CMG.
 | XMPDI at L 0.5 | 1985.5 mV | 1985.0 mV | 1984.4 mV | enb_d, 5 mV past a rail at the 100 ps EN edge |
 | the EN inverter driven from en_s, 2 ns of RC | 1991.9 mV | 1991.5 mV | 1989.5 mV | ENB's edges slowed, the IF and sense clamps released later; not kept |
 
+The load and the bias were then drawn with these devices. On their
+extracted netlists three more kicks showed, each taken out at its source.
+Each change was tried on copies of the drawn blocks' merged netlists first,
+then drawn.
+
+| Attempt, drawn blocks | ff_cold | ff_hot | ff, high R and C, -40 C | What went wrong |
+|-----------------------|--------:|-------:|------------------------:|-----------------|
+| as drawn | 2002.5 mV | 1991.6 mV | 1999.7 mV | LOADEN's fall pushed XMHTN's channel charge into ht_s, 20 mV below VSS; VDDL's fall reached OP through 40 fF of drawn wiring, 7 mV below VSS |
+| XCHTS, 50 fF on ht_s; XMDP, XMDN at W 6 | 1985.3 mV | 1985.1 mV | 1984.1 mV | enb_d at the EN edges, as before |
+| XCENB at 1 pF | 1984.7 mV | 1985.0 mV | 1983.8 mV | pbias 5 mV above VDD as XMPUB released it while ngate rose |
+| XMPDA, XMPDT at W 16 | 1985.1 mV | 1985.0 mV | 1983.5 mV | TA and TB were not the cause; HOLDT slower at the fall; not kept |
+| XCEP at 0.65 pF, so that XMPUB holds pbias until ngate has risen | 1984.7 mV | 1984.3 mV | 1983.7 mV | met |
+
+The last line was drawn and extracted (commit e05e276): device_stress reads
+1.98 V at every corner, at worst 1984.9 mV at ff_cold, where VDDL falls
+past VSS at the EN fall, and crossing_device_stress 1.98 V at worst
+1983.6 mV (`signoff sim` of stress at every corner and at five crossings).
+The rows round to the limit's 10 mV step, so the margin left at ff_cold is
+0.1 mV.
+
 ## 3. Wake-up
 
 At ss_cold the reference settles when pbias has finished its slew, and the
@@ -93,9 +113,11 @@ following table.
 | CMFB tail XMC5 at 45 uA | 196.1 ns | 339.5 ns | quad current |
 | with the power switch and the releases of section 2 | 199.9 ns | 344.9 ns | quad current |
 
-The start-up devices were left as they were. sense is up within 15 ns of
-EN at ss_cold, and the reference lags only because pbias's 1.2 V slew
-couples into ngate through XMND. The gate-bias resistors of M1 and M2 at
+The start-up devices were left as they were. With the kick, sense was up
+to 1.1 V 15 ns after EN at ss_cold and the reference still settled only
+3 ns sooner, because it settles when pbias ends its 1.2 V slew, which
+reaches ngate through XMND's gate-drain capacitance. The gate-bias resistors of M1 and M2 at
 5 kOhm settle the transconductor's gates 60 ns sooner with 2 pF. The CMFB
 tail at 45 uA slews the 4.9 pF of load gates and Miller capacitors from VDD
-in 90 ns rather than 130 ns, and HOLDL keeps OP and ON held while it starts.
+1.5 times as fast as at 30 uA, and HOLDL keeps OP and ON held while it
+starts.
