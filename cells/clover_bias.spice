@@ -57,8 +57,8 @@ XMSTART5 sense   ENB   VSS     VSS sky130_fd_pr__nfet_01v8 W=3    L=0.15 nf=1 ad
 * rises. XMND sets that slew rate, and at 100 uA it took 125 ns there.
 XMND  pbias ngate VSS VSS sky130_fd_pr__nfet_01v8 W=80  L=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48     $ 10 x XMN1, 200 uA halves the pbias slew for 0.1 mA of supply
 XMPD  pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=240 L=1 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38   $ 10 uA per 12 um finger, gm/ID 11, doubled with XMND so pbias keeps its level
-XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=128.76 as=132.24 pd=909.46 ps=934.04 $ 0.74 mA, 0.83 uA/um keeps Vsd 0.25 V in saturation; 74 fingers centre the quad current on 0.48 mA with the core extracted
-XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=888 L=1 nf=74 ad=128.76 as=132.24 pd=909.46 ps=934.04 $ as XM13A
+XM13A TA    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=912 L=1 nf=76 ad=132.24 as=135.72 pd=934.04 ps=958.62 $ 0.75 mA, 0.83 uA/um keeps Vsd 0.25 V in saturation; 76 fingers put the quad current 2.5% under 0.48 mA with every block but the inputs and tank extracted, so that mismatch, whose 30-sample mean sits 2% above nominal, spreads it evenly about 0.48 mA
+XM13B TB    pbias VDD VDD sky130_fd_pr__pfet_01v8 W=912 L=1 nf=76 ad=132.24 as=135.72 pd=934.04 ps=958.62 $ as XM13A
 XMFG  VBG   pbias VDD VDD sky130_fd_pr__pfet_01v8 W=360 L=1 nf=30 ad=52.2 as=55.68 pd=368.7 ps=393.28   $ 0.3 mA into the replica
 XMFL  VBLO  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=72  L=1 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32  $ 60 uA into XMLO
 XMFCA cm_a  pbias VDD VDD sky130_fd_pr__pfet_01v8 W=12  L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 10 uA into XMCMA
