@@ -66,3 +66,32 @@ Two changes were tried:
   because it spends the margin of two specification rows on a project row.
 
 The row is met with 1.6 points to spare on the fixed 30-sample set.
+
+## With the power switch
+
+The power switch, the later releases and the drawn load and bias added
+devices to the netlists, so the fixed mismatch samples were drawn again on
+every device that follows them. The nominal quad current did not move
+(+1.33% at commit f83151e, +1.34% after, offset testbench at tt with no
+samples), but the 30 new samples read 30.10% for P (mean 3.46%, sigma
+8.73%, from -23.17 to 30.10%) and 24.26% for Q (`make test` on a clean
+clone of commit e05e276), against 22.80% and 21.80% with the old draws. With
+30 samples the sigma itself is known to about 13%, so both sets are draws of
+the same design, and the mean of the samples sits about 2% above the
+nominal.
+
+A run with the width of each device raised by 1% gave the quad current's
+sensitivity at tt: M1 +2.8%, XMREP -2.7%, XMFG +2.3%, XM13A -1.3%, XMPD
+-0.9% and the switch +0.06%. The attempts are listed in the following table
+(signoff sim of offset at tt, 30 samples, on copies of the merged netlists
+with the change made).
+
+| Attempt | Nominal | Row (P, Q) | Cost |
+|---------|--------:|-----------:|------|
+| none | +1.34% | 30.10%, 24.26% | |
+| 5:12 replica, XMREP 40 um and XMFG 0.5 mA | +3.2% | 29.98%, 24.18% | 0.22 mA at tt; the denser XMCAS lowers rep_d, which moved the nominal up; dropped |
+| XM13A and XM13B at 76 fingers | -2.5% | 25.76%, 19.93% (low side -26.60%) | none |
+
+The 76 fingers were kept and drawn, so that the spread sits evenly about
+0.48 mA, and the larger replica was dropped again for the reasons given
+above.
