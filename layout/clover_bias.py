@@ -47,12 +47,14 @@ XRHT_PITCH    = 1.00
 # A is XM13A, B is XM13B, D is XMPD, G is XMFG, L is XMFL, I is XMFI and F is
 # XMFB, all at 12 um fingers; f, c and k are single-finger units of XMFB,
 # XMFCA and XMFCB. X is a dummy. A and B mirror each other about the axis.
+# The last row is one unit wider each side for the 38th A and B units: the A
+# unit 5.5 columns right of the axis puts A's centroid on B's.
 MIRROR_ROWS = ["XGABABABADDBABABABGX",
                "XGBABABABDDABABABAGX",
                "XGABABABADDBABABABGX",
                "XGBABABABDDABABABAGX",
                "XGABABABADDBABABABGX",
-               "XGABGLGIfkXcFLLGABGX"]
+               "XGABGBLGIfkXcFLLAGABGX"]
 
 # unit: unit name, gate, drain, source
 MIRROR_NETS = {"A": ("bias_mirror",  "pbias", "TA",    "VDD"),
@@ -395,8 +397,16 @@ mirrors = [Row(pattern, MIRROR_NETS, MIRROR_TRACKS, 0.70, 0.80, PSDM, matched=Tr
            for pattern in MIRROR_ROWS]
 upper = Row(UPPER_ROW, UPPER_NETS, UPPER_TRACKS, -0.70, -0.70, PSDM, island=ISLAND)
 
+
+def span(row):
+    return snap(max(abs(x) for _, x, _, _ in row.slots) + 3.0)
+
+
+# The last mirror row is a unit wider each side than any other row, and only
+# its band of the n-well steps out for it. A well that wide over the whole
+# array added 590 um2, 5.7% over the n-well area in the power-down testbench.
 nmos = [clamp, logic, reference] + replicas
-half = snap(max(abs(x) for row in nmos + mirrors + [upper] for _, x, _, _ in row.slots) + 3.0)
+half = max(span(row) for row in nmos + mirrors[:-1] + [upper])
 
 # NMOS rows between p-tap bars
 y = 0.0
@@ -623,11 +633,13 @@ well_low = y
 y = well_low + WELL_MARGIN + TAP_WIDTH / 2
 supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
 for row in mirrors:
+    edge = max(half, span(row))
+    well_bottom = y - TAP_WIDTH / 2 - WELL_MARGIN
     y += TAP_WIDTH / 2 + TAP_CLEAR - row.low
     row.draw(y)
     y += row.high + TAP_CLEAR + TAP_WIDTH / 2
-    supply_bar("VDD", -half + WELL_MARGIN, half - WELL_MARGIN, y, NSDM)
-box(NWELL, -half, well_low, half, y + TAP_WIDTH / 2 + WELL_MARGIN)
+    supply_bar("VDD", -edge + WELL_MARGIN, edge - WELL_MARGIN, y, NSDM)
+    box(NWELL, -edge, well_bottom, edge, y + TAP_WIDTH / 2 + WELL_MARGIN)
 y += TAP_WIDTH / 2 + WELL_MARGIN + SECTION_GAP
 
 # ----------------------------------------------------------------------------
