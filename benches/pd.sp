@@ -31,9 +31,9 @@ xdut en rfp rfn lop lon ifp ifn vdd 0 clover_mix
 * The extracted netlists leave out the junctions of the drawn n-wells and
 * deep n-well to the substrate, so they are placed here on the drawn totals
 * in um2 and um, as tools/well_area.py reads them from the GDS of the layouts
-* of commit 2c28284. VWELL carries their leakage alone.
-.param nwell_area   = 10414.47
-.param nwell_perim  = 1224.53
+* of commit 38eea32. VWELL carries their leakage alone.
+.param nwell_area   = 10519.54
+.param nwell_perim  = 1237.41
 .param dnwell_area  = 601.34
 .param dnwell_perim = 114.24
 
