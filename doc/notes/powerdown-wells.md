@@ -28,6 +28,10 @@ the tool on `build/gds` and fails if any of them differs from the drawn
 figure by more than 5%, so `make test` draws the blocks before the unit
 tests.
 
+The power switch in the load's well and the widened last row of the bias's
+mirror array took the n-well to 10519.54 um2 and 1237.41 um (GDS of commit
+38eea32), which the testbench now carries. The deep n-well is unchanged.
+
 ## 2. Model
 
 The models that signoff loads hold the substrate to deep n-well diode
