@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 let rref = 3.625k
 let iref_design = 20u
-tran 10p 200n 0 10p
+tran 14.577259p 200n 0 14.577259p
 
 * bias check, no figure from a dead reference
 meas tran vref avg v(xdut.xbias.ref_res) from=100n to=200n

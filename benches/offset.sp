@@ -69,7 +69,7 @@ let iqq = i(vion)
 
 alter vdeflp dc = 0
 alter vdefln dc = 0
-tran 10p 100n 0 10p
+tran 20.408163p 100n 0 20.408163p
 
 * bias check, no figure from a dead reference
 meas tran vref avg v(xbias.ref_res) from=80n to=100n

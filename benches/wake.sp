@@ -55,7 +55,7 @@ let idd_design = 3.45m
 
 * 16 points per LO period
 let tlo = 1 / 2.45e9
-tran 25.510204p 720n 0 25.510204p
+tran 25.510204p 620n 0 25.510204p
 
 * tracked quantities
 let supply = -i(vdd)
@@ -112,7 +112,7 @@ end
 let idd_final_ma = final_supply * 1e3
 echo "idd_final_ma = $&idd_final_ma"
 echo "t_wake_ns = $&t_wake_ns"
-echo "sim_time_ns = 720"
+echo "sim_time_ns = 620"
 rusage time
 .endc
 .end

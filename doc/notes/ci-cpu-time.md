@@ -317,3 +317,37 @@ estimate; no 2-core machine was used. By testbench in clover_mix: agree
 252.5 s, faults 243.5 s, offset 212.1 s, model 157.6 s, enable 137.1 s, wake
 123.9 s, stress 117.9 s and gain 91.4 s. No row, corner, crossing, sample or
 fault was removed, and no step or window changed.
+
+## With the power states
+
+CI on a clean clone of commit 2f7e597 (8 cores, empty HOME, no other work on
+the machine) summed 3500.6 s of ngspice analysis over 267 logs in 13 min
+45 s of `make test`: clover_mix 1984.7 s, crossings 1244.4 s and the four
+block configurations 271.6 s. The stress testbench now runs 1400 ns from
+the second HOLD release (stress timing note, 562 s over 12 runs), and the
+enable testbench runs at every corner and crossing (enable window note,
+513 s over 17 runs). The testbenches that did not change ran about 20%
+slower than at commit dea8c12 (agree 303.5 s against 252.5 s, offset
+256.9 s against 212.1 s), which is within the spread between batches given
+above and the extra devices of the load and bias.
+
+Four changes were compared with `signoff sim` on the circuit of that commit,
+with the tolerances given above. The figures are listed in the following
+table.
+
+| Testbench | Change | tt | Worst corner | CPU per run |
+|-----------|--------|----|--------------|-------------|
+| gain | 10 ps to 14.577 ps (28 points per LO period) | 19.545 to 19.541 dB | ss_hot 18.556 to 18.577 dB, ss_cold 20.196 to 20.230 dB | 18 to 23 s to 12 to 14 s |
+| offset | 10 ps to 20.408 ps over its 100 ns | offset_sigma 11.093 to 11.171 mV, quad rows unchanged (operating point) | runs at tt only | 8.6 s to 5.0 s |
+| wake | 720 ns to 620 ns, final value over the last 100 ns | 187.73 ns both | ss_cold 348.648 ns both, ff_cold 162.755 ns both | 26 to 36 s to 22 to 25 s |
+| enable, corners | the nominal tt run left out, tt runs under mismatch in enable_gain and enable_balance | | | one run of 30 s |
+
+Two more were tried and not kept, because a figure moved by more than its
+tolerance:
+
+- iip3 at 14.577 ps read -5.096 dBm at tt against -5.187 dBm at 10 ps,
+  0.09 dB, though within 0.025 dB at the three worst crossings.
+- The stress testbench with the last EN fall 300 ns after the second
+  release, in a run of 1250 ns, gave the same row figures at tt, ss_cold
+  and ff_cold, but at ss_cold the pulse window read 1697.3 mV against
+  1628.7 mV, because the start-up node start_m is still settling then.
