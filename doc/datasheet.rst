@@ -48,7 +48,7 @@ The blocks and the nets between them are shown below.
    LOP, LON --+                          v    v        |
               +-- clover_inputs --LP, LN-> clover_core --+--> clover_buffer --> IFP, IFN
    RFP, RFN --+   2 pF, 1 pF,   --GP, GN-> M1, M2, quad M3 to M6,
-                  10 kOhm bias             MP1, MP2 at P, Q
+                  5/10 kOhm bias           MP1, MP2 at P, Q
                     ^    ^                   TA | | TB
                VBG  |    | VBLO              clover_tank (CTA, CTB, LT)
                     |    |                      ^ ^
@@ -75,13 +75,14 @@ IFP, IFN  output     IF 10 MHz into 1 pF in parallel with 10 kOhm differential
 With EN low the macro draws leakage alone, and every node has a defined level
 while the LO keeps running. The pin and internal levels in power-down are
 listed in the following table, from the ``stress`` testbench in the sign-off
-run at commit 5c39c0d (core extracted), averaged over 49 LO periods.
+run of commit ccdd7cf (core, load, buffer and bias extracted), averaged over
+49 LO periods.
 
 ==========  ==========================  =====================================
 Node        Level with EN low           Held by
 ==========  ==========================  =====================================
 IFP, IFN    0 V (below 0.1 mV)          NMOS pull-downs in the buffer
-OP, ON      0 V (0.30 mV at ff_hot)     NMOS pull-downs on HOLDL
+OP, ON      0 V (below 0.001 mV)        NMOS pull-downs on HOLDL
 P, Q        0 V (0.30 mV at ss_hot)     the quad to OP and ON
 TA, TB      0 V                         NMOS clamps on HOLDT
 T           0 V                         LT, outside the macro
@@ -95,12 +96,15 @@ Nothing holds a node at a level that takes a device past 1.98 V in
 power-down, in active operation or through the EN edges at any corner or
 crossing (``device_stress_powerdown``, ``device_stress_active`` and
 ``device_stress``). The edges include EN falling as HOLD releases, EN rising
-again 150 ns later and a 40 ns EN pulse. At the ff corners the switches'
+again 150 ns later, the fall from the settled state 400 ns after the second
+release, and a 40 ns EN pulse. HOLD releases the mirror outputs first, and
+about 20 ns later HOLDT releases TA and TB and the load's HOLDL releases OP
+and ON, so that M1 and M2 lead M13A and M13B and the CMFB amplifier starts
+to slew CMG while OP and ON are still held. At the ff corners the switches'
 own charge still moves released nodes up to 5 mV past the rails, which the
-rows' 10 mV resolution holds with less than 0.1 mV to spare at ff_hot
-(power-down stress note). After a 40 ns pulse P and Q are left at up to
-81 mV below VSS and the start-up node between the rails, which stresses
-no device.
+rows' 10 mV resolution holds with 0.2 mV to spare at ff_cold (power states
+note). After a 40 ns pulse P and Q are left at up to 81 mV below VSS and the
+start-up node between the rails, which stresses no device.
 
 4. Operating conditions
 =======================
@@ -134,14 +138,12 @@ are schematics with junction areas. LT is a lumped model with a Q of 10.
 5. Results
 ==========
 
-Every figure in this section comes from the sign-off run of ``make test`` in
-CI on a clean clone of commit dea8c12, which ended SIGNOFF PASS for the four
-drawn blocks' configurations and SIGNOFF OPEN for ``clover_mix.toml`` and
-``crossings.toml`` (``build/signoff/*/spec/values.csv`` of that run), except
-the power-down current away from ff_hot, which comes from ``signoff sim
-signoff/clover_mix.toml pd`` at every corner on the same commit. The core,
-load, buffer and bias are the extracted layouts and the inputs and tank are
-schematics.
+Every figure in this section comes from the sign-off run of ``make test`` on
+a clean clone of commit ccdd7cf with an empty HOME, which ended SIGNOFF PASS
+for the four drawn blocks' configurations and ``crossings.toml`` and SIGNOFF
+OPEN for ``clover_mix.toml`` (``build/signoff/*/spec/values.csv`` of that
+run). The core, load, buffer and bias are the extracted layouts and the
+inputs and tank are schematics.
 
 The spread of the main figures over the five corners is listed in the
 following table. The rows are judged at the corners that the specification
@@ -151,29 +153,33 @@ is shown here.
 ======================  =======  =======  =======  ====  ===============
 Figure                  Minimum  Typical  Maximum  Unit  Minimum, maximum
 ======================  =======  =======  =======  ====  ===============
-Conversion gain         18.53    19.51    21.00    dB    ss_hot, ff_cold
-Active supply current   2.407    3.602    5.360    mA    ss_cold, ff_hot
-Power-down current      0.0011   0.0040   1.786    uA    ss_cold, ff_hot
-Wake-up                 177.1    222.2    413.3    ns    ff_hot, ss_cold
-Bias start-up           60.5     99.9     198.2    ns    ff_hot, ss_cold
-CMFB phase margin       69.80    72.70    76.46    deg   ff_cold, ss_cold
-Ripple, LO static       0.00004  0.00044  0.0026   mV    ff_cold, ss_hot
-M13A headroom           417.6    615.5    810.1    mV    ss_hot, ff_cold
-Tank peak               4.65     4.89     5.14     GHz   ss_hot, ff_cold
-Tail CM impedance gain  0.329    1.011    1.119    dB    ff_hot, ss_cold
-Capacitance at P        345.8    353.8    360.6    fF    ff_cold, ss_cold
-IIP3, transistors       -7.69    -5.16    -5.11    dBm   ff_cold, ff_hot
-IIP3, model             -7.30    -5.02    -4.79    dBm   ff_cold, ff_hot
-Noise figure, model     7.29     9.02     10.80    dB    ff_cold, ss_hot
-Device stress*          1.641    1.815    1.988    V     ss_hot, ff_hot
+Conversion gain         18.58    19.54    21.03    dB    ss_hot, ff_cold
+Active supply current   2.417    3.620    5.388    mA    ss_cold, ff_hot
+Power-down current      0.0011   0.0014   0.035    uA    ss_cold, ff_hot
+Wake-up                 128.7    187.7    348.6    ns    ff_hot, ss_cold
+Bias start-up           62.5     102.4    203.3    ns    ff_hot, ss_cold
+CMFB phase margin       65.40    68.44    72.31    deg   ff_cold, ss_cold
+Ripple, LO static       0.00000  0.00000  0.00008  mV    ff_hot, ss_cold
+M13A headroom           408.7    607.3    802.0    mV    ss_hot, ff_cold
+Tank peak               4.63     4.87     5.12     GHz   ss_hot, ff_cold
+Tail CM impedance gain  0.434    1.091    1.120    dB    ff_hot, ss_cold
+Capacitance at P        347.5    356.2    363.8    fF    ff_cold, ss_cold
+IIP3, transistors       -7.93    -5.19    -5.19    dBm   ff_cold, tt
+IIP3, model             -7.56    -5.09    -5.05    dBm   ff_cold, ff_hot
+Noise figure, model     7.20     8.96     10.76    dB    ff_cold, ss_hot
+Device stress*          1.625    1.805    1.985    V     ss_hot, ff_cold
 ======================  =======  =======  =======  ====  ===============
 
 The starred stress figure is the exact worst over every window of the
-``stress`` testbench. The rows round it half up to 10 mV, the resolution of
-the 1.98 V limit, so device_stress reads 1.99 V at ff_cold (1.9861 V) and
-ff_hot (1.9877 V) and misses (device stress with the blocks drawn note).
-Power-down and active operation give 1.9806 V at worst, which is the supply
-itself with a few tenths of a millivolt of LO ripple.
+``stress`` testbench (1.9848 V at ff_cold, 1.9843 V at ff_hot). The rows
+round it half up to 10 mV, the resolution of the 1.98 V limit, so
+device_stress reads 1.98 V at every corner and is met, with 0.2 mV to
+spare at ff_cold, where VDDL passes VSS as XMPWD discharges it after an EN
+fall (power states note). Power-down and active operation give 1.9811 V at
+worst, which is the supply itself with a few tenths of a millivolt of LO
+ripple. The power-down current includes 13 nA of drawn well junctions at
+105 C, modelled with the kit's substrate to deep n-well diode on the n-well's
+area too, which over-estimates them (powerdown wells note).
 
 The rows of the specification are listed in the following table, each at
 its worst corner. The source column says whether a figure comes from the
@@ -182,17 +188,17 @@ extracted blocks or from the model.
 =======================  ============  ======  ====  =======  ================  ======
 Row                      Limit         Worst   Unit  Corner   Source            Status
 =======================  ============  ======  ====  =======  ================  ======
-conversion_gain_typical  at least 12   19.513  dB    tt       extracted blocks  met
-conversion_gain          at least 12   18.53   dB    ss_hot   extracted blocks  met
-wake_up                  at most 500   413.32  ns    ss_cold  extracted blocks  met
-powerdown_current        at most 2     1.786   uA    ff_hot   extracted blocks  met
-active_current           at most 4     3.602   mA    tt       extracted blocks  met
-no_oscillation           at most 1     0.0026  mV    ss_hot   extracted blocks  met
-cmfb_phase_margin        at least 55   69.80   deg   ff_cold  extracted blocks  met
-bias_startup             at most 500   198.24  ns    ss_cold  extracted blocks  met
-iip3                     at least -10  -7.30   dBm   ff_cold  model             met
-noise_figure             at most 14    10.80   dB    ss_hot   model, estimate   met
-model_agreement          at most 1     0.734   dB    ff_hot   model against     met
+conversion_gain_typical  at least 12   19.541  dB    tt       extracted blocks  met
+conversion_gain          at least 12   18.58   dB    ss_hot   extracted blocks  met
+wake_up                  at most 500   348.65  ns    ss_cold  extracted blocks  met
+powerdown_current        at most 2     0.035   uA    ff_hot   extracted blocks  met
+active_current           at most 4     3.620   mA    tt       extracted blocks  met
+no_oscillation           at most 1     0.0001  mV    ss_cold  extracted blocks  met
+cmfb_phase_margin        at least 55   65.40   deg   ff_cold  extracted blocks  met
+bias_startup             at most 500   203.28  ns    ss_cold  extracted blocks  met
+iip3                     at least -10  -7.56   dBm   ff_cold  model             met
+noise_figure             at most 14    10.76   dB    ss_hot   model, estimate   met
+model_agreement          at most 1     0.830   dB    ff_hot   model against     met
                                                               extracted blocks
 =======================  ============  ======  ====  =======  ================  ======
 
@@ -201,33 +207,36 @@ The stretch rows, which gate nothing, are listed in the following table.
 ====================  ==========  =====  ====  =========  ================  ======
 Row                   Limit       Worst  Unit  Corner     Source            Status
 ====================  ==========  =====  ====  =========  ================  ======
-offset_sigma          at most 10  11.49  mV    tt, sigma  extracted blocks  missed
+offset_sigma          at most 10  11.17  mV    tt, sigma  extracted blocks  missed
                                                of 30
-noise_figure_typical  at most 11  9.02   dB    tt         model, estimate   met
+noise_figure_typical  at most 11  8.96   dB    tt         model, estimate   met
 ====================  ==========  =====  ====  =========  ================  ======
 
 The project's own rows, which hold the design's budgets, are listed in the
 following table.
 
-====================  ============  ===========  =====  ===============  ======
-Row                   Limit         Worst        Unit   Corner           Status
-====================  ============  ===========  =====  ===============  ======
-latch_margin          at most 0.6   0.396        ratio  ss_cold          met
-latch_settle          at most 1     0.0094       mV     ss_hot           met
-m13_headroom          at least 250  417.6        mV     ss_hot           met
-quad_share            -30 to 30     -2.6 to 1.7  %      ff_hot, ss_cold  met
-quad_current_p        at most 30    22.8         %      tt, 3 sigma      met
-quad_current_q        at most 30    21.8         %      tt, 3 sigma      met
-enable_gain           at least 12   19.44        dB     tt, 5 samples    met
-enable_balance        at most 50    5.48         mV     tt, 5 samples    met
-device_stress         at most 1.98  1.99         V      ff_cold          unmet
-iip3_transistor       at least -10  -7.69        dBm    ff_cold          met
-model_iip3_agreement  at most 1     0.39         dB     ff_cold          met
-tank_peak             4.41 to 5.39  4.65-5.14    GHz    ss_hot, ff_cold  met
-tank_cm_ratio         at least 0    0.329        dB     ff_hot           met
-tail_capacitance_p    at most 300   360.6        fF     ss_cold          unmet
-tail_capacitance_q    at most 300   360.2        fF     ss_cold          unmet
-====================  ============  ===========  =====  ===============  ======
+========================  ============  ===========  =====  ===============  ======
+Row                       Limit         Worst        Unit   Corner           Status
+========================  ============  ===========  =====  ===============  ======
+powerdown_current_margin  at most 0.5   0.035        uA     ff_hot           met
+latch_margin              at most 0.6   0.415        ratio  ss_cold          met
+latch_settle              at most 1     0.0001       mV     ff_hot           met
+m13_headroom              at least 250  408.7        mV     ss_hot           met
+quad_share                -30 to 30     -6.5 to -2.2 %      ff_hot, ss_cold  met
+quad_current_p            at most 30    25.8, -26.6  %      tt, 3 sigma      met
+quad_current_q            at most 30    19.9, -23.1  %      tt, 3 sigma      met
+enable_gain               at least 12   19.14        dB     tt, 5 samples    met
+enable_balance            at most 50    5.89         mV     tt, 5 samples    met
+enable_gain_corners       at least 12   18.58        dB     ss_hot           met
+enable_balance_corners    at most 50    0.012        mV     ss_cold          met
+device_stress             at most 1.98  1.98         V      ff_cold          met
+iip3_transistor           at least -10  -7.93        dBm    ff_cold          met
+model_iip3_agreement      at most 1     0.41         dB     ss_cold          met
+tank_peak                 4.41 to 5.39  4.63-5.12    GHz    ss_hot, ff_cold  met
+tank_cm_ratio             at least 0    0.434        dB     ff_hot           met
+tail_capacitance_p        at most 300   363.8        fF     ss_cold          unmet
+tail_capacitance_q        at most 300   363.4        fF     ss_cold          unmet
+========================  ============  ===========  =====  ===============  ======
 
 At the seven crossing corners (``signoff/crossings.toml``, same run) the
 worst figures are listed in the following table.
@@ -235,17 +244,19 @@ worst figures are listed in the following table.
 ==========================  ============  ==========  =====  ===============================
 Row                         Limit         Worst       Unit   Corner
 ==========================  ============  ==========  =====  ===============================
-crossing_gain               at least 12   17.77       dB     fs, 1.62 V, 105 C
-crossing_wake_up            at most 500   365.5       ns     sf, 1.62 V, -40 C
-crossing_m13_headroom       at least 250  299.6       mV     ss, 1.62 V, 105 C, low R and C
-crossing_latch_margin       at most 0.6   0.384       ratio  sf, 1.62 V, -40 C
-crossing_cmfb_phase_margin  at least 55   71.27       deg    ff, 1.62 V, 105 C, low R and C
-crossing_tank_peak          4.41 to 5.39  4.78-5.06   GHz    ff, 1.62 V, 105 C, low R and C
-                                                             at the top
-crossing_tank_cm_ratio      at least 0    0.456       dB     ff, 1.62 V, 105 C, low R and C
-crossing_device_stress      at most 1.98  1.99        V      ff, 1.98 V, -40 C, high R and C
-                                                             (unmet)
-crossing_iip3               at least -10  -8.04       dBm    ss, 1.62 V, 105 C, low R and C
+crossing_gain               at least 12   17.71       dB     ff, 1.62 V, 105 C, low R and C
+crossing_wake_up            at most 500   314.0       ns     sf, 1.62 V, -40 C
+crossing_m13_headroom       at least 250  290.1       mV     ss, 1.62 V, 105 C, low R and C
+crossing_powerdown_current  at most 0.5   0.065       uA     fs, 1.62 V, 105 C
+crossing_enable_gain        at least 12   17.71       dB     ff, 1.62 V, 105 C, low R and C
+crossing_enable_balance     at most 50    0.011       mV     ss, 1.62 V, 105 C, low R and C
+crossing_latch_margin       at most 0.6   0.402       ratio  sf, 1.62 V, -40 C
+crossing_cmfb_phase_margin  at least 55   67.63       deg    ff, 1.62 V, 105 C, low R and C
+crossing_tank_peak          4.41 to 5.39  4.77-5.04   GHz    ff, 1.98 V, -40 C, high R and C
+                                                             at the bottom
+crossing_tank_cm_ratio      at least 0    0.570       dB     ff, 1.62 V, 105 C, low R and C
+crossing_device_stress      at most 1.98  1.98        V      ff, 1.98 V, -40 C, high R and C
+crossing_iip3               at least -10  -8.72       dBm    ss, 1.62 V, 105 C, low R and C
 ==========================  ============  ==========  =====  ===============================
 
 Sections 6 to 8 describe runs made before the load, buffer and bias were
@@ -577,17 +588,17 @@ following table.
 ======================  ===================================================
 Item                    State
 ======================  ===================================================
-device_stress,          1.99 V at ff against 1.98 V with the blocks drawn:
-crossing_device_stress  EN edges kick ON, CMG, enb_d and ENB 5 to 8 mV past
-                        a rail through the drawn wiring. Seven recorded
-                        attempts took 2.16 V to 1.99 V (device stress
-                        note).
-tail_capacitance_p, _q  360.6 and 360.2 fF at ss_cold against 300 fF. Three
+tail_capacitance_p, _q  363.8 and 363.4 fF at ss_cold against 300 fF. Three
                         attempts to shrink the pair and quad cost M13
                         headroom at the ss crossing with low resistors
                         (tail capacitance note). Gain holds.
-offset_sigma (stretch)  11.49 mV against 10 mV. It gates nothing.
+offset_sigma (stretch)  11.17 mV against 10 mV. It gates nothing.
 wide-pair fault         The pair drawn with 8 um fingers is caught by
                         neither no_oscillation nor latch_margin (worst
-                        ratio 0.56). Two listed misses.
+                        ratio 0.593). Two listed misses.
+CI ngspice time         3472.6 s against the 3000 s set for this scope
+                        (CI CPU time note).
+inputs, tank, macro     Not drawn yet; the macro is not assembled and has
+                        no LEF. LT has no model of its connection to T.
+clover_iq               The I/Q macro is not built yet.
 ======================  ===================================================

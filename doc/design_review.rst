@@ -304,8 +304,9 @@ table.
 
 The power-down landing was run again outside the project with the EN
 sequences below and its CI log was read for the cost of each testbench.
-Status is from the sign-off run of ``make test`` in CI on a clean clone of
-commit 5c39c0d, core extracted and the other blocks schematic.
+Status is from the runs named in each row; where a row names none, from the
+sign-off run of ``make test`` in CI on a clean clone of commit 5c39c0d, core
+extracted and the other blocks schematic.
 
 The findings of the review of the power-down landing are listed in the
 following table.
@@ -338,10 +339,10 @@ following table.
        buffer and bias, XMSTART5 is W 3, the TA, TB and VBG clamps are
        wider and XMPUB holds pbias until the reference has started.
      - ``stress``, device_stress at every corner and crossing
-     - unmet with the load, buffer and bias drawn: 1.99 V at ff_cold, ff_hot
-       and the ff crossing with high R and C (CI at dea8c12, device stress
-       with the blocks drawn note); met at 1.98 V with the core alone drawn
-       (power-down stress note)
+     - met: 1.98 V at every corner and crossing, 1.9848 V exactly at ff_cold
+       (CI of commit ccdd7cf, power states note); 1.99 V with the blocks
+       first drawn (CI at dea8c12, device stress with the blocks drawn
+       note)
    * - 22
      - After a 40 ns EN pulse, P, Q and start_m are left to leakage.
      - minor
@@ -354,11 +355,12 @@ following table.
      - Power-down current is 1.513 uA at ff_hot against 2 uA, 99% of it the
        leakage of ML1 and ML2 with 1.98 V across them.
      - moderate
-     - Not made yet. Taken up with the standby mode, which revisits the
-       power states.
-     - powerdown_current at every corner
-     - open, pending; 1.754 uA at ff_hot since ML1 and ML2 went to W 320
-       for IIP3 (row 19; CI at commit 66715a1)
+     - A power switch XMPWR cuts the loads' sources from VDD with EN low,
+       and XMPWD holds them at VSS (power states note).
+     - powerdown_current and powerdown_current_margin at every corner and
+       crossing, with the drawn well junctions
+     - met: 0.035 uA at ff_hot and 0.065 uA at the fs crossing at 1.62 V,
+       105 C (CI of commit ccdd7cf); 1.786 uA and 4.99 uA before
    * - 24
      - Wake-up is 446 ns at ss_cold with the bias still a schematic, and the
        drawn bias adds wiring to pbias.
@@ -366,9 +368,9 @@ following table.
      - pbias slews at 200 uA (XMND and XMPD doubled), and the CMFB tail runs
        at 30 uA.
      - wake_up and crossing_wake_up
-     - met: 413 ns at ss_cold and 365 ns at worst over the crossings with
-       the bias drawn (CI at dea8c12, bias start-up note); 323 ns and 284 ns
-       before (wake-up margin note)
+     - met: 348.6 ns at ss_cold and 314.0 ns at worst over the crossings
+       (CI of commit ccdd7cf, row 28); 413 ns and 365 ns with the bias
+       first drawn (CI at dea8c12)
    * - 25
      - CI spends 11416 s of ngspice analysis, 3.17 h against the 3 h budget,
        and 5333 s on a slower machine.
@@ -378,17 +380,17 @@ following table.
        the static two-tone. No row, corner, crossing, sample or fault was
        removed.
      - the CI log's CPU time per run, per configuration and in total
-     - met: 2419.2 s of ngspice analysis, 10 min 31 s on 8 cores, with the
-       core, load, buffer and bias extracted and their fingers merged (CI at
-       dea8c12; CPU time and merged fingers notes); 5188.5 s and 21 min 53 s
-       at 5c39c0d with the core alone drawn
+     - met against the 3 h budget: 3472.6 s of ngspice analysis, 14 min
+       11 s on 8 cores (CI of commit ccdd7cf), over the 3000 s set for the
+       power states and listed in ``signoff/pending``; 2419.2 s at dea8c12
+       (CI CPU time note)
 
 6. Review of the drawn load, buffer and bias
 ============================================
 
 The landing with the load, buffer and bias drawn was run again outside the
 project with later EN edges, longer windows and mismatch samples. Status is
-from the sign-off run of ``make test`` in CI named in each row.
+from the sign-off run of ``make test`` named in each row.
 
 The findings of the review of the drawn blocks are listed in the following
 table.
@@ -412,7 +414,8 @@ table.
        second HOLD release, 400 ns after it, and the testbench prints the IF
        common mode over the active window (stress timing note).
      - ``stress`` at every corner and crossing, ``ifcm_active_mv``
-     - STATUS26
+     - met: the second release at 611 ns at ss_cold, the IF common
+       mode 429 mV over the active window (CI of commit ccdd7cf)
    * - 27
      - Conversion after an EN rise is checked at tt alone, over 290 to
        390 ns after EN, which ends before wake-up at ss_cold (-7.8 to
@@ -422,7 +425,9 @@ table.
        last 20 ns, with 5 samples at tt and nominal at every corner and
        crossing (enable window note).
      - enable_gain, enable_balance and their corner and crossing rows
-     - STATUS27
+     - met: 19.14 dB worst of the tt samples, 18.58 dB at ss_hot, 20.23
+       dB at ss_cold and 17.71 dB at worst over the crossings (CI of commit
+       ccdd7cf)
    * - 28
      - Drawing the bias took wake-up from 323 to 413 ns at ss_cold.
      - moderate
@@ -430,7 +435,8 @@ table.
        resistors at 5 kOhm and the CMFB tail at 45 uA shorten the two
        slowest steps (power states note).
      - wake_up, crossing_wake_up, bias_startup
-     - STATUS28
+     - met: 348.6 ns at ss_cold and 314.0 ns at sf_cold, bias start-up
+       203.3 ns (CI of commit ccdd7cf, power states note)
 
 7. Review of the I/Q plan
 =========================

@@ -27,7 +27,7 @@ nanoamperes. It has no logic. The IF is 10 MHz, with RF at 2.46 GHz and LO at 2.
  LOP, LON --+                            v    v        |
             +-- clover_inputs --LP, LN-> clover_core --+--> clover_buffer --> IFP, IFN
  RFP, RFN --+   2 pF, 1 pF,   --GP, GN-> M1, M2, quad M3 to M6,
-                10 kOhm bias             MP1, MP2 at P, Q
+                5/10 kOhm bias           MP1, MP2 at P, Q
                   ^    ^                   TA | | TB
              VBG  |    | VBLO              clover_tank (CTA, CTB, LT)
                   |    |                      ^ ^
@@ -68,16 +68,16 @@ The macro's pins are listed in the following table.
 
 ## 3. Results
 
-The figures below are from the sign-off run of `make test` in CI on a clean
-clone of commit dea8c12 (`build/signoff/*/spec/table.md` of that run). It
-ended SIGNOFF PASS for `clover_core.toml`, `clover_load.toml`,
-`clover_buffer.toml` and `clover_bias.toml` and SIGNOFF OPEN for
-`clover_mix.toml` and `crossings.toml`, in 10 min 31 s on 8 cores with
-2419.2 s of ngspice analysis. In every transistor row the core, the load,
-the IF buffer and the bias are the netlists that Magic extracts from their
-drawn layouts, with capacitance, and their alike fingers merged (merged
-fingers note). The inputs and the tank are schematics, so signoff labels
-the rows "on the schematic". The model rows come from
+The figures below are from the sign-off run of `make test` on a clean
+clone of commit ccdd7cf with an empty HOME (`build/signoff/*/spec/values.csv`
+of that run). It ended SIGNOFF PASS for `clover_core.toml`,
+`clover_load.toml`, `clover_buffer.toml`, `clover_bias.toml` and
+`crossings.toml` and SIGNOFF OPEN for `clover_mix.toml`, in 14 min 11 s on
+8 cores with 3472.6 s of ngspice analysis. In every transistor row the core,
+the load, the IF buffer and the bias are the netlists that Magic extracts
+from their drawn layouts, with capacitance, and their alike fingers merged
+(merged fingers note). The inputs and the tank are schematics, so signoff
+labels the rows "on the schematic". The model rows come from
 `model/clover_model.py`, whose block runs use the same netlists at the same
 corner, and the noise figure is an estimate from `.noise`, because ngspice
 has no periodic noise analysis. Each figure is the worst of the five
@@ -89,36 +89,39 @@ The rows of `signoff/clover_mix.toml` are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where | Source and status |
 |-----|-------|-------|------|-------|-------------------|
-| conversion_gain_typical | at least 12 | 19.513 | dB | tt | extracted blocks, met |
-| conversion_gain | at least 12 | 18.53 | dB | ss_hot | extracted blocks, met |
-| wake_up | at most 500 | 413.32 | ns | ss_cold | extracted blocks, met |
-| powerdown_current | at most 2 | 1.786 | uA | ff_hot | extracted blocks, met |
-| active_current | at most 4 | 3.602 | mA | tt | extracted blocks, met |
-| no_oscillation | at most 1 | 0.0026 | mV | ss_hot | extracted blocks, met |
-| cmfb_phase_margin | at least 55 | 69.80 | deg | ff_cold | extracted blocks, met |
-| bias_startup | at most 500 | 198.24 | ns | ss_cold | extracted blocks, met |
-| iip3 | at least -10 | -7.30 | dBm | ff_cold | model, met |
-| noise_figure | at most 14 | 10.80 | dB | ss_hot | model, estimate from .noise, source at 290 K, met |
-| model_agreement | at most 1 | 0.734 | dB | ff_hot | model against the extracted blocks, met |
-| offset_sigma (stretch) | at most 10 | 11.49 | mV | tt, sigma of 30 samples | extracted blocks, missed (stretch) |
-| noise_figure_typical (stretch) | at most 11 | 9.02 | dB | tt | model, estimate from .noise, source at 290 K, met (stretch) |
-| latch_margin (project) | at most 0.6 | 0.396 | - | ss_cold | extracted blocks, met |
-| latch_settle (project) | at most 1 | 0.0094 | mV | ss_hot | extracted blocks, met |
-| m13_headroom (project) | at least 250 | 417.6 | mV | ss_hot | extracted blocks, met |
-| quad_share (project) | -30 to 30 | -2.6 to 1.7 | % | ff_hot, ss_cold | extracted blocks, met |
-| quad_current_p (project) | at most 30 | 22.8 | % | tt, 3 sigma of 30 samples | extracted blocks, met |
-| quad_current_q (project) | at most 30 | 21.8 | % | tt, 3 sigma of 30 samples | extracted blocks, met |
-| enable_gain (project) | at least 12 | 19.44 | dB | tt sample 3 | extracted blocks, met |
-| enable_balance (project) | at most 50 | 5.48 | mV | tt sample 1 | extracted blocks, met |
-| device_stress_powerdown (project) | at most 1.98 | 1.98 | V | ff_cold | extracted blocks, met |
-| device_stress_active (project) | at most 1.98 | 1.98 | V | ff_cold | extracted blocks, met |
-| device_stress (project) | at most 1.98 | 1.99 | V | ff_cold, ff_hot (1.9877 V exactly) | extracted blocks, unmet, pending |
-| iip3_transistor (project) | at least -10 | -7.69 | dBm | ff_cold | extracted blocks, two-tone in agree, met |
-| model_iip3_agreement (project) | at most 1 | 0.39 | dB | ff_cold | model against the extracted blocks, met |
-| tank_peak (project) | 4.41 to 5.39 | 4.65 to 5.14 | GHz | ss_hot, ff_cold | extracted blocks, met |
-| tank_cm_ratio (project) | at least 0 | 0.329 | dB | ff_hot | extracted blocks, met |
-| tail_capacitance_p (project) | at most 300 | 360.6 | fF | ss_cold | extracted blocks, unmet, pending |
-| tail_capacitance_q (project) | at most 300 | 360.2 | fF | ss_cold | extracted blocks, unmet, pending |
+| conversion_gain_typical | at least 12 | 19.541 | dB | tt | extracted blocks, met |
+| conversion_gain | at least 12 | 18.58 | dB | ss_hot | extracted blocks, met |
+| wake_up | at most 500 | 348.65 | ns | ss_cold | extracted blocks, met |
+| powerdown_current | at most 2 | 0.035 | uA | ff_hot | extracted blocks and drawn wells, met |
+| active_current | at most 4 | 3.620 | mA | tt | extracted blocks, met |
+| no_oscillation | at most 1 | 0.00008 | mV | ss_cold | extracted blocks, met |
+| cmfb_phase_margin | at least 55 | 65.40 | deg | ff_cold | extracted blocks, met |
+| bias_startup | at most 500 | 203.28 | ns | ss_cold | extracted blocks, met |
+| iip3 | at least -10 | -7.56 | dBm | ff_cold | model, met |
+| noise_figure | at most 14 | 10.76 | dB | ss_hot | model, estimate from .noise, source at 290 K, met |
+| model_agreement | at most 1 | 0.830 | dB | ff_hot | model against the extracted blocks, met |
+| offset_sigma (stretch) | at most 10 | 11.17 | mV | tt, sigma of 30 samples | extracted blocks, missed (stretch) |
+| noise_figure_typical (stretch) | at most 11 | 8.96 | dB | tt | model, estimate from .noise, source at 290 K, met (stretch) |
+| powerdown_current_margin (project) | at most 0.5 | 0.035 | uA | ff_hot | extracted blocks and drawn wells, met |
+| latch_margin (project) | at most 0.6 | 0.415 | - | ss_cold | extracted blocks, met |
+| latch_settle (project) | at most 1 | 0.0001 | mV | ff_hot | extracted blocks, met |
+| m13_headroom (project) | at least 250 | 408.7 | mV | ss_hot | extracted blocks, met |
+| quad_share (project) | -30 to 30 | -6.5 to -2.2 | % | ff_hot, ss_cold | extracted blocks, met |
+| quad_current_p (project) | at most 30 | -26.6 to 25.8 | % | tt, 3 sigma of 30 samples | extracted blocks, met |
+| quad_current_q (project) | at most 30 | -23.1 to 19.9 | % | tt, 3 sigma of 30 samples | extracted blocks, met |
+| enable_gain (project) | at least 12 | 19.14 | dB | tt sample 1 | extracted blocks, met |
+| enable_balance (project) | at most 50 | 5.89 | mV | tt sample 1 | extracted blocks, met |
+| enable_gain_corners (project) | at least 12 | 18.58 | dB | ss_hot | extracted blocks, met |
+| enable_balance_corners (project) | at most 50 | 0.012 | mV | ss_cold | extracted blocks, met |
+| device_stress_powerdown (project) | at most 1.98 | 1.98 | V | ff_cold, ff_hot | extracted blocks, met |
+| device_stress_active (project) | at most 1.98 | 1.98 | V | ff_cold, ff_hot | extracted blocks, met |
+| device_stress (project) | at most 1.98 | 1.98 | V | ff_cold (1.9848 V exactly) | extracted blocks, met |
+| iip3_transistor (project) | at least -10 | -7.93 | dBm | ff_cold | extracted blocks, two-tone in agree, met |
+| model_iip3_agreement (project) | at most 1 | 0.41 | dB | ss_cold | model against the extracted blocks, met |
+| tank_peak (project) | 4.41 to 5.39 | 4.63 to 5.12 | GHz | ss_hot, ff_cold | extracted blocks, met |
+| tank_cm_ratio (project) | at least 0 | 0.434 | dB | ff_hot | extracted blocks, met |
+| tail_capacitance_p (project) | at most 300 | 363.8 | fF | ss_cold | extracted blocks, unmet, pending |
+| tail_capacitance_q (project) | at most 300 | 363.4 | fF | ss_cold | extracted blocks, unmet, pending |
 | tail_wiring_balance (project) | at most 2 | 0.18 | % | every corner | extracted core, met |
 
 Each drawn block also has a configuration of its own, which lists it alone
@@ -129,54 +132,56 @@ listed in the following table (same run).
 | Block | Area | Wiring capacitance | Row | Worst |
 |-------|------|--------------------|-----|-------|
 | clover_core | 30.7 um x 46.6 um, 1432 um2 | 227 fF | core_conversion_gain, at least 12 dB | 18.65 dB, ss_hot |
-| clover_load | 41.7 um x 73.9 um, 3086 um2 | 556 fF | load_cmfb_phase_margin, at least 55 deg | 69.39 deg, ff_cold |
-| clover_buffer | 44.0 um x 78.2 um, 3440 um2 | 406 fF | buffer_conversion_gain, at least 12 dB | 20.10 dB, ss_hot |
-| clover_bias | 83.1 um x 245.5 um, 20393 um2 | 2376 fF | bias_wake_up, at most 500 ns | 398.50 ns, ss_cold |
+| clover_load | 41.7 um x 105.8 um, 4415 um2 | 913 fF | load_cmfb_phase_margin, at least 55 deg | 64.31 deg, ff_cold |
+| clover_buffer | 44.0 um x 78.2 um, 3440 um2 | 406 fF | buffer_conversion_gain, at least 12 dB | 20.12 dB, ss_hot |
+| clover_bias | 92.1 um x 251.1 um, 23120 um2 | 2474 fF | bias_wake_up, at most 500 ns | 337.81 ns, ss_cold |
 
-The rows that the drawing moved most are listed in the following table,
-worst of the five corners: all blocks schematic (`make layout-compare` at
-commit 70ce576, schematic runs note, without estimated wire loads), the core
-alone extracted with estimated wire loads on the other blocks (CI at commit
-207c19e), and the core, load, buffer and bias extracted (CI at dea8c12).
-The schematic's tank is retuned for the drawn bias, so it peaks high there.
+The power states were repaired in the drawn blocks (power states note).
+With EN low a power switch XMPWR cuts the loads' sources (VDDL) from VDD
+and XMPWD holds VDDL at VSS, so ML1 and ML2 no longer leak with the whole
+supply across them. TA and TB, and in the load OP and ON, are released about
+20 ns after the other mirror outputs, so that M1 and M2 lead M13A and M13B.
+The CMFB tail runs at 45 uA and the RF gate-bias resistors are 5 kOhm, which
+shortens the two slowest steps of the wake-up. The rows that moved most
+are listed in the following table, worst of the five corners, CI at commit
+dea8c12 against the run above.
 
-| Row | Schematic | Core extracted | Four blocks extracted |
-|-----|-----------|----------------|-----------------------|
-| conversion_gain, ss_hot | 20.12 dB | 18.58 dB | 18.53 dB |
-| wake_up, ss_cold | 319.97 ns | 329.44 ns | 413.32 ns |
-| tank_peak | 5.14 to 5.77 GHz (missed) | 4.56 to 5.10 GHz | 4.65 to 5.14 GHz |
-| offset_sigma, tt | 5.99 mV | 11.39 mV | 11.49 mV |
-| quad_current_p and _q, tt | 16.6 and 19.6% | 21.5 and 21.2% | 22.8 and 21.8% |
-| cmfb_phase_margin, ff_cold | 69.87 deg | 71.57 deg | 69.80 deg |
-| device_stress, exact | 1.9941 V (missed) | 1.9850 V, under the rounding step | 1.9877 V (missed) |
-
-The drawn bias's 0.23 pF at each of TA and TB took CT from 1.5 to 1.1 pF
-(tank tuning note). Its start-up and reference nets carry 20 to 65 fF of
-wiring, which slows the reference start 2.3 times at ss_cold (bias start-up
-note), and its EN edges push device_stress 5 to 8 mV past 1.98 V at ff
-(device stress note).
+| Row | Before | After |
+|-----|--------|-------|
+| powerdown_current, ff_hot | 1.786 uA | 0.035 uA (13 nA of it the drawn wells, an over-estimate) |
+| powerdown current, fs crossing at 1.62 V, 105 C | 4.99 uA (signoff sim, powerdown wells note) | 0.065 uA |
+| wake_up, ss_cold | 413.32 ns | 348.65 ns |
+| crossing_wake_up, sf_cold | 365.5 ns | 314.0 ns |
+| device_stress, exact | 1.9877 V (missed) | 1.9848 V (met) |
+| crossing_device_stress, exact | 1.9882 V (missed) | 1.9835 V (met) |
+| enable_gain, ss_cold | not run (a copy read -7.8 dB at 290 to 390 ns) | 20.23 dB over 400 to 500 ns |
+| crossing_iip3, ss with low R and C at 105 C | -8.04 dBm | -8.72 dBm |
 
 The rows of `signoff/crossings.toml`, at seven crossing corners with the
 same blocks extracted, are listed in the following table.
 
 | Row | Limit | Worst | Unit | Where |
 |-----|-------|-------|------|-------|
-| crossing_gain | at least 12 | 17.77 | dB | fs, 1.62 V, 105 C |
-| crossing_wake_up | at most 500 | 365.5 | ns | sf, 1.62 V, -40 C |
-| crossing_m13_headroom | at least 250 | 299.6 | mV | ss, 1.62 V, 105 C, low R and C |
-| crossing_latch_margin | at most 0.6 | 0.384 | - | sf, 1.62 V, -40 C |
-| crossing_cmfb_phase_margin | at least 55 | 71.27 | deg | ff, 1.62 V, 105 C |
-| crossing_tank_peak | 4.41 to 5.39 | 4.78 to 5.06 | GHz | ff, 1.62 V, 105 C at the top |
-| crossing_tank_cm_ratio | at least 0 | 0.456 | dB | ff, 1.62 V, 105 C |
-| crossing_device_stress (power-down and active rows 1.98) | at most 1.98 | 1.99 | V | ff, 1.98 V, -40 C, high R and C, unmet, pending |
-| crossing_iip3 | at least -10 | -8.04 | dBm | ss, 1.62 V, 105 C, low R and C |
+| crossing_gain | at least 12 | 17.71 | dB | ff, 1.62 V, 105 C, low R and C |
+| crossing_wake_up | at most 500 | 314.0 | ns | sf, 1.62 V, -40 C |
+| crossing_m13_headroom | at least 250 | 290.1 | mV | ss, 1.62 V, 105 C, low R and C |
+| crossing_powerdown_current | at most 0.5 | 0.065 | uA | fs, 1.62 V, 105 C |
+| crossing_enable_gain | at least 12 | 17.71 | dB | ff, 1.62 V, 105 C, low R and C |
+| crossing_enable_balance | at most 50 | 0.011 | mV | ss, 1.62 V, 105 C, low R and C |
+| crossing_latch_margin | at most 0.6 | 0.402 | - | sf, 1.62 V, -40 C |
+| crossing_cmfb_phase_margin | at least 55 | 67.63 | deg | ff, 1.62 V, 105 C, low R and C |
+| crossing_tank_peak | 4.41 to 5.39 | 4.77 to 5.04 | GHz | ff, 1.98 V, -40 C, high R and C; ff, 1.62 V, 105 C |
+| crossing_tank_cm_ratio | at least 0 | 0.570 | dB | ff, 1.62 V, 105 C, low R and C |
+| crossing_device_stress (power-down and active rows 1.98) | at most 1.98 | 1.98 | V | ff, 1.98 V, -40 C, high R and C |
+| crossing_iip3 | at least -10 | -8.72 | dBm | ss, 1.62 V, 105 C, low R and C |
 
 The transistor IIP3 runs at every corner (in `agree`) and every crossing,
 with tones at 2.460 and 2.465 GHz, 10 mV differential peak each, read over
-200 ns, and the model's IIP3 lies within 0.39 dB of it at every corner. The
+200 ns, and the model's IIP3 lies within 0.41 dB of it at every corner. The
 model's quad stage is a two-tone with the LO running into a linear copy of
 the load (datasheet, section 6.2; IIP3 at the tail note). The noise figure
-refers the source to 290 K.
+refers the source to 290 K. The ngspice total is over the 3000 s set for
+this scope and is listed in `signoff/pending` (CI CPU time note).
 
 The drawn core, load, IF buffer and bias are shown below.
 
