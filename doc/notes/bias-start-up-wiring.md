@@ -44,3 +44,12 @@ The stress testbench's window for the HOLD release was widened from 235 to
 198.2 ns and the wake-up 413.3 ns at ss_cold, and 365.5 ns at the worst
 crossing (sf_cold), against 500 ns (`signoff sim` of every testbench of both
 configurations).
+
+## Later
+
+A kick pull-up on sense and a wider or more strongly cut injector did not
+speed the start (power states note): the reference settles as pbias ends
+its slew, which reaches ngate through XMND. Wake-up came back under 400 ns
+through the RF gate-bias resistors and the CMFB tail instead, 348.6 ns at
+ss_cold with the bias start-up at 203.3 ns (clean-clone run of `make test`
+at commit ccdd7cf).

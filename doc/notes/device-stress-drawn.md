@@ -55,3 +55,11 @@ VSS at HOLD release). The power-down and active windows hold at 1.98 V. The
 row stays unmet and listed in `signoff/pending`. What remains would need the
 EN edges' effects taken out at the source (the IF clamps, the release order
 of OP, ON and CMG) rather than more capacitance or shielding.
+
+## Later
+
+The power states note takes the EN edges' effects out at their source: the
+loads' power switch, the later release of TA, TB, OP and ON, and the
+capacitors on enb_d, en_p and ht_s. device_stress and
+crossing_device_stress read 1.98 V at every corner and crossing (1984.8 mV
+at ff_cold in the clean-clone run of `make test` at commit ccdd7cf).

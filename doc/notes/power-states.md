@@ -51,7 +51,10 @@ The attempts are listed in the following table (stress is the worst of
 
 With the switch, power-down at ff_hot falls from 1.786 uA to 22 nA, of which
 12.4 nA is the over-estimate of the drawn well junctions (powerdown wells
-note), and to 64 nA at the fs crossing.
+note), and to 64 nA at the fs crossing. With the switch drawn, the clean-clone
+run of `make test` at commit ccdd7cf reads 35.2 nA at ff_hot (13.0 nA of it
+the wells) and 64.8 nA at the fs crossing, against the 0.5 uA of
+powerdown_current_margin.
 
 ## 2. HOLD release and the EN edges
 
@@ -89,7 +92,9 @@ then drawn.
 | XCEP at 0.65 pF, so that XMPUB holds pbias until ngate has risen | 1984.7 mV | 1984.3 mV | 1983.7 mV | met |
 
 The last line was drawn and extracted (commit e05e276): device_stress reads
-1.98 V at every corner, at worst 1984.9 mV at ff_cold, where VDDL falls
+1.98 V at every corner, at worst 1984.9 mV at ff_cold (1984.8 mV in the
+clean-clone run of `make test` at commit ccdd7cf, with the sources of
+section 4 at 76 fingers), where VDDL falls
 past VSS at the EN fall, and crossing_device_stress 1.98 V at worst
 1983.6 mV (`signoff sim` of stress at every corner and at five crossings).
 The rows round to the limit's 10 mV step, so the margin left at ff_cold is
@@ -112,6 +117,7 @@ following table.
 | RF gate-bias resistors at 5 kOhm | 195.7 ns | 405.8 ns | IF common mode, CMG's slew |
 | CMFB tail XMC5 at 45 uA | 196.1 ns | 339.5 ns | quad current |
 | with the power switch and the releases of section 2 | 199.9 ns | 344.9 ns | quad current |
+| drawn and extracted (clean-clone run of `make test` at commit ccdd7cf) | 203.3 ns | 348.6 ns | quad current |
 
 The start-up devices were left as they were. With the kick, sense was up
 to 1.1 V 15 ns after EN at ss_cold and the reference still settled only
@@ -121,3 +127,16 @@ reaches ngate through XMND's gate-drain capacitance. The gate-bias resistors of 
 tail at 45 uA slews the 4.9 pF of load gates and Miller capacitors from VDD
 1.5 times as fast as at 30 uA, and HOLDL keeps OP and ON held while it
 starts.
+
+## 4. Quad current under mismatch
+
+The new devices redrew the fixed mismatch samples, and quad_current_p read
+30.10% against 30% on the same nominal quad current. XM13A and XM13B went
+from 74 to 76 fingers, which puts the nominal 2.5% under 0.48 mA so that the
+spread sits evenly about it (quad current note): 25.8% and -26.6% for P,
+19.9% and -23.1% for Q in the run of commit ccdd7cf.
+
+## 5. Crossing IIP3
+
+XMPWR takes 12 mV of the loads' headroom at 1.62 V, and crossing_iip3 at ss
+with low R and C at 105 C went from -8.04 to -8.72 dBm, against -10 dBm.
