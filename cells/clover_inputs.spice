@@ -7,7 +7,7 @@
 * RF coupling
 XCRP RFP GP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF against 0.1 pF of M1 gate, -0.4 dB
 XCRN RFN GN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ as CRP
-XRGP GP VBG VSS sky130_fd_pr__res_high_po w=1 l=14.8 $ 5 kOhm, corner 16 MHz with 2 pF; 10 kOhm settled M1's gate 60 ns later at wake-up
+XRGP GP VBG VSS sky130_fd_pr__res_high_po w=1 l=14.8 $ 5 kOhm, corner 16 MHz with 2 pF; at 10 kOhm the quad currents settled 44 ns later at wake-up, ss -40 C
 XRGN GN VBG VSS sky130_fd_pr__res_high_po w=1 l=14.8 $ as RGP
 
 * LO coupling

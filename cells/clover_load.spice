@@ -23,8 +23,8 @@ XML2 ON CMG VDDL VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=40 ad=46.4 as=48.7
 * the fall, VDDL took XMPWR's channel charge and rose 80 mV above VDD.
 XRENL ENB  ENL VSS sky130_fd_pr__res_high_po w=1 l=59 $ 20 kOhm with XMPWR's 1 pF of gate
 XMPWR VDDL ENL VDD VDD sky130_fd_pr__pfet_01v8 W=400 L=0.25 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 16 Ohm at ss, 1.62 V: 15 mV of the loads' headroom at 0.9 mA
-XMPWD VDDL ENL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, so the crowbar through XMPWR lasts only the ENL edge at tens of uA
-XCPWR VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF takes XMPWR's gate kick as ENL falls, else VDDL dipped 16 mV below VSS at ff
+XMPWD VDDL ENL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4 holds VDDL as ENL's fall reaches it through XMPWR's gate overlap, where W 1 at L 0.5 let it dip 13 mV below VSS at ff, -40 C; both devices conduct only during ENL's 20 ns edge
+XCPWR VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF takes part of XMPWR's gate kick as ENL falls, 16 mV below VSS at ff, 105 C without it and 11 mV with it while XMPWD was W 1
 
 * RL halves, centre tap is the common-mode sense
 XRL1 OP CM VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kOhm per side, same type as the reference resistor
@@ -56,7 +56,7 @@ XMDN ON  HOLDL   VSS VSS sky130_fd_pr__nfet_01v8 W=6  L=0.15 nf=1 ad=1.74 as=1.7
 * HOLD, OP dipped 31 mV below VSS through CC1 at ff, -40 C.
 XMHLP HOLDL LOADEN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamps again at once when LOADEN falls
 XMHLN HOLDL LOADEN hl_s  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so a falling LOADEN kicks HOLDL little
-XRHL  hl_s  VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm, with XCHL 20 ns
+XRHL  hl_s  VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 110 kOhm at ss, 20 ns with XCHL
 XCHL  HOLDL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 .ends clover_load

@@ -103,7 +103,7 @@ and ON, so that M1 and M2 lead M13A and M13B and the CMFB amplifier starts
 to slew CMG while OP and ON are still held. At the ff corners the switches'
 own charge still moves released nodes up to 5 mV past the rails, which the
 rows' 10 mV resolution holds with 0.2 mV to spare at ff_cold (power states
-note). After a 40 ns pulse P and Q are left at up to 81 mV below VSS and the
+note). After a 40 ns pulse P and Q are left at up to 61 mV below VSS and the
 start-up node between the rails, which stresses no device.
 
 4. Operating conditions

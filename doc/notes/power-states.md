@@ -72,8 +72,8 @@ CMFB amplifier starts to slew CMG.
 | Attempt | ff_cold | ff_hot | ff, high R and C, -40 C | What went wrong |
 |---------|--------:|-------:|------------------------:|-----------------|
 | TA and TB clamps on HOLD through 40 kOhm and 0.6 pF | 1993.4 mV | 1985.2 mV | 2011.2 mV | with M1 leading, OP floated near VSS and CMG's slew pulled it 31 mV below VSS through CC1 |
-| OP, ON and CMS on HOLDL, pull-down an nfet at L 4 | 1999.8 mV | 1985.2 mV | 1995.1 mV | LOADEN's fall kicked HOLDL 20 mV below VSS through the long gate; with CMS held, XMC2 had no tail limit and CMG fell at 75 mV/ns |
-| pull-down through 110 kOhm, CMS back on HOLD | 1988.4 mV | 1985.0 mV | 1986.3 mV | IBCM fell in 0.5 ns at the EN fall and rang 8 mV below VSS once XMC5 had grown (section 3) |
+| OP, ON and CMS on HOLDL, pull-down an nfet at L 4 | 1999.8 mV | 1985.0 mV | 1995.1 mV | LOADEN's fall kicked HOLDL 20 mV below VSS through the long gate; with CMS held, XMC2 had no tail limit and CMG fell at 75 mV/ns |
+| pull-down through 110 kOhm, CMS back on HOLD | 1988.4 mV | 1985.0 mV | 1984.4 mV | IBCM fell in 0.5 ns at the EN fall and rang 8 mV below VSS once XMC5 had grown (section 3) |
 | XMPDI W 1 | 1992.8 mV | 1989.5 mV | 1990.3 mV | faster still, not kept |
 | XMPDI at L 0.5 | 1985.5 mV | 1985.0 mV | 1984.4 mV | enb_d, 5 mV past a rail at the 100 ps EN edge |
 | the EN inverter driven from en_s, 2 ns of RC | 1991.9 mV | 1991.5 mV | 1989.5 mV | ENB's edges slowed, the IF and sense clamps released later; not kept |
@@ -114,8 +114,8 @@ following table.
 | injector XMSTART1 at W 12 | 212.7 ns | 427.5 ns | the reference waits on the injector being cut |
 | injector XMSTART1 at W 24 | 236.7 ns | 451.6 ns | as W 12 |
 | XMSTART4 at W 8 | 207.7 ns | 422.9 ns | cut earlier, the reference climbs alone |
-| RF gate-bias resistors at 5 kOhm | 195.7 ns | 405.8 ns | IF common mode, CMG's slew |
-| CMFB tail XMC5 at 45 uA | 196.1 ns | 339.5 ns | quad current |
+| RF gate-bias resistors at 5 kOhm, kick pull-up still in | 195.7 ns | 405.8 ns | IF common mode, CMG's slew |
+| CMFB tail XMC5 at 45 uA, kick pull-up still in | 196.1 ns | 339.5 ns | quad current |
 | with the power switch and the releases of section 2 | 199.9 ns | 344.9 ns | quad current |
 | drawn and extracted (clean-clone run of `make test` at commit ccdd7cf) | 203.3 ns | 348.6 ns | quad current |
 
@@ -123,7 +123,8 @@ The start-up devices were left as they were. With the kick, sense was up
 to 1.1 V 15 ns after EN at ss_cold and the reference still settled only
 3 ns sooner, because it settles when pbias ends its 1.2 V slew, which
 reaches ngate through XMND's gate-drain capacitance. The gate-bias resistors of M1 and M2 at
-5 kOhm settle the transconductor's gates 60 ns sooner with 2 pF. The CMFB
+5 kOhm took the quad currents' settling at ss_cold from 410.5 to 366.5 ns,
+after which the IF common mode settled last. The CMFB
 tail at 45 uA slews the 4.9 pF of load gates and Miller capacitors from VDD
 1.5 times as fast as at 30 uA, and HOLDL keeps OP and ON held while it
 starts.
@@ -138,5 +139,15 @@ spread sits evenly about it (quad current note): 25.8% and -26.6% for P,
 
 ## 5. Crossing IIP3
 
-XMPWR takes 12 mV of the loads' headroom at 1.62 V, and crossing_iip3 at ss
+XMPWR takes about 12 mV of the loads' headroom (12.4 mV at tt), and crossing_iip3 at ss
 with low R and C at 105 C went from -8.04 to -8.72 dBm, against -10 dBm.
+
+## 6. Planted high-resistor fault
+
+The redrawn load placed its VSS ring from the XRHL resistor row alone, so
+with the planted fault's RL of l=50 the RL heads reached the CMG tracks and
+the layout script's own overlap check stopped the fault's build, which
+signoff counts as no catch (`make test` on a clean clone of commit e05e276).
+The ring now clears RL's top heads at any resistor length, which leaves the
+drawn load unchanged (same polygons), and the fault builds and is caught by
+iip3 again.
